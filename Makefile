@@ -1,0 +1,63 @@
+# ==============================================================================
+# Makefile - gusring simulation and sign-off targets
+# ==============================================================================
+
+CORNER  ?= tt
+RANGE   ?= hi
+CORNERS := tt ss_lv_cold ss_hv_cold ff_lv_hot
+CONFIG  := signoff/gusring.toml
+PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
+
+rng_hi := 1
+rng_lo := 0
+RNG     = $(rng_$(RANGE))
+
+.PHONY: sim sweep mc check test signoff pending
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+DEPS := build/.requirements
+
+$(DEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# Working targets
+# ------------------------------------------------------------------------------
+sim: $(DEPS)
+	@test -n "$(RNG)" || { echo "RANGE must be hi or lo"; exit 2; }
+	signoff sim $(CONFIG) tune --corner $(CORNER) --at ftarget=1.25e9 --at rng=$(RNG) \
+	    --out build/sim/$(CORNER)_$(RANGE)
+	$(PYTHON) -m gusring.plots wave build/sim/$(CORNER)_$(RANGE) build/sim_$(CORNER)_$(RANGE).png
+
+sweep: $(DEPS)
+	@test -n "$(RNG)" || { echo "RANGE must be hi or lo"; exit 2; }
+	signoff sim $(CONFIG) sweep --corner $(shell echo $(CORNERS) | tr ' ' ',') \
+	    --at rng=$(RNG) -j $(JOBS) --out build/sweep/$(RANGE)
+	$(PYTHON) -m gusring.plots sweep build/sweep/$(RANGE) $(RNG) build/sweep_$(RANGE)
+
+mc: $(DEPS)
+	signoff sim $(CONFIG) mc --corner tt --samples 30 -j $(JOBS) --out build/mc
+
+# ------------------------------------------------------------------------------
+# Continuous integration
+# ------------------------------------------------------------------------------
+test: $(DEPS)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(DEPS)
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: test signoff pending

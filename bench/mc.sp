@@ -1,0 +1,21 @@
+* ==============================================================================
+* mc.sp - mismatch sample of the frequency at the typical 1.25 GHz Vctrl
+* ==============================================================================
+* vctrl is the Vctrl that the tune bench finds for 1.25 GHz in the high range at
+* the typical corner, held fixed for every sample.
+.param vctrl = 0.55
+.param rng   = 1
+
+.include stimulus.inc
+.include ../spice/gusring.sp
+
+vcontrol vctrl_src 0 pwl(0 0 {tramp} {vctrl})
+xdut     vdd vddd 0 vctrl iref rng rstb ckout ckdiv2 gusring
+
+.option method=gear reltol=1e-4
+.control
+save v(ckout) v(ckdiv2)
+tran 2p 30n
+write run.raw v(ckout) v(ckdiv2)
+.endc
+.end

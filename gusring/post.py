@@ -1,0 +1,157 @@
+# ==============================================================================
+# post.py - figures of the macro benches from their raw files
+# ==============================================================================
+"""Run after a bench deck, in the project's root, with $SIGNOFF_DIR set.
+
+    python3 -m gusring.post startup | sweep | loopgain
+
+Prints figures as `name = value`. Any missing or damaged input exits non-zero,
+so the run is void rather than judged.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gusring import measure, rawfile
+
+BANDS_HZ = {0: (0.5e9, 1.05e9), 1: (0.95e9, 1.8e9)}
+SWEEP_STEP_V = 0.025
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value in (None, ""):
+        raise SystemExit(f"post: SIGNOFF_{name} is not set")
+    return value
+
+
+def run_folder():
+    return Path(environment("DIR"))
+
+
+def emit(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}")
+
+
+# ------------------------------------------------------------------------------
+# Start-up: frequency and divide ratio after the supply ramp
+# ------------------------------------------------------------------------------
+def divide_ratio(time, clock, divided, clock_level, divided_level):
+    """CKOUT rising edges per CKDIV2 period, counted between CKDIV2 rising edges."""
+    clock_rises = measure.crossings(time, clock, clock_level, "rise")
+    divided_rises = measure.crossings(time, divided, divided_level, "rise")
+    if len(divided_rises) < 3:
+        raise measure.MeasureError(f"CKDIV2 has {len(divided_rises)} rising edges")
+    first, last = divided_rises[0], divided_rises[-1]
+    count = np.count_nonzero((clock_rises >= first) & (clock_rises < last))
+    return count / (len(divided_rises) - 1)
+
+
+def startup():
+    vdd = float(environment("VDD"))
+    vddd = float(environment("VDDD"))
+    data = rawfile.read(run_folder() / "run.raw", ["v(ckout)", "v(ckdiv2)"])
+    end = data["time"][-1]
+    time, clock = measure.window(data["time"], data["v(ckout)"], 0.35 * end, end)
+    _, divided = measure.window(data["time"], data["v(ckdiv2)"], 0.35 * end, end)
+    emit("f_ghz", measure.frequency(time, clock, vdd / 2) / 1e9)
+    emit("div_ratio", divide_ratio(time, clock, divided, vdd / 2, vddd / 2), 8)
+
+
+# ------------------------------------------------------------------------------
+# Sweep: frequency at each 25 mV Vctrl step, Kvco across the required band
+# ------------------------------------------------------------------------------
+def sweep_table(time, clock, control, vdd, settle=0.4):
+    """(Vctrl, frequency) for each plateau of the stepped control source."""
+    levels = np.round(control / SWEEP_STEP_V) * SWEEP_STEP_V
+    table = []
+    for level in np.unique(levels):
+        inside = np.nonzero(np.isclose(levels, level) & np.isclose(control, level, atol=1e-4))[0]
+        if len(inside) < 4:
+            continue
+        start, stop = time[inside[0]], time[inside[-1]]
+        start += settle * (stop - start)
+        span_time, span_clock = measure.window(time, clock, start, stop)
+        table.append((float(level), measure.frequency(span_time, span_clock, vdd / 2)))
+    return table
+
+
+def sweep():
+    vdd = float(environment("VDD"))
+    rng = int(float(environment("RNG")))
+    data = rawfile.read(run_folder() / "run.raw", ["v(ckout)", "v(vctrl_src)"])
+    table = sweep_table(data["time"], data["v(ckout)"], data["v(vctrl_src)"], vdd)
+    vctrl = np.array([row[0] for row in table])
+    freq = np.array([row[1] for row in table])
+    for needed in (0.30, 0.80):
+        if not np.any(np.isclose(vctrl, needed)):
+            raise SystemExit(f"post: sweep has no plateau at {needed} V")
+    with open(run_folder() / "sweep.csv", "w") as out:
+        out.write("vctrl_v,f_ghz\n")
+        for level, value in table:
+            out.write(f"{level:.3f},{value / 1e9:.6f}\n")
+    emit("f_0v30_ghz", freq[np.isclose(vctrl, 0.30)][0] / 1e9)
+    emit("f_0v80_ghz", freq[np.isclose(vctrl, 0.80)][0] / 1e9)
+    low, high = measure.kvco_over_band(vctrl, freq, *BANDS_HZ[rng])
+    emit("kvco_min_ghz_v", low / 1e9)
+    emit("kvco_max_ghz_v", high / 1e9)
+
+
+# ------------------------------------------------------------------------------
+# Loop gain at the DC point, from two current injections into the closed ring
+# ------------------------------------------------------------------------------
+def loop_gain(first, second):
+    """Ring loop gain T(f) and the gain at its phase crossover.
+
+    first holds the node voltages with a current injected on node 2, second
+    with it on node 4. Each stage's gain is the ratio of its output to its
+    input node in a run whose injection is on neither node.
+    """
+    frequency = np.real(first["frequency"])
+    gain = np.ones_like(frequency, dtype=complex)
+    for stage in range(1, 6):
+        output = f"n{stage}"
+        source = f"n{(stage - 2) % 5 + 1}"
+        run = second if stage == 2 else first
+        gain *= run[output] / run[source]
+    # Five inverting stages: T is negative at low frequency, and the ring can
+    # oscillate where its phase has turned a further 180 degrees to zero.
+    phase = np.unwrap(np.angle(gain))
+    turned = phase - phase[0]
+    crossing = np.nonzero(np.abs(turned[:-1]) < np.pi <= np.abs(turned[1:]))[0]
+    if len(crossing) == 0:
+        raise measure.MeasureError("loop phase never turns through 180 degrees")
+    index = crossing[0]
+    fraction = (np.pi - abs(turned[index])) / (abs(turned[index + 1]) - abs(turned[index]))
+    magnitude = np.abs(gain[index]) + fraction * (np.abs(gain[index + 1]) - np.abs(gain[index]))
+    crossover = frequency[index] + fraction * (frequency[index + 1] - frequency[index])
+    return float(magnitude), float(crossover), float(np.abs(gain[0]))
+
+
+def loopgain():
+    names = [f"n{stage}" for stage in range(1, 6)]
+    first = rawfile.read(run_folder() / "inject2.raw", names)
+    second = rawfile.read(run_folder() / "inject4.raw", names)
+    magnitude, crossover, dc = loop_gain(first, second)
+    emit("gain_vv", magnitude)
+    emit("crossover_ghz", crossover / 1e9)
+    emit("gain_dc_vv", dc)
+
+
+COMMANDS = {"startup": startup, "sweep": sweep, "loopgain": loopgain}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        raise SystemExit(f"usage: python3 -m gusring.post {'|'.join(COMMANDS)}")
+    try:
+        COMMANDS[argv[1]]()
+    except (rawfile.RawFileError, measure.MeasureError) as error:
+        raise SystemExit(f"post: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
