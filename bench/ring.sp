@@ -1,0 +1,140 @@
+* ==============================================================================
+* ring.sp - ring-only bench, frequency per unit current
+* ==============================================================================
+
+.include ../spice/vco_core.sp
+
+.param rng=1
+.param tramp=2n
+.param itrip=165u
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vdd  vdd  0  pwl(0 0 {tramp} {vdd})
+vss  vss  0  0
+
+* RNG held static through a resistor
+brng  rng_src  0    v = {rng}*v(vdd)
+rrng  rng_src  rng  10k
+
+* ------------------------------------------------------------------------------
+* IIN program in uA, sunk from pin iin
+* ------------------------------------------------------------------------------
+* The sink gives way below 0.1 V on iin, so the ramp never drives the pin negative.
+vprog  prog  0  pwl(0      0    {tramp} 20
++                   40n    20   40.05n  45
++                   52n    45   52.05n  80
++                   61n    80   61.05n  125
++                   69n    125  69.05n  165
++                   76n    165  76.05n  200)
+bsink  iin  0  i = 1e-6*v(prog)*tanh(max(v(iin), 0)/0.05)
+
+* ------------------------------------------------------------------------------
+* Core and buffer input loads
+* ------------------------------------------------------------------------------
+xdut  iin  rng  n2  n4  vdd  vss  vco_core
+
+* First inverter of the buffer, real on node 2 and dummy on node 4
+xbn2  b2  n2  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xbp2  b2  n2  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+xbn4  b4  n4  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xbp4  b4  n4  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+
+* Second-stage input and tap wires
+cb2  b2  0  3f
+cb4  b4  0  3f
+cw2  n2  0  1f
+cw4  n4  0  1f
+
+* ------------------------------------------------------------------------------
+* Trip-point check at the top current (DC only)
+* ------------------------------------------------------------------------------
+* These copies have their own supplies, so they add nothing to the ring's VDD
+* current, and the transient sources sit at zero during the DC sweeps.
+vddb   vddb   0  {vdd}
+vddc   vddc   0  {vdd}
+vrngc  rngc   0  {rng*vdd}
+isnk   iinc   0  {itrip}
+xbk    iinc   rngc  iinc  vbnc  vddb  vss  bank
+
+* CS load held at a forced output, input off
+xload  vss    outf  iinc        vddc  vss  stage_cs
+vforc  outf   0     0
+
+* Pull-down trip of each stage type
+vtrip  intr   0     0
+xtcsi  intr   outi  iinc  vbnc  vddc  vss  stage_csi
+xtcs   intr   outc  iinc        vddc  vss  stage_cs
+
+.control
+save v(n2) i(vdd) v(vdd) v(iin) i(vddb) i(vforc) v(outi) v(outc)
+tran 2p 83n
+meas tran vsup find v(vdd) at=20n
+let vmid = 0.5*vsup
+
+* ------------------------------------------------------------------------------
+* Frequency, k and VDD current at each IIN step
+* ------------------------------------------------------------------------------
+* The first step is long because the low range runs near 0.1 GHz there.
+compose tstart values 8n  43n 55n 64n 72n 79n
+compose tstop  values 40n 52n 61n 69n 76n 83n
+compose level  values 20 45 80 125 165 200
+let j = 0
+foreach step 020 045 080 125 165 200
+  let ta = tstart[j]
+  let tb = tstop[j]
+  let iin_ua = level[j]
+  meas tran tm_first when v(n2)=$&vmid rise=1    from=$&ta to=$&tb
+  meas tran tm_next  when v(n2)=$&vmid rise=2    from=$&ta to=$&tb
+  meas tran tm_last  when v(n2)=$&vmid rise=last from=$&ta to=$&tb
+  meas tran im_vdd   avg  i(vdd)                 from=$&ta to=$&tb
+  meas tran vm_iin   avg  v(iin)                 from=$&ta to=$&tb
+  let periods = nint((tm_last - tm_first)/(tm_next - tm_first))
+  let f_ghz = 1e-9*periods/(tm_last - tm_first)
+  let k = f_ghz/iin_ua
+  let idd_ua = -1e6*im_vdd
+  let ibranch_ua = idd_ua - iin_ua
+  let vsg_v = vsup - vm_iin
+  echo "f_{$step}_ghz = $&f_ghz"
+  echo "k_{$step}_ghz_ua = $&k"
+  echo "idd_{$step}_ua = $&idd_ua"
+  echo "ibranch_{$step}_ua = $&ibranch_ua"
+  echo "vsg_p0_{$step}_v = $&vsg_v"
+  let j = j + 1
+end
+
+* ------------------------------------------------------------------------------
+* Load saturation edge and inverter trip points (R4)
+* ------------------------------------------------------------------------------
+* The load is taken to leave saturation where its current has fallen 5% below
+* its value at mid-supply. Scalars are carried as variables across the plots.
+set vmid_s = "$&vmid"
+set vsup_s = "$&vsup"
+
+dc isnk 20u 200u 5u
+meas dc im_bank find i(vddb) at=125u
+let inbranch_ua = -1e6*im_bank - 125
+echo "in_branch_125_ua = $&inbranch_ua"
+
+dc vforc 0 1.35 2m
+meas dc im_load find i(vforc) at=$vmid_s
+let ilimit = 0.95*im_load
+meas dc vm_sat when i(vforc)=$&ilimit
+let vov_load = $vsup_s - vm_sat
+let iload_ua = 1e6*im_load
+echo "load_ua = $&iload_ua"
+echo "load_vov_v = $&vov_load"
+echo "load_sat_edge_v = $&vm_sat"
+set vsat_s = "$&vm_sat"
+
+dc vtrip 0 1.35 2m
+meas dc vm_csi when v(outi)=$vmid_s
+meas dc vm_cs  when v(outc)=$vmid_s
+let margin = $vsat_s - 0.1 - vm_csi
+echo "trip_csi_v = $&vm_csi"
+echo "trip_cs_v = $&vm_cs"
+echo "r4_margin_v = $&margin"
+.endc
+
+.end
