@@ -1,57 +1,51 @@
 * ==============================================================================
 * loopgain.sp - ring loop gain at the DC point, Vctrl 0.3 V
 * ==============================================================================
-* The ring stays closed. Its DC point is the one where every stage sits at its
-* own trip point. A small current is injected on node 2 and then on node 4, and
-* each stage's gain is its output over its input node from the run whose
-* injection is on neither; gusring.post multiplies the five.
+* A Tian probe sits in the feedback wire from node 5 to CS1's gate, so the
+* ring stays closed at DC and rests at the point where every stage sits at its
+* own trip point. The core is built here from its bank and ring, because the
+* probe needs that wire; the converter and buffer load it as in the macro.
 .param rng   = 1
 .param vctrl = 0.3
+
+.include ../spice/bank.sp
+.include ../spice/ring.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and bias at their final values
 * ------------------------------------------------------------------------------
-vsupply   vdd_src 0       {vdd}
-rsupply   vdd_src vdd     0.5
-ireference vdd    iref    10u
-rreference vdd    iref    20meg
-vcontrol  vctrl_src 0     {vctrl}
-rcontrol  vctrl_src vctrl 1k
-ccontrol  vctrl   0       1p
-vrange_in rng_in  0       {(1 - rng) * vdd}
-xrange    rng     rng_in  vdd 0 sg13g2_inv_1
+vsupply    vdd_src   0      {vdd}
+rsupply    vdd_src   vdd    0.5
+ireference vdd       iref   10u
+rreference vdd       iref   20meg
+vcontrol   vctrl_src 0      {vctrl}
+rcontrol   vctrl_src vctrl  1k
+ccontrol   vctrl     0      1p
+vrange_in  rng_in    0      {(1 - rng) * vdd}
+xrange     rng       rng_in vdd 0 sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
-* Converter, core and buffer as in the macro
+* Converter, core with the probe, buffer
 * ------------------------------------------------------------------------------
-xvtoi     vctrl iref iin vdd 0      vtoi
-xcore     iin rng n2 n4 vdd 0       vco_core
-xbuf      n2 n4 ckout vdd 0         buf
-cckout    ckout 0 20f
+xvtoi      vctrl iref iin vdd 0                  vtoi
+xbank      iin rng iin vbn vdd 0                 bank
+xring      n1 n2 n3 n4 x y iin vbn vdd 0         ring
+xbuf       n2 n4 ckout vdd 0                     buf
+cckout     ckout 0 20f
 
 * ------------------------------------------------------------------------------
-* Injections
+* Tian probe from node 5 (x) to CS1's gate (y)
 * ------------------------------------------------------------------------------
-iinject2  0 n2 dc 0 ac 1
-iinject4  0 n4 dc 0 ac 0
+vprobe     x y       dc 0 ac 1
+iprobe     0 x       dc 0 ac 0
 
 .control
 op
-ac dec 200 1e7 1e11
-let n1 = v(xcore.n1)
-let n2 = v(n2)
-let n3 = v(xcore.n3)
-let n4 = v(n4)
-let n5 = v(xcore.n5)
-write inject2.raw n1 n2 n3 n4 n5
-alter @iinject2[acmag] = 0
-alter @iinject4[acmag] = 1
-ac dec 200 1e7 1e11
-let n1 = v(xcore.n1)
-let n2 = v(n2)
-let n3 = v(xcore.n3)
-let n4 = v(n4)
-let n5 = v(xcore.n5)
-write inject4.raw n1 n2 n3 n4 n5
+ac dec 100 1e6 1e11
+write probe_voltage.raw v(x) i(vprobe)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 100 1e6 1e11
+write probe_current.raw v(x) i(vprobe)
 .endc
 .end

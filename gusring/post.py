@@ -101,44 +101,50 @@ def sweep():
 
 
 # ------------------------------------------------------------------------------
-# Loop gain at the DC point, from two current injections into the closed ring
+# Loop gain at the DC point, by Tian's double injection
 # ------------------------------------------------------------------------------
-def loop_gain(first, second):
-    """Ring loop gain T(f) and the gain at its phase crossover.
+def tian_return_ratio(voltage_run, current_run):
+    """Return ratio T(f) from the two runs of a Tian probe.
 
-    first holds the node voltages with a current injected on node 2, second
-    with it on node 4. Each stage's gain is the ratio of its output to its
-    input node in a run whose injection is on neither node.
+    The probe is a 0 V source from the driving node x to the driven node y of
+    the loop, with a current source into x. voltage_run has 1 V on the probe
+    and no current, current_run 1 A and no voltage; each holds v(x) and the
+    probe's current i(vprobe). T is positive and real for negative feedback.
     """
-    frequency = np.real(first["frequency"])
-    gain = np.ones_like(frequency, dtype=complex)
-    for stage in range(1, 6):
-        output = f"n{stage}"
-        source = f"n{(stage - 2) % 5 + 1}"
-        run = second if stage == 2 else first
-        gain *= run[output] / run[source]
-    # Five inverting stages: T is negative at low frequency, and the ring can
-    # oscillate where its phase has turned a further 180 degrees to zero.
-    phase = np.unwrap(np.angle(gain))
-    turned = phase - phase[0]
-    crossing = np.nonzero(np.abs(turned[:-1]) < np.pi <= np.abs(turned[1:]))[0]
+    v1, i1 = voltage_run["v(x)"], voltage_run["i(vprobe)"]
+    v2, i2 = current_run["v(x)"], current_run["i(vprobe)"]
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def phase_crossover(frequency, ratio):
+    """|T| where the phase of T, zero at low frequency, reaches -180 degrees.
+
+    An odd ring is negative feedback at DC, so T starts positive and real, and
+    the ring can oscillate where T has turned to -1 times a real gain.
+    """
+    phase = np.unwrap(np.angle(ratio))
+    if abs(phase[0]) > np.pi / 2:
+        raise measure.MeasureError("loop is not negative feedback at the lowest frequency")
+    crossing = np.nonzero((np.abs(phase[:-1]) < np.pi) & (np.abs(phase[1:]) >= np.pi))[0]
     if len(crossing) == 0:
         raise measure.MeasureError("loop phase never turns through 180 degrees")
     index = crossing[0]
-    fraction = (np.pi - abs(turned[index])) / (abs(turned[index + 1]) - abs(turned[index]))
-    magnitude = np.abs(gain[index]) + fraction * (np.abs(gain[index + 1]) - np.abs(gain[index]))
+    fraction = (np.pi - abs(phase[index])) / (abs(phase[index + 1]) - abs(phase[index]))
+    magnitude = np.abs(ratio[index]) + fraction * (np.abs(ratio[index + 1]) - np.abs(ratio[index]))
     crossover = frequency[index] + fraction * (frequency[index + 1] - frequency[index])
-    return float(magnitude), float(crossover), float(np.abs(gain[0]))
+    return float(magnitude), float(crossover)
 
 
 def loopgain():
-    names = [f"n{stage}" for stage in range(1, 6)]
-    first = rawfile.read(run_folder() / "inject2.raw", names)
-    second = rawfile.read(run_folder() / "inject4.raw", names)
-    magnitude, crossover, dc = loop_gain(first, second)
+    names = ["v(x)", "i(vprobe)"]
+    voltage_run = rawfile.read(run_folder() / "probe_voltage.raw", names)
+    current_run = rawfile.read(run_folder() / "probe_current.raw", names)
+    frequency = np.real(voltage_run["frequency"])
+    ratio = tian_return_ratio(voltage_run, current_run)
+    magnitude, crossover = phase_crossover(frequency, ratio)
     emit("gain_vv", magnitude)
     emit("crossover_ghz", crossover / 1e9)
-    emit("gain_dc_vv", dc)
+    emit("gain_dc_vv", float(np.abs(ratio[0])))
 
 
 COMMANDS = {"startup": startup, "sweep": sweep, "loopgain": loopgain}
