@@ -22,6 +22,16 @@ cascode gated from IREF holds the tail units' drain once the pair has
 switched, so the top current does not creep as the tail node follows VCTRL
 up to VDD.
 
+The bias must settle soon after power-up, so gate areas are kept small. The
+IREF mirror uses units of w=0.5 um, l=2 um, MN1 and MN2 have 2 um2 of gate
+(MNR 8 um2, MN3 9 um2), and VREF has no filter capacitor. The IREF node still
+carries the reference's own capacitance, which 10 uA charges too slowly. A
+start-up kick handles this. The supply ramp couples node KICK high through
+a 60 fF MIM capacitor, the NMOS follower MK charges IREF until it is near
+KICK less VT, and one mirror unit (MS) on IREF discharges KICK once IREF is
+up. The kick draws no current after start-up, and a slow supply ramp does
+not need it because IREF then follows its own ramp.
+
 The pins are listed in the following table.
 
 =======  =========  ===============================================
@@ -51,9 +61,13 @@ Slope                length of R1 and RR, w=0.5 um           14 um    none
 ===================  ======================================  =======  ============
 
 With 18 segments V_on at ff_lv_hot was 0.306 V, so a 19th segment was added.
+VREF is 5 uA from one MN4 unit through the 1:1 PMOS mirror MP1/MP2.
 
 3. Results
 ==========
+
+3.1 DC transfer
+---------------
 
 Each corner was run on its own with the following command, where CORNER is
 tt, ss_lv_cold, ss_hv_cold or ff_lv_hot.
@@ -72,19 +86,47 @@ results are given in the following table.
 ======================  ========  ==========  ==========  =========  =============
 Figure                  tt        ss_lv_cold  ss_hv_cold  ff_lv_hot  Target
 ======================  ========  ==========  ==========  =========  =============
-v_on_v (V)              0.379     0.428       0.438       0.325      0.37 tt, 0.31 min ff
-v_top_v (V)             0.747     0.748       0.764       0.728      0.74 tt, 0.78 max ss
-iin_floor_ua            45.8      44.8        46.0        45.8       45
-iin_top_ua              171.0     159.6       169.8       172.1      165
-iin_0v30_ua             46.6      44.9        46.1        49.6
-iin_0v80_ua             168.8     157.9       166.9       170.5
-gm_max_ua_v             390       399         426         365
-idd_0v80_ua             36.5      35.6        36.0        36.8       25
-sat_margin_v (MNO)      0.279     0.172       0.403       0.172      0.05 min
-input_margin_v (MN1)    0.222     0.125       0.360       0.099      0.05 min
+v_on_v (V)              0.380     0.428       0.446       0.321      0.37 tt, 0.31 min ff
+v_top_v (V)             0.753     0.752       0.769       0.731      0.74 tt, 0.78 max ss
+iin_floor_ua            45.9      44.3        46.0        46.0       45
+iin_top_ua              167.5     152.8       166.2       168.9      165
+iin_0v30_ua             46.6      44.3        46.0        50.0
+iin_0v80_ua             164.6     150.9       162.8       166.9
+gm_max_ua_v             381       382         422         356
+idd_0v80_ua             38.2      37.0        37.8        38.6       25
+sat_margin_v (MNO)      0.281     0.174       0.401       0.177      0.05 min
+input_margin_v (MN1)    0.251     0.159       0.394       0.124      0.05 min
 ======================  ========  ==========  ==========  =========  =============
 
-Every run took under 2 s of CPU time.
+3.2 Start-up
+------------
+
+The start-up testbench ramps VDD from 0 in 2 ns through 0.5 Ohm with 10 pF,
+ramps the 10 uA reference with it (20 MOhm and 0.2 pF beside the source) and
+brings VCTRL up through 1 kOhm and 1 pF, as the macro testbenches do. IIN is
+drawn from the bank in the high range. The final current is the mean over
+90 to 100 ns, and settle_ns is the time after the end of the ramp at which
+IIN last leaves a 2% band around it. All twelve runs were made with the
+following command.
+
+    signoff sim bench/vtoi.toml vtoi_start --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --at vctrl=0.3,0.55,0.8 -j 2
+
+The results are given in the following table, as settle_ns with
+iin_final_ua in parentheses. The target is 15 ns at every point.
+
+=========  ============  ============  ============  ============
+VCTRL      tt            ss_lv_cold    ss_hv_cold    ff_lv_hot
+=========  ============  ============  ============  ============
+0.30 V     29.2 (47.0)   21.9 (44.5)   20.8 (46.3)   40.7 (50.1)
+0.55 V     18.1 (102.6)  39.7 (85.9)   22.1 (84.7)   16.8 (117.5)
+0.80 V     12.6 (165.1)  29.5 (151.1)  8.1 (163.3)   13.5 (167.2)
+=========  ============  ============  ============  ============
+
+The first cut had not settled at 100 ns (IREF at 0.49 V and VREF at 0.08 V
+at tt, VCTRL 0.55 V). At VCTRL 0.3 V the current still falls by 0.2% to 0.6%
+between 60 ns and the end of the run. The output unit MND then carries well
+under 1 uA, so the fold's gate node settles slowly. Every run took under
+3 s of CPU time.
 
 4. Standing-current variant
 ===========================
@@ -108,20 +150,32 @@ The threshold of MN1 still sets V_on, which spreads by 0.22 V and falls below
 5. Open points
 ==============
 
-The converter's own supply current is 36 uA against about 25 uA in the power
-budget (gusring architecture, section 5). The fold doubles the pair current,
-and the turn-on reference takes 7.5 uA. The fold is needed because MN1 cannot
-sink from the P0a diode at ss, 1.08 V, -40 C (see the design-failure note on
-input headroom). If the bank lowered VSG of P0a so that its drain sat at
-0.46 V or more there, MN1 could sink IIN directly and save about 10 uA.
+Start-up misses 15 ns at nine of the twelve points. The remaining terms are
+the VREF node (about 60 fF of MNR gate behind the 100 kOhm string, a time
+constant near 6 ns, from zero), the tail of the IREF node after the kick
+(0.2 pF of reference capacitance against the gm of MN2), and the fold's gate
+node at low MN1 current. Lowering the string to 50 kOhm with 10 uA made tt,
+VCTRL 0.55 V slower (23 ns) because PGATE then carries twice the gate, and it
+raised the supply current to 43 uA. Followers from KICK into VREF and into
+the fold's gate node overshot and were removed.
 
-The top current at ss_lv_cold is 4% under the others because the tail units
-work near their knee behind the cascode.
+The converter's own supply current is 38 uA, 2 uA above the first cut,
+because MN4 now runs one unit at 5 uA for a fast PGATE. The power budget
+allows about 25 uA (gusring architecture, section 5). The fold doubles the
+pair current, and the turn-on reference takes 10 uA. The fold is needed
+because MN1 cannot sink from the P0a diode at ss, 1.08 V, -40 C (see the
+design-failure note on input headroom).
 
-The peak slope is 1.2 to 1.4 times the mean slope between V_on and V_top.
+The top current at ss_lv_cold is 9% under tt (7% in the first cut) because
+the tail units work near their knee behind the cascode, and the shorter
+cascode MNC leaves them a little less drain voltage.
 
-Not run: noise, mismatch, the crossings of the architecture's section 8, and
-the bank in the low range. The output mirror gain of 13 and the 10 uA pair
-raise the bias-path noise above that of a converter sinking IIN through MN1.
-The gate capacitor on VREF (about 5 pF) was not checked against the kit's
-MOS capacitance at ss, -40 C.
+Without the VREF capacitor the string's thermal noise, about 40 nV/rtHz,
+and the noise of MP2 reach the pair input unfiltered, and the shorter
+mirror units raise the flicker noise of the floor. Both add to the bias-path
+term of the phase-noise budget (gusring architecture, section 6). The
+smaller gate areas raise the mismatch of MN1, MN2 and the 1:1 PMOS mirror of
+the turn-on reference.
+
+Not run: noise, mismatch, the crossings of the architecture's section 8,
+the bank in the low range, and start-up with a slow supply ramp.

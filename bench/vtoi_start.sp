@@ -1,0 +1,64 @@
+* ==============================================================================
+* vtoi_start.sp - V-to-I converter settling after a supply ramp
+* ==============================================================================
+.param vctrl = 0.55
+.param tramp = 2n
+.csparam ramp_end = {tramp}
+
+.include ../spice/vtoi.sp
+.include ../spice/bank.sp
+
+* ------------------------------------------------------------------------------
+* Supply and reference, ramped together
+* ------------------------------------------------------------------------------
+vsupply   vdd_src   0        pwl(0 0 {tramp} {vdd})
+rsupply   vdd_src   vdd      0.5
+csupply   vdd       0        10p
+vconv     vdd       vdd_conv 0
+
+* Reference output resistance of 20 MOhm
+ireference vdd      iref     pwl(0 0 {tramp} 10u)
+rreference vdd      iref     20meg
+creference iref     0        0.2p
+
+* ------------------------------------------------------------------------------
+* Control voltage through the loop-filter RC
+* ------------------------------------------------------------------------------
+vcontrol  vctrl_src 0        pwl(0 0 {tramp} {vctrl})
+rcontrol  vctrl_src vctrl    1k
+ccontrol  vctrl     0        1p
+
+* ------------------------------------------------------------------------------
+* Load: the bank in the high range, VBP tied to its input
+* ------------------------------------------------------------------------------
+xbank     bank_in   vdd      bank_in  vbn    vdd    0  bank
+vsense    bank_in   iin      0
+
+* ------------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------------
+xdut      vctrl     iref     iin      vdd_conv 0  vtoi
+
+.option method=gear reltol=1e-4
+.control
+save i(vsense)
+tran 10p 100n 0 20p
+
+* Final value: mean over the last 10 ns
+let iin_ua = i(vsense) * 1e6
+meas tran iin_final_ua avg iin_ua from=90n to=100n
+meas tran iin_60n_ua find iin_ua at=60n
+let drift_pct = 100 * (iin_final_ua - iin_60n_ua) / iin_final_ua
+
+* Last excursion outside the 2% band
+let band_error = abs(iin_ua - iin_final_ua) / iin_final_ua
+let outside = band_error gt 0.02
+let last_out = vecmax(outside * time)
+let settle_ns = (last_out - ramp_end) * 1e9
+
+echo "settle_ns = $&settle_ns"
+echo "iin_final_ua = $&iin_final_ua"
+echo "drift_pct = $&drift_pct"
+.endc
+
+.end
