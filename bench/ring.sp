@@ -6,7 +6,7 @@
 
 .param rng=1
 .param tramp=2n
-.param itrip=165u
+.param itrip=100u
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -22,12 +22,12 @@ rrng  rng_src  rng  10k
 * IIN program in uA, sunk from pin iin
 * ------------------------------------------------------------------------------
 * The sink gives way below 0.1 V on iin, so the ramp never drives the pin negative.
-vprog  prog  0  pwl(0      0    {tramp} 20
-+                   40n    20   40.05n  45
-+                   52n    45   52.05n  80
-+                   61n    80   61.05n  125
-+                   69n    125  69.05n  165
-+                   76n    165  76.05n  200)
+vprog  prog  0  pwl(0      0    {tramp} 25
++                   16n    25   16.05n  40
++                   23n    40   23.05n  60
++                   30n    60   30.05n  80
++                   37n    80   37.05n  100
++                   44n    100  44.05n  125)
 bsink  iin  0  i = 1e-6*v(prog)*tanh(max(v(iin), 0)/0.05)
 
 * ------------------------------------------------------------------------------
@@ -69,19 +69,19 @@ xtcs   intr   outc  iinc        vddc  vss  stage_cs
 
 .control
 save v(n2) i(vdd) v(vdd) v(iin) i(vddb) i(vforc) v(outi) v(outc)
-tran 2p 83n
+tran 2p 51n
 meas tran vsup find v(vdd) at=20n
 let vmid = 0.5*vsup
 
 * ------------------------------------------------------------------------------
 * Frequency, k and VDD current at each IIN step
 * ------------------------------------------------------------------------------
-* The first step is long because the low range runs near 0.1 GHz there.
-compose tstart values 8n  43n 55n 64n 72n 79n
-compose tstop  values 40n 52n 61n 69n 76n 83n
-compose level  values 20 45 80 125 165 200
+* The first step is long because the low range runs near 0.25 GHz there.
+compose tstart values 6n  18n 25n 32n 39n 46n
+compose tstop  values 16n 23n 30n 37n 44n 51n
+compose level  values 25 40 60 80 100 125
 let j = 0
-foreach step 020 045 080 125 165 200
+foreach step 025 040 060 080 100 125
   let ta = tstart[j]
   let tb = tstop[j]
   let iin_ua = level[j]
@@ -113,9 +113,9 @@ set vmid_s = "$&vmid"
 set vsup_s = "$&vsup"
 
 dc isnk 20u 200u 5u
-meas dc im_bank find i(vddb) at=125u
-let inbranch_ua = -1e6*im_bank - 125
-echo "in_branch_125_ua = $&inbranch_ua"
+meas dc im_bank find i(vddb) at=100u
+let inbranch_ua = -1e6*im_bank - 100
+echo "in_branch_100_ua = $&inbranch_ua"
 
 dc vforc 0 1.35 2m
 meas dc im_load find i(vforc) at=$vmid_s

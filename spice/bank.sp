@@ -11,9 +11,10 @@
 * ------------------------------------------------------------------------------
 * Input diode and range switch
 * ------------------------------------------------------------------------------
-* P0a and P0b share a 2.8 um finger, so the range ratio is a count of fingers.
-xp0a  iin  iin   vdd  vdd  sg13_lv_pmos  w=28u    l=0.5u  ng=10   $ VSG near 0.7 V at the top current, slow and cold
-xp0b  iin  gate  vdd  vdd  sg13_lv_pmos  w=33.6u  l=0.5u  ng=12   $ 1.2 of P0a, the ring is sublinear in current
+* P0a and P0b share a 2 um finger, so the range ratio is a count of fingers.
+* P0a has the inverter sources' length, so their ratio holds at every corner.
+xp0a  iin  iin   vdd  vdd  sg13_lv_pmos  w=8u   l=0.25u  ng=4   $ VSG 0.72 V at the 100 uA top, slow and cold
+xp0b  iin  gate  vdd  vdd  sg13_lv_pmos  w=10u  l=0.25u  ng=5   $ 1.25 of P0a, the ring is sublinear in current
 
 * RNG inverter
 xmi_n  rngb  rng  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
@@ -30,8 +31,8 @@ xmh_p  gate  rngb  vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 * N branch
 * ------------------------------------------------------------------------------
-xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=5.6u  l=0.5u  ng=2   $ 0.2 of P0a, the 25 uA branch at IIN 125 uA
-xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=2u    l=0.25u  ng=1   $ a quarter of each inverter stage's source
+xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=2u  l=0.25u  ng=1   $ one P0a finger, a quarter of IIN
+xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=2u  l=0.5u   ng=1   $ 1/20 of each inverter stage's source
 
 * ------------------------------------------------------------------------------
 * Wire loads

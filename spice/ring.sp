@@ -1,7 +1,7 @@
 * ==============================================================================
 * ring.sp - five-stage hybrid ring with row dummies
 * ==============================================================================
-* Wire loads follow the row order 1, 5, 2, 4, 3 at a 6 um stage pitch, with a
+* Wire loads follow the row order 1, 5, 2, 4, 3 at a 4 um stage pitch, with a
 * dummy stage at each end.
 
 .include stage_cs.sp
@@ -25,12 +25,12 @@ xdum2  vss  vdd  vdd     vdd  vss  stage_cs
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-xcw_n1   n1   vss  cparasitic  c=3.0f    $ 15 um, two pitches and drops
-xcw_n2   n2   vss  cparasitic  c=3.0f    $ 15 um, two pitches and drops
-xcw_n3   n3   vss  cparasitic  c=1.8f    $ 9 um, one pitch and drops
-xcw_n4   n4   vss  cparasitic  c=3.0f    $ 15 um, two pitches and drops
-xcw_n5   n5   vss  cparasitic  c=1.8f    $ 9 um, one pitch and drops
-xcw_vbp  vbp  vss  cparasitic  c=8.4f    $ 42 um rail along the row
-xcw_vbn  vbn  vss  cparasitic  c=8.4f    $ 42 um rail along the row
+xcw_n1   n1   vss  cparasitic  c=2.2f    $ 11 um, two pitches and drops
+xcw_n2   n2   vss  cparasitic  c=2.2f    $ 11 um, two pitches and drops
+xcw_n3   n3   vss  cparasitic  c=1.4f    $ 7 um, one pitch and drops
+xcw_n4   n4   vss  cparasitic  c=2.2f    $ 11 um, two pitches and drops
+xcw_n5   n5   vss  cparasitic  c=1.4f    $ 7 um, one pitch and drops
+xcw_vbp  vbp  vss  cparasitic  c=5.6f    $ 28 um rail along the row
+xcw_vbn  vbn  vss  cparasitic  c=5.6f    $ 28 um rail along the row
 
 .ends ring

@@ -6,7 +6,7 @@
 .subckt stage_cs in out vbp vdd vss
 
 * Input and load
-xmn  out  in   vss  vss  sg13_lv_nmos  w=1.5u  l=0.13u  ng=1   $ trips below the load's saturation edge at 1.08 V
-xmp  out  vbp  vdd  vdd  sg13_lv_pmos  w=8u    l=0.25u  ng=2   $ 2 um2 for matching, 0.57 of P0a in W/L
+xmn  out  in   vss  vss  sg13_lv_nmos  w=1.1u  l=0.13u  ng=1   $ least gate load that still pulls down fast at full input
+xmp  out  vbp  vdd  vdd  sg13_lv_pmos  w=5.2u  l=0.18u  ng=2   $ 0.94 um2, 72 uA at the top, one shared drain keeps the node light
 
 .ends stage_cs
