@@ -55,8 +55,8 @@ def startup():
     vddd = float(environment("VDDD"))
     data = rawfile.read(run_folder() / "run.raw", ["v(ckout)", "v(ckdiv2)"])
     end = data["time"][-1]
-    time, clock = measure.window(data["time"], data["v(ckout)"], 0.35 * end, end)
-    _, divided = measure.window(data["time"], data["v(ckdiv2)"], 0.35 * end, end)
+    time, clock = measure.window(data["time"], data["v(ckout)"], 0.5 * end, end)
+    _, divided = measure.window(data["time"], data["v(ckdiv2)"], 0.5 * end, end)
     emit("f_ghz", measure.frequency(time, clock, vdd / 2) / 1e9)
     emit("div_ratio", divide_ratio(time, clock, divided, vdd / 2, vddd / 2), 8)
 
@@ -64,7 +64,7 @@ def startup():
 # ------------------------------------------------------------------------------
 # Sweep: frequency at each 25 mV Vctrl step, Kvco across the required band
 # ------------------------------------------------------------------------------
-def sweep_table(time, clock, control, vdd, settle=0.4):
+def sweep_table(time, clock, control, vdd, settle=0.5):
     """(Vctrl, frequency) for each plateau of the stepped control source."""
     levels = np.round(control / SWEEP_STEP_V) * SWEEP_STEP_V
     table = []
