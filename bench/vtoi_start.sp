@@ -6,7 +6,6 @@
 .csparam ramp_end = {tramp}
 
 .include ../spice/vtoi.sp
-.include ../spice/bank.sp
 
 * ------------------------------------------------------------------------------
 * Supply and reference, ramped together
@@ -29,10 +28,12 @@ rcontrol  vctrl_src vctrl    1k
 ccontrol  vctrl     0        1p
 
 * ------------------------------------------------------------------------------
-* Load: the bank in the high range, VBP tied to its input
+* Load: stand-in for the P0a diode
 * ------------------------------------------------------------------------------
-xbank     bank_in   vdd      bank_in  vbn    vdd    0  bank
-vsense    bank_in   iin      0
+* 0.88 V at 50 uA at ss, 1.08 V, -40 C
+xload     load_in   load_in  vdd      vdd  sg13_lv_pmos w=1.5u l=0.25u ng=1
+xcw_load  load_in   0        cparasitic c=3f
+vsense    load_in   iin      0
 
 * ------------------------------------------------------------------------------
 * Converter
