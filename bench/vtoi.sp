@@ -31,6 +31,7 @@ xheld     vctrl     iref_held iin_held vdd      0  vtoi
 
 .control
 save v(vdd) i(vsense) i(vsense_held) i(vconv) v(iin) v(iin_held) v(xdut.source1) v(xdut.load1) v(xheld.tail_low)
++ v(xheld.xo) v(xheld.x3) v(xheld.xt)
 op
 let supply = v(vdd)
 set vmax = "$&supply"
@@ -73,12 +74,14 @@ echo "v_iin_top_v = $&v_iin_top_v"
 echo "held_floor_ua = $&held_floor_ua"
 echo "held_top_ua = $&held_top_ua"
 
-* Output margins on the held converter at the top current, VCTRL at VDD
+* Output margins on the held converter at the top current, VCTRL at VDD.
+* Each is the top device's VDS less its VDSAT, since the unit below it is
+* meant to sit at a low drain voltage.
 alter vctrl dc = $vmax
 op
-let sat_margin_v = v(iin_held) - @n.xheld.xmno.nsg13_lv_nmos[vdss]
-let floor_margin_v = v(iin_held) - @n.xheld.xmn3.nsg13_lv_nmos[vdss]
-let tail_margin_v = v(xheld.tail_low) - @n.xheld.xmnt.nsg13_lv_nmos[vdss]
+let sat_margin_v = v(iin_held) - v(xheld.xo) - @n.xheld.xmnoc.nsg13_lv_nmos[vdss]
+let floor_margin_v = v(iin_held) - v(xheld.x3) - @n.xheld.xmn3c.nsg13_lv_nmos[vdss]
+let tail_margin_v = v(xheld.tail_low) - v(xheld.xt) - @n.xheld.xmntc.nsg13_lv_nmos[vdss]
 echo "sat_margin_v = $&sat_margin_v"
 echo "floor_margin_v = $&floor_margin_v"
 echo "tail_margin_v = $&tail_margin_v"

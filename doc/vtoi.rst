@@ -17,16 +17,21 @@ of the ff, 85 C corner.
 
 MN1 does not sink IIN directly. Its current is folded through a wide PMOS
 diode (MPA), copied at half scale by MPB into one output unit (MND) and
-mirrored 17 times by MNO into IIN. A cascode gated from PGATE holds the tail
-units' drain once the pair has switched, so the top current does not creep
-as the tail node follows VCTRL.
+mirrored 19 times by MNO into IIN. A cascode gated from PGATE holds the tail
+mirror's output once the pair has switched, so the top current does not
+creep as the tail node follows VCTRL.
 
-The iin node sits as low as 0.20 V at ss, 1.08 V, -40 C and the top current,
-where the P0a diode takes 0.88 V. The two sinks on iin (MN3 and MNO) are
-therefore made of wide units at about 2 uA each, near weak inversion, with a
-VDSAT near 0.1 V at that corner. The IREF mirror unit is w=2 um, l=1 um, and
-the output unit w=1 um, l=0.5 um. MN1 has 2.1 um2 of gate, MNR 8.3 um2 and MN2
-and MN3 10 um2 each.
+The kit's NMOS near weak inversion gains about 15% of current for 0.25 V of
+drain voltage at any length from 0.5 to 4 um, and the iin node sits between
+0.20 V (ss, 1.08 V, -40 C, top current) and 0.45 V (ss, 1.32 V). Every
+mirror is therefore a self-cascode. Each unit sits under a top device on the
+same gate with four to eight times its W/L, so the unit's drain is held at
+a low node of 0.06 to 0.12 V on both the diode and the output side. The
+IREF mirror unit is w=2 um, l=1 um under a w=8 um, l=0.5 um top device, and
+the fold's output unit w=1 um, l=0.5 um under w=4 um, l=0.5 um. The PMOS
+mirror MP1/MP2 that feeds VREF is built the same way, so VREF no longer
+rises with VDD. MN1 has 2.1 um2 of gate, MNR 8.3 um2, MN2 10 um2 and MN3
+12 um2.
 
 The bias must settle soon after power-up. VREF has no filter capacitor, and
 a start-up kick charges the IREF node. The supply ramp couples node KICK high
@@ -54,21 +59,16 @@ Each figure is set by a count of units, as given in the following table.
 ===================  ========================================  ========  =================
 Figure               Set by                                    Count     Step
 ===================  ========================================  ========  =================
-Floor                MN3 units against 5 in MN2                5         2.4 uA (tt)
-Top above floor      MNT units x MPB/MPA x MNO units           2, 1/2,   2.2 uA a MNO unit
-                                                               17        (tt)
+Floor                MN3 units against 5 in MN2                6         2 uA
+Top above floor      MNT units x MPB/MPA x MNO units           2, 1/2,   2 uA a MNO unit
+                                                               19
 Turn-on and top      RREF segments, w=0.5 um, l=10 um          17        about 25 mV (tt)
 Slope                length of R1 and RR, w=0.5 um             20 um     none
 ===================  ========================================  ========  =================
 
 VREF is driven from one MN4 unit (2 uA) through the PMOS mirror MP1/MP2 at a
-ratio of 2:4. The nominal 4 uA is near 5 uA because the drain of MN4 sits at
-PGATE, well above the IREF diode, and the weak-inversion drain-induced
-barrier lowering of the kit's NMOS adds 20% to 30% there.
-
-The floor and top counts are trimmed on the P0a stand-in of the testbench at
-tt. With the iin node held at 0.20 V instead, the floor falls by about 23%
-and the top by about 13% at tt (section 3.1).
+ratio of 2:5. With the iin node held at 0.20 V instead of the P0a stand-in,
+the floor falls by about 6% and the top by up to 4% (section 3.1).
 
 3. Results
 ==========
@@ -90,28 +90,29 @@ held currents and the output margins. V_on and V_top are the VCTRL values
 where IIN on the stand-in has risen 5% and 95% of the way from the floor
 (VCTRL = 0) to the top (VCTRL = VDD). The supply current counts the
 converter's own VDD branches and the 10 uA of IREF. The output margins are
-VDS less the model's VDSAT of MNO, MN3 and the tail units MNT at VCTRL = VDD,
-and the input margin is that of MN1 at VCTRL = 0.8 V. The results are given
+VDS less the model's VDSAT of the top devices of MNO, MN3 and the tail
+mirror MNT at VCTRL = VDD, and the input margin is that of MN1 at
+VCTRL = 0.8 V. The results are given
 in the following table.
 
 ======================  ======  ==========  ==========  =========  ====================
 Figure                  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot  Target
 ======================  ======  ==========  ==========  =========  ====================
-v_on_v (V)              0.364   0.360       0.423       0.312      0.37 tt, 0.31 min ff
-v_top_v (V)             0.764   0.629       0.804       0.740      0.78 max ss
-iin_floor_ua            12.0    10.4        11.9        12.3       12
-iin_top_ua              49.8    34.7        47.2        52.9       50
-iin_0v30_ua             12.3    10.5        11.9        13.9
-iin_0v80_ua             48.5    34.5        45.3        51.9
-gm_max_ua_v             126     108         137         120
-v_iin_top_v (V)         0.362   0.272       0.454       0.290
-held_floor_ua           9.2     8.5         8.5         9.9
-held_top_ua             43.4    32.2        37.7        49.2
-idd_0v80_ua             24.2    21.9        23.6        24.9       25 max
-sat_margin_v (MNO)      0.065   0.096       0.093       0.040      0.05 min ss_lv_cold
-floor_margin_v (MN3)    0.070   0.096       0.096       0.046      0.05 min ss_lv_cold
-tail_margin_v (MNT)     0.299   0.083       0.289       0.316
-input_margin_v (MN1)    0.224   0.132       0.365       0.098
+v_on_v (V)              0.368   0.404       0.419       0.321      0.37 tt, 0.31 min ff
+v_top_v (V)             0.699   0.675       0.708       0.688      0.78 max ss
+iin_floor_ua            12.4    12.0        12.4        12.6       12
+iin_top_ua              52.7    47.5        52.0        53.7       50
+iin_0v30_ua             12.7    12.1        12.4        13.9
+iin_0v80_ua             52.3    47.4        51.5        53.4
+gm_max_ua_v             146     150         164         136
+v_iin_top_v (V)         0.349   0.212       0.433       0.286
+held_floor_ua           11.7    11.5        11.5        12.0
+held_top_ua             51.1    47.4        50.2        52.6
+idd_0v80_ua             23.5    22.9        23.3        23.7       25 max
+sat_margin_v (MNO)      0.001   0.034       0.032       -0.026     0.05 min
+floor_margin_v (MN3)    0.007   0.048       0.048       -0.027     0.05 min
+tail_margin_v (MNT)     0.225   0.019       0.228       0.232      0.05 min
+input_margin_v (MN1)    0.224   0.130       0.364       0.100      0.05 min
 ======================  ======  ==========  ==========  =========  ====================
 
 3.2 Start-up
@@ -133,41 +134,38 @@ iin_final_ua in parentheses. The target is about 40 ns at every point.
 =========  ============  ============  ============  ============
 VCTRL      tt            ss_lv_cold    ss_hv_cold    ff_lv_hot
 =========  ============  ============  ============  ============
-0.30 V     47.8 (12.5)   14.4 (10.4)   11.4 (12.0)   31.9 (13.8)
-0.55 V     43.8 (33.3)   19.1 (28.9)   50.4 (27.8)   39.5 (38.3)
-0.80 V     15.2 (48.7)   18.7 (34.6)   17.2 (45.5)   13.2 (52.1)
+0.30 V     13.3 (12.7)   18.0 (12.1)   7.5 (12.4)    54.7 (14.2)
+0.55 V     71.4 (35.6)   55.6 (31.8)   77.7 (31.1)   71.4 (39.7)
+0.80 V     47.9 (52.5)   65.2 (47.5)   52.2 (51.7)   40.9 (53.6)
 =========  ============  ============  ============  ============
 
-At VCTRL 0.55 V the slow term is VREF, which overshoots by about 4% while
-PGATE comes up and then decays through the 90 kOhm string. At VCTRL 0.3 V at
-tt the current falls by 1.3% between 60 and 100 ns, which is the fold's gate
-node at a few tens of nA in MND. Every run took well under 5 s of CPU time.
+The slow term is the fold's gate node COPY. Its self-cascode top devices add
+gate area, and MPB charges it with 1 to 2 uA, so COPY takes 50 to 60 ns to
+reach its final value at VCTRL 0.55 V. Every run took well under 5 s of CPU
+time.
 
 4. Open points
 ==============
 
-The top current at ss_lv_cold is 34.7 uA against 50 uA. The kit's NMOS in
-weak inversion changes its current by roughly 15% for 0.25 V of drain
-voltage, nearly independent of length from 0.5 to 4 um. MNO then delivers
-about 15% under its count with iin at 0.27 V, and the tail units
-behind the cascode carry 3.5 uA instead of 4 because their drain sits near
-0.2 V against 0.39 V in the IREF diode. The same effect lowers the floor to
-10.4 uA at ss_lv_cold and moves both currents with the P0a voltage of the
-real bank. A diode with a series device (MN2 and MND drains near 0.2 V)
-would match the drain voltages and is the proposed next step.
+The top current spreads from 47.5 uA (ss_lv_cold) to 53.7 uA (ff_lv_hot),
+a ratio of 1.13 against the 5% aim. The remaining terms are the top
+devices' own output conductance, which still passes a few percent of the
+drain difference between diode and output, the tail mirror's output at
+0.16 V against 0.41 V in its diode at ss_lv_cold, and MPB/MPA, which runs
+from 0.51 to 0.53. A larger W/L ratio in the self-cascode narrows the
+spread (49.6 uA at ss_lv_cold and 53.5 uA at ff_lv_hot with a ratio of 12,
+in a DC run made outside the project) but raises the low node and costs
+output headroom.
 
-V_top at ss_hv_cold is 0.804 V against 0.78 V. MN4's drain sits at PGATE,
-which follows VDD, so VREF rises with VDD, and the tail units creep as the
-cascode gate moves up with it. V_on at tt (0.364 V) sits just under 0.37 V,
-and one more RREF segment would lift ss_hv_cold further.
+The MNO and MN3 margins with iin held at 0.20 V are under 50 mV at every
+corner, and negative at ff_lv_hot. The held currents stay within 4% of the
+stand-in's, so the outputs are not yet collapsed at 0.20 V, but the model's
+VDSAT of the top device plus the low node exceeds 0.15 V. The tail
+cascode's margin at ss_lv_cold (0.019 V) was 0.066 V with MNC at w=40 um,
+which in turn slowed PGATE at start-up.
 
-Start-up misses about 40 ns at tt (VCTRL 0.3 and 0.55 V) and at ss_hv_cold,
-VCTRL 0.55 V, by up to 10 ns.
+Start-up misses 40 ns at ten of twelve points (section 3.2).
 
-The output margins at ff_lv_hot (0.040 V for MNO, 0.046 V for MN3) are under
-50 mV with iin held at 0.20 V. At that corner the stand-in leaves iin at
-0.29 V at the top, a margin near 0.13 V.
-
-Not run: the bank netlist as the load (it was being changed), noise,
-mismatch, the crossings of the architecture's section 8, the low range and
-start-up with a slow supply ramp.
+Not run: the bank netlist as the load, noise, mismatch, the crossings of
+the architecture's section 8, the low range and start-up with a slow supply
+ramp.

@@ -11,14 +11,18 @@
 * and leave it in triode. Its current is folded through MPA/MPB and MND
 * into the output mirror MNO.
 *
-* The iin node can sit as low as 0.20 V (P0a at 0.88 V, ss, 1.08 V, -40 C),
-* so the two sinks on it, MN3 and MNO, run near weak inversion at about
-* 2 uA a unit, with VDSAT near 0.1 V there.
+* The kit's NMOS near weak inversion gains about 15% of current for 0.25 V
+* of drain voltage, and the iin node sits anywhere from 0.20 to 0.45 V. Every
+* mirror is therefore a self-cascode: a unit (MN2, MND, ...) under a top
+* device (MN2C, MNDC, ...) of four to eight times its W/L on the same gate.
+* Each unit's drain sits at a low node (x2, xd, ...) of 0.06 to 0.12 V that
+* is set by the top device, so it barely follows the output's drain. Units
+* and top devices must keep one W/L ratio within a mirror.
 *
 * Trim counts (each a count of units):
-*   floor  = IREF x MN3 fingers / MN2 fingers      (5/5, 12 uA on the P0a stand-in)
-*   top    = floor + 2 uA x MNT fingers x MPB/MPA x MNO/MND
-*                                                  (2, 1/2, 17 -> +38 uA at tt)
+*   floor  = IREF x MN3 units / MN2 units          (6/5, 12 uA)
+*   top    = floor + 2 uA x MNT units x MPB/MPA x MNO/MND
+*                                                  (2, 1/2, 19 -> +38 uA)
 *   V_on   = number of RREF segments, about 25 mV each at typical
 
 .subckt vtoi vctrl iref iin vdd vss
@@ -26,10 +30,13 @@
 * ------------------------------------------------------------------------------
 * Reference mirror, floor
 * ------------------------------------------------------------------------------
-* NMOS unit w=2u l=1u carries 2 uA, VDSAT about 0.1 V at ss, -40 C
-xmn2      iref      iref   vss      vss  sg13_lv_nmos w=10u  l=1u   ng=5   ; IREF diode, 5 units, 10 um2
-xmn3      iin       iref   vss      vss  sg13_lv_nmos w=10u  l=1u   ng=5   ; floor, wide for a 0.2 V drain
-xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=2u   l=1u   ng=1   ; 2 uA into the PMOS mirror
+* NMOS unit w=2u l=1u at 2 uA, top device w=8u l=0.5u
+xmn2      x2        iref   vss      vss  sg13_lv_nmos w=10u  l=1u   ng=5   ; IREF diode, 5 units, 10 um2
+xmn2c     iref      iref   x2       vss  sg13_lv_nmos w=40u  l=0.5u ng=5
+xmn3      x3        iref   vss      vss  sg13_lv_nmos w=12u  l=1u   ng=6   ; floor, 6 units, 12 um2
+xmn3c     iin       iref   x3       vss  sg13_lv_nmos w=48u  l=0.5u ng=6
+xmn4      x4        iref   vss      vss  sg13_lv_nmos w=2u   l=1u   ng=1   ; 2 uA into the PMOS mirror
+xmn4c     pgate     iref   x4       vss  sg13_lv_nmos w=8u   l=0.5u ng=1
 
 * ------------------------------------------------------------------------------
 * Start-up kick
@@ -45,9 +52,12 @@ xms       kick      iref   vss      vss  sg13_lv_nmos w=8u   l=1u   ng=4   ; 4 m
 * ------------------------------------------------------------------------------
 * Turn-on reference
 * ------------------------------------------------------------------------------
-* PMOS finger w=1u l=0.5u at 1 uA
-xmp1      pgate     pgate  vdd      vdd  sg13_lv_pmos w=2u   l=0.5u ng=2   ; 2 uA diode, low VSG lifts PGATE
-xmp2      vref      pgate  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u ng=4   ; 2:4, MN4 runs high on DIBL
+* PMOS unit w=1u l=0.5u at 1 uA, top device w=4u l=0.5u. The self-cascode
+* holds MP2's drain near MP1's, so VREF no longer rises with VDD.
+xmp1      y1        pgate  vdd      vdd  sg13_lv_pmos w=2u   l=0.5u ng=2   ; 2 uA diode
+xmp1c     pgate     pgate  y1       vdd  sg13_lv_pmos w=8u   l=0.5u ng=2
+xmp2      y2        pgate  vdd      vdd  sg13_lv_pmos w=5u   l=0.5u ng=5   ; 5 uA into RREF
+xmp2c     vref      pgate  y2       vdd  sg13_lv_pmos w=20u  l=0.5u ng=5
 
 * 17 segments of 5.3 kOhm
 xrref1    vref      vr1    vss  rppd w=0.5u l=10u b=0
@@ -82,12 +92,12 @@ xmnr      loadr     vref   sourcer  vss  sg13_lv_nmos w=10.4u l=0.8u ng=4  ; 4 x
 xr1       source1   tail   vss  rppd w=0.5u l=20u b=0                      ; 10.5 kOhm sets the slope
 xrr       sourcer   tail   vss  rppd w=0.5u l=20u b=0
 
-* The tail node follows VCTRL up to 0.75 V. The cascode holds the tail
-* units' drain once the pair has switched, so the top current does not creep
-* with VCTRL. It is gated from PGATE because the IREF gate voltage, near 0.39 V
-* at ss, -40 C, left the units in triode.
-xmnc      tail      pgate  tail_low vss  sg13_lv_nmos w=10u  l=0.5u ng=2   ; W/L 20, triode below the switch point
-xmnt      tail_low  iref   vss      vss  sg13_lv_nmos w=4u   l=1u   ng=2   ; bound 4 uA, 2 units
+* The tail node follows VCTRL up to 0.75 V. MNC holds the tail mirror's
+* output once the pair has switched, so the top current does not creep with
+* VCTRL. It is gated from PGATE because the IREF gate voltage is too low.
+xmnc      tail      pgate  tail_low vss  sg13_lv_nmos w=10u  l=0.5u ng=2   ; W/L 20, small gate on PGATE for start-up
+xmnt      xt        iref   vss      vss  sg13_lv_nmos w=4u   l=1u   ng=2   ; bound 4 uA, 2 units
+xmntc     tail_low  iref   xt       vss  sg13_lv_nmos w=16u  l=0.5u ng=2
 
 * ------------------------------------------------------------------------------
 * Fold and output
@@ -95,8 +105,13 @@ xmnt      tail_low  iref   vss      vss  sg13_lv_nmos w=4u   l=1u   ng=2   ; bou
 xmpa      load1     load1  vdd      vdd  sg13_lv_pmos w=8u   l=0.5u ng=2   ; W/L 16, low VSG keeps MN1 saturated
 xmpr      loadr     loadr  vdd      vdd  sg13_lv_pmos w=8u   l=0.5u ng=2   ; matches MN1 drain voltage
 xmpb      copy      load1  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u ng=1   ; half of MN1 current, saves 2 uA
-xmnd      copy      copy   vss      vss  sg13_lv_nmos w=1u   l=0.5u ng=1   ; output unit, 2 uA at the top
-xmno      iin       copy   vss      vss  sg13_lv_nmos w=17u  l=0.5u ng=17  ; 17 units, wide for a 0.2 V drain
+
+* NMOS unit w=1u l=0.5u at 2 uA, top device w=4u l=0.5u. The ratio is 4
+* here, not 8, to keep XO low for headroom on iin.
+xmnd      xd        copy   vss      vss  sg13_lv_nmos w=1u   l=0.5u ng=1   ; output diode, 1 unit
+xmndc     copy      copy   xd       vss  sg13_lv_nmos w=4u   l=0.5u ng=1
+xmno      xo        copy   vss      vss  sg13_lv_nmos w=19u  l=0.5u ng=19  ; 19 units
+xmnoc     iin       copy   xo       vss  sg13_lv_nmos w=76u  l=0.5u ng=19
 
 * ------------------------------------------------------------------------------
 * Wire loads, 0.2 fF/um
