@@ -3,7 +3,7 @@
 * ==============================================================================
 .param rng   = 1
 .param vctrl = 0.3
-.param tstart = 50n
+.param tstart = 80n
 .param tstep  = 24n
 
 .include stimulus.inc
@@ -21,7 +21,7 @@ xdut     vdd vddd 0 vctrl iref rng rstb ckout ckdiv2 gusring
 .option method=gear reltol=1e-4
 .control
 save v(ckout) v(vctrl_src)
-tran 2p 560n
+tran 2p 590n
 write run.raw v(ckout) v(vctrl_src)
 .endc
 .end

@@ -55,8 +55,8 @@ def startup():
     vddd = float(environment("VDDD"))
     data = rawfile.read(run_folder() / "run.raw", ["v(ckout)", "v(ckdiv2)"])
     end = data["time"][-1]
-    time, clock = measure.window(data["time"], data["v(ckout)"], 0.5 * end, end)
-    _, divided = measure.window(data["time"], data["v(ckdiv2)"], 0.5 * end, end)
+    time, clock = measure.window(data["time"], data["v(ckout)"], 0.6 * end, end)
+    _, divided = measure.window(data["time"], data["v(ckdiv2)"], 0.6 * end, end)
     emit("f_ghz", measure.frequency(time, clock, vdd / 2) / 1e9)
     emit("div_ratio", divide_ratio(time, clock, divided, vdd / 2, vddd / 2), 8)
 

@@ -93,9 +93,9 @@ class Point:
     def measure(self, path):
         data = rawfile.read(path, ["v(ckout)", "i(vsupply)", "i(vdigital)"])
         end = data["time"][-1]
-        time, clock = measure.window(data["time"], data["v(ckout)"], 0.5 * end, end)
-        _, supply = measure.window(data["time"], data["i(vsupply)"], 0.5 * end, end)
-        _, digital = measure.window(data["time"], data["i(vdigital)"], 0.5 * end, end)
+        time, clock = measure.window(data["time"], data["v(ckout)"], 0.6 * end, end)
+        _, supply = measure.window(data["time"], data["i(vsupply)"], 0.6 * end, end)
+        _, digital = measure.window(data["time"], data["i(vdigital)"], 0.6 * end, end)
         level = self.vdd / 2
         return {
             "f_hz": measure.frequency(time, clock, level),

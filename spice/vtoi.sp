@@ -22,7 +22,7 @@
 * Trim counts (each a count of units):
 *   floor  = IREF x MN3 units / MN2 units          (6/5, 12 uA)
 *   top    = floor + 2 uA x MNT units x MPB/MPA x MNO/MND
-*                                                  (2, 1/2, 19 -> +38 uA)
+*                                                  (2, 1, 19/2 -> +38 uA)
 *   V_on   = number of RREF segments, about 25 mV each at typical
 
 .subckt vtoi vctrl iref iin vdd vss
@@ -104,12 +104,12 @@ xmntc     tail_low  iref   xt       vss  sg13_lv_nmos w=16u  l=0.5u ng=2
 * ------------------------------------------------------------------------------
 xmpa      load1     load1  vdd      vdd  sg13_lv_pmos w=8u   l=0.5u ng=2   ; W/L 16, low VSG keeps MN1 saturated
 xmpr      loadr     loadr  vdd      vdd  sg13_lv_pmos w=8u   l=0.5u ng=2   ; matches MN1 drain voltage
-xmpb      copy      load1  vdd      vdd  sg13_lv_pmos w=4u   l=0.5u ng=1   ; half of MN1 current, saves 2 uA
+xmpb      copy      load1  vdd      vdd  sg13_lv_pmos w=8u   l=0.5u ng=2   ; all of MN1 current, to charge COPY fast
 
 * NMOS unit w=1u l=0.5u at 2 uA, top device w=4u l=0.5u. The ratio is 4
 * here, not 8, to keep XO low for headroom on iin.
-xmnd      xd        copy   vss      vss  sg13_lv_nmos w=1u   l=0.5u ng=1   ; output diode, 1 unit
-xmndc     copy      copy   xd       vss  sg13_lv_nmos w=4u   l=0.5u ng=1
+xmnd      xd        copy   vss      vss  sg13_lv_nmos w=2u   l=0.5u ng=2   ; output diode, 2 units
+xmndc     copy      copy   xd       vss  sg13_lv_nmos w=8u   l=0.5u ng=2
 xmno      xo        copy   vss      vss  sg13_lv_nmos w=19u  l=0.5u ng=19  ; 19 units
 xmnoc     iin       copy   xo       vss  sg13_lv_nmos w=76u  l=0.5u ng=19
 
