@@ -6,7 +6,7 @@
 
 .param rng=1
 .param tramp=2n
-.param itrip=100u
+.param itrip=50u
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -22,12 +22,14 @@ rrng  rng_src  rng  10k
 * IIN program in uA, sunk from pin iin
 * ------------------------------------------------------------------------------
 * The sink gives way below 0.1 V on iin, so the ramp never drives the pin negative.
-vprog  prog  0  pwl(0      0    {tramp} 25
-+                   16n    25   16.05n  40
-+                   23n    40   23.05n  60
-+                   30n    60   30.05n  80
-+                   37n    80   37.05n  100
-+                   44n    100  44.05n  125)
+* The first window opens late, because VBN settles slowly at 8 uA.
+vprog  prog  0  pwl(0      0    {tramp} 8
++                   34n    8    34.05n  12
++                   43.5n  12   43.55n  20
++                   50n    20   50.05n  30
++                   56.5n  30   56.55n  40
++                   63n    40   63.05n  50
++                   69.5n  50   69.55n  60)
 bsink  iin  0  i = 1e-6*v(prog)*tanh(max(v(iin), 0)/0.05)
 
 * ------------------------------------------------------------------------------
@@ -69,19 +71,19 @@ xtcs   intr   outc  iinc        vddc  vss  stage_cs
 
 .control
 save v(n2) i(vdd) v(vdd) v(iin) i(vddb) i(vforc) v(outi) v(outc)
-tran 2p 51n
+tran 2p 76n
 meas tran vsup find v(vdd) at=20n
 let vmid = 0.5*vsup
 
 * ------------------------------------------------------------------------------
 * Frequency, k and VDD current at each IIN step
 * ------------------------------------------------------------------------------
-* The first step is long because the low range runs near 0.25 GHz there.
-compose tstart values 6n  18n 25n 32n 39n 46n
-compose tstop  values 16n 23n 30n 37n 44n 51n
-compose level  values 25 40 60 80 100 125
+* The first two steps are long because the low range runs near 0.3 GHz there.
+compose tstart values 22n 35.5n 45n 51.5n 58n 64.5n 71n
+compose tstop  values 34n 43.5n 50n 56.5n 63n 69.5n 76n
+compose level  values 8   12    20  30    40  50    60
 let j = 0
-foreach step 025 040 060 080 100 125
+foreach step 08 12 20 30 40 50 60
   let ta = tstart[j]
   let tb = tstop[j]
   let iin_ua = level[j]
@@ -112,10 +114,10 @@ end
 set vmid_s = "$&vmid"
 set vsup_s = "$&vsup"
 
-dc isnk 20u 200u 5u
-meas dc im_bank find i(vddb) at=100u
-let inbranch_ua = -1e6*im_bank - 100
-echo "in_branch_100_ua = $&inbranch_ua"
+dc isnk 10u 80u 5u
+meas dc im_bank find i(vddb) at=50u
+let inbranch_ua = -1e6*im_bank - 50
+echo "n_branch_50_ua = $&inbranch_ua"
 
 dc vforc 0 1.35 2m
 meas dc im_load find i(vforc) at=$vmid_s

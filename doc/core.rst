@@ -27,37 +27,43 @@ vdd    supply     1.08 to 1.32 V
 vss    ground
 =====  =========  ==================================================
 
-The bank's own pins are ``iin rng vbp vbn vdd vss``. Pins iin and vbp are
+The bank's own pins are ``iin rng vbp vbn vdd vss`` and the ring's are
+``n1 n2 n3 n4 n5 fb vbp vbn vdd vss``. Pin fb is the gate of CS1 at the far
+end of the feedback wire from node 5. vco_core gives n5 to both pins, and a
+loop-gain bench can put its probe between them. Pins iin and vbp are
 one net, and a parent must join them (vco_core does). The input branch is
 complete on iin alone, so the bank still loads the converter correctly with
 vbp left open.
 
-The device sizes are given in the following table. P0a, P1 and the
-inverter stages' PMOS sources share L = 0.25 um, so their ratios hold at
-every corner. The stage sources are 0.94 um2 (loads) and larger, below the
-2 um2 of the gusring architecture, section 7. Five independent sources
-average out, and at 0.3 V overdrive 0.5 um2 gives about 2% current sigma per
-source and under 1% in frequency.
+P0a is small and runs at high overdrive, so the stages get a large mirror
+gain and IIN stays small. VSG of P0a may reach 0.88 V at ss_lv_cold and the
+50 uA top. Every PMOS mirror device has L = 0.18 um and every NMOS mirror
+device L = 0.25 um, so the ratios hold at every corner. The device sizes
+are given in the following table.
 
-=========  ==========================  ==================  ==========
-Device     Role                        W / L (um)          Gate um2
-=========  ==========================  ==================  ==========
-P0a        IIN diode                   8 / 0.25, ng=4      2.0
-P0b        range switch, 1.25 of P0a   10 / 0.25, ng=5     2.5
-P1         copy into N0, one finger    2 / 0.25            0.5
-N0         VBN diode                   2 / 0.5             1.0
-CS load    72 uA at IIN 100 uA         5.2 / 0.18, ng=2    0.94
-CS input   NMOS                        1.1 / 0.13          0.14
-CSI PMOS   source, 4 times P0a         32 / 0.25, ng=4     8.0
-CSI NMOS   source, 20 times N0         40 / 0.5, ng=4      20
-CSI pair   input inverter              1.2 / 0.13 (ng=2), 0.7 / 0.13
-=========  ==========================  ==================  ==========
+=========  ===========================  ==================  ========
+Device     Role                         W / L (um)          Gate um2
+=========  ===========================  ==================  ========
+P0a        IIN diode                    1.3 / 0.18          0.23
+P0b        range switch, 1.23 of P0a    1.6 / 0.18          0.29
+P1         copy into N0, 0.15 of P0a    0.2 / 0.18          0.04
+N0         VBN diode                    0.3 / 0.25          0.08
+CS load    2.6 times P0a                3.4 / 0.18, ng=2    0.61
+CS input   NMOS                         1.8 / 0.13          0.23
+CSI PMOS   source, 15 times P0a         20 / 0.18, ng=2     3.6
+CSI NMOS   source, 40 times N0          12 / 0.25, ng=4     3.0
+CSI PMOS   inverter pair                2.4 / 0.13, ng=2    0.31
+CSI NMOS   inverter pair                1.0 / 0.18          0.18
+=========  ===========================  ==================  ========
 
-The inverter stages' sources are wide because their drains sit on the
-internal nodes, which act as charge reservoirs, so their width adds no
-ring-node capacitance. The NMOS devices that run at low gate drive are
-0.5 um long, because short NMOS devices have a much higher threshold at
--40 C in this kit.
+Every stage source is at least 0.5 um2. The five sources average out, and
+at 0.4 V overdrive 0.5 um2 gives under 1% of frequency spread. P0a is far
+below the 5 um2 of the gusring architecture, section 7, so its offset
+against the stage sources is a larger share of the mismatch budget than
+planned. The inverter stages' sources are wide because their drains sit on
+the internal nodes, which act as charge reservoirs. The inverter pair's
+NMOS is 0.18 um long, because a 0.13 um NMOS carries much less current
+at -40 C and low gate drive in this kit.
 
 2. Wire loads
 =============
@@ -88,70 +94,78 @@ nodes 2 and 4 for them.
 ========
 
 bench/ring.sp drives vco_core from a current sink on iin that ramps with the
-supply, and steps IIN through 25, 40, 60, 80, 100 and 125 uA in one
-transient of 51 ns. RNG comes from a static source through 10 kOhm. Nodes 2
-and 4 carry the buffer's first inverter (0.5 um NMOS, 1.0 um PMOS) and a
-3 fF second-stage load. For each step the deck prints the frequency of node
-2, k = f/IIN, the VDD current (IIN included) and VSG of P0. Separate DC
-copies of the bank and of each stage, at IIN = 100 uA, give the trip points
-of section 5. Each run took about 17 CPU seconds. The figures below were
-made by
+supply. The ring starts at 8 uA, and IIN then steps through 12, 20, 30, 40,
+50 and 60 uA in one transient of 76 ns. RNG comes from a static source
+through 10 kOhm. Nodes 2 and 4 carry the buffer's first inverter (0.5 um
+NMOS, 1.0 um PMOS) and a 3 fF second-stage load. For each step the deck
+prints the frequency of node 2, the VDD current (IIN included) and VSG of
+P0. Separate DC copies of the bank and of each stage at IIN = 50 uA give
+the N branch current and the trip points of section 5. Each run took about
+27 CPU seconds. The figures below were made by
 
-    signoff sim bench/core.toml ring --corner CORNER --at rng=RNG
+    signoff sim bench/core.toml ring --corner CORNER --at rng=RNG --out DIR
 
-with CORNER in tt, ss_lv_cold, ss_hv_cold and ff_lv_hot, and RNG 1 and 0.
-Every run started from the supply ramp with no initial condition.
+with CORNER in tt, ss_lv_cold, ss_hv_cold and ff_lv_hot, RNG 1 and 0, and
+one DIR per run. Every run started from the supply ramp with no initial
+condition.
 
 4. Frequency and current
 ========================
 
-The IIN range asked of the converter is a 25 uA floor and a 100 uA top.
-The high range (RNG = 1) is given in GHz in the following table.
+The IIN range asked of the converter is a 12 uA floor and a 50 uA top. The
+high range (RNG = 1) is given in GHz in the following table.
 
 ======  =====  ==========  ==========  =========
 IIN uA  tt     ss_lv_cold  ss_hv_cold  ff_lv_hot
 ======  =====  ==========  ==========  =========
-25      0.740  0.571       0.614       0.870
-40      1.063  0.826       0.918       1.214
-60      1.395  1.072       1.233       1.564
-80      1.659  1.245       1.494       1.830
-100     1.867  1.358       1.710       2.030
-125     2.066  1.431       1.929       2.206
+8       0.676  0.592       0.607       0.736
+12      0.919  0.831       0.858       0.989
+20      1.330  1.178       1.253       1.427
+30      1.752  1.502       1.658       1.861
+40      2.086  1.730       1.991       2.202
+50      2.356  1.887       2.266       2.465
+60      2.574  1.989       2.494       2.673
 ======  =====  ==========  ==========  =========
 
-The low range (RNG = 0) is given in GHz in the following table.
+The low range (RNG = 0) is given in GHz in the following table. At 8 uA
+the ring had not started by the end of the first window (34 ns) at either
+slow corner, which is marked as a dash.
 
 ======  =====  ==========  ==========  =========
 IIN uA  tt     ss_lv_cold  ss_hv_cold  ff_lv_hot
 ======  =====  ==========  ==========  =========
-25      0.355  0.224       0.237       0.460
-40      0.578  0.447       0.473       0.680
-60      0.791  0.609       0.667       0.917
-80      0.977  0.755       0.837       1.120
-100     1.142  0.883       0.991       1.298
-125     1.325  1.019       1.164       1.491
+8       0.304  -           -           0.374
+12      0.474  0.329       0.372       0.524
+20      0.725  0.632       0.648       0.794
+30      1.001  0.895       0.930       1.083
+40      1.241  1.100       1.161       1.336
+50      1.451  1.269       1.362       1.556
+60      1.639  1.413       1.544       1.751
 ======  =====  ==========  ==========  =========
 
-The high-to-low ratio at the 100 uA top is 1.63 at tt, 1.54 at ss_lv_cold,
-1.73 at ss_hv_cold and 1.56 at ff_lv_hot.
+The high-to-low ratio at the 50 uA top is 1.62 at tt, 1.49 at ss_lv_cold,
+1.66 at ss_hv_cold and 1.58 at ff_lv_hot.
 
 The VDD current of the core, IIN included, is given in uA in the following
-table for the high range. The P1 and N0 branch draws 25 uA at IIN 100 uA
-(tt, high range) and 12 uA in the low range.
+table for the high range.
 
 ======  ===  ==========  ==========  =========
 IIN uA  tt   ss_lv_cold  ss_hv_cold  ff_lv_hot
 ======  ===  ==========  ==========  =========
-25      110  87          99          119
-40      177  143         164         178
-60      245  202         236         248
-80      317  264         301         316
-100     381  318         367         380
-125     454  384         449         457
+8       102  84          97          102
+12      138  119         142         139
+20      207  185         217         210
+30      292  254         299         293
+40      379  320         383         367
+50      447  385         461         434
+60      509  436         530         502
 ======  ===  ==========  ==========  =========
 
-At tt in the high range, 1.8 GHz is reached at about 94 uA, where the core
-draws about 360 uA. VSG of P0a at the 100 uA top is 0.716 V at ss_lv_cold.
+At tt in the high range, 1.8 GHz is reached at about 31 uA, where the core
+draws about 305 uA. The P1 and N0 branch draws 7.9 uA at IIN 50 uA (tt,
+high range), 7.0 uA at ss_lv_cold and 8.6 uA at ff_lv_hot, and 2.9 to
+4.0 uA in the low range. VSG of P0a at the 50 uA top is 0.864 V at
+ss_lv_cold.
 
 5. Trip points
 ==============
@@ -159,35 +173,40 @@ draws about 360 uA. VSG of P0a at the 100 uA top is 0.716 V at ss_lv_cold.
 The load is taken to leave saturation where its current, with the input
 off, has fallen 5% below its value at mid-supply. The trip points are the
 inputs at which a stage's output crosses mid-supply. The figures at
-IIN = 100 uA in the high range are given in volts in the following table.
+IIN = 50 uA in the high range are given in volts in the following table.
 The margin is the saturation edge less 0.1 V less the inverter trip point,
 and must not be negative.
 
 ==========  ========  =========  ========  ========  ========
 Corner      Load Vov  Sat. edge  CSI trip  CS trip   Margin
 ==========  ========  =========  ========  ========  ========
-tt          0.445     0.755      0.608     0.770     0.047
-ss_lv_cold  0.411     0.669      0.541     0.836     0.028
-ss_hv_cold  0.505     0.815      0.664     0.836     0.051
-ff_lv_hot   0.396     0.684      0.555     0.702     0.029
+tt          0.454     0.746      0.604     0.749     0.042
+ss_lv_cold  0.416     0.664      0.526     0.827     0.038
+ss_hv_cold  0.493     0.827      0.656     0.826     0.071
+ff_lv_hot   0.416     0.664      0.558     0.672     0.006
 ==========  ========  =========  ========  ========  ========
 
-The inverter stages meet the rule at every corner, and the low-range margin
-at ss_lv_cold is 0.011 V. The common-source input still trips above the
-load's saturation edge.
+The inverter stages meet the rule at every corner. In the low range the
+margins are 0.053 V (tt), 0.046 V (ss_lv_cold), 0.065 V (ss_hv_cold) and
+0.026 V (ff_lv_hot). The common-source input still trips above the load's
+saturation edge at the slow corners.
 
 6. Against the plan
 ===================
 
-The first cut missed its frequency plan (1.10 GHz at 125 uA, tt), as the
-failure note on ring speed records. The second cut runs faster per unit
-current but still misses. At the 100 uA top it reaches 1.36 GHz at
-ss_lv_cold against 1.85 to 1.90 GHz, and 1.71 GHz at ss_hv_cold against
-1.8 GHz. The low range at the top is below 1.05 GHz at both slow corners
-(0.88 and 0.99 GHz). At the 25 uA floor at ff_lv_hot the high range runs at
-0.870 GHz against 0.85 GHz and the low range at 0.460 GHz against 0.45 GHz.
-At tt the core draws about 360 uA at 1.8 GHz against about 260 uA. The
-reasons are in the failure note on the slow-corner speed limit.
+The second cut missed the slow corner, as the failure note on the
+slow-corner speed limit records. This cut uses the VSG headroom of 0.88 V
+at ss_lv_cold and meets the speed plan. At the 50 uA top the high range
+runs at 1.887 GHz at ss_lv_cold (1.85 to 1.90 GHz asked), 2.266 GHz at
+ss_hv_cold, 2.356 GHz at tt and 2.465 GHz at ff_lv_hot. The low range is
+above 1.08 GHz at every corner, and the ratio is at most 1.66.
+
+Two targets are missed, as the failure note on power and floor records.
+At tt the core draws about 305 uA at 1.8 GHz against 280 uA. At the 12 uA
+floor at ff_lv_hot the ring runs at 0.989 GHz in the high range and
+0.524 GHz in the low range, against 0.80 and 0.43 GHz. A floor near 9 uA
+would fit both at that corner.
 
 Not run: the crossings of the gusring architecture, section 8, mismatch,
-and the ring inside the macro with the real buffer.
+the loop-gain bench, start-up inside the macro, and the ring with the real
+buffer.

@@ -11,10 +11,10 @@
 * ------------------------------------------------------------------------------
 * Input diode and range switch
 * ------------------------------------------------------------------------------
-* P0a and P0b share a 2 um finger, so the range ratio is a count of fingers.
-* P0a has the inverter sources' length, so their ratio holds at every corner.
-xp0a  iin  iin   vdd  vdd  sg13_lv_pmos  w=8u   l=0.25u  ng=4   $ VSG 0.72 V at the 100 uA top, slow and cold
-xp0b  iin  gate  vdd  vdd  sg13_lv_pmos  w=10u  l=0.25u  ng=5   $ 1.25 of P0a, the ring is sublinear in current
+* P0a is small and runs at high overdrive, so the stages get a large mirror
+* gain. Every PMOS mirror has L = 0.18 um, so the ratios hold at every corner.
+xp0a  iin  iin   vdd  vdd  sg13_lv_pmos  w=1.3u  l=0.18u  ng=1   $ VSG 0.86 V at the 50 uA top, slow and cold
+xp0b  iin  gate  vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.18u  ng=1   $ 1.23 of P0a, the ring is sublinear in current
 
 * RNG inverter
 xmi_n  rngb  rng  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
@@ -31,14 +31,14 @@ xmh_p  gate  rngb  vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 * N branch
 * ------------------------------------------------------------------------------
-xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=2u  l=0.25u  ng=1   $ one P0a finger, a quarter of IIN
-xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=2u  l=0.5u   ng=1   $ 1/20 of each inverter stage's source
+xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=0.2u  l=0.18u  ng=1   $ 0.15 of IIN, 8 uA at the top
+xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=0.3u  l=0.25u  ng=1   $ 1/40 of each inverter stage's source
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-xcw_iin   iin   vss  cparasitic  c=3f     $ 15 um across the P0 fingers
-xcw_gate  gate  vss  cparasitic  c=2f     $ 10 um along P0b
+xcw_iin   iin   vss  cparasitic  c=2f     $ 10 um across P0 and P1
+xcw_gate  gate  vss  cparasitic  c=1.5f   $ 7.5 um along P0b
 xcw_rngb  rngb  vss  cparasitic  c=1f     $ 5 um to the switches
 xcw_vbn   vbn   vss  cparasitic  c=1f     $ 5 um from P1 to N0
 

@@ -2,17 +2,19 @@
 * ring.sp - five-stage hybrid ring with row dummies
 * ==============================================================================
 * Wire loads follow the row order 1, 5, 2, 4, 3 at a 4 um stage pitch, with a
-* dummy stage at each end.
+* dummy stage at each end. Pin fb is the gate of CS1, the far end of the
+* feedback wire from node 5, so a probe can break the loop there. The wire
+* load of that run is on n5.
 
 .include stage_cs.sp
 .include stage_csi.sp
 
-.subckt ring n1 n2 n3 n4 n5 vbp vbn vdd vss
+.subckt ring n1 n2 n3 n4 n5 fb vbp vbn vdd vss
 
 * ------------------------------------------------------------------------------
 * Stages
 * ------------------------------------------------------------------------------
-xcs1   n5  n1  vbp       vdd  vss  stage_cs
+xcs1   fb  n1  vbp       vdd  vss  stage_cs
 xcsi2  n1  n2  vbp  vbn  vdd  vss  stage_csi
 xcs3   n2  n3  vbp       vdd  vss  stage_cs
 xcsi4  n3  n4  vbp  vbn  vdd  vss  stage_csi

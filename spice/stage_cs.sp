@@ -5,8 +5,11 @@
 
 .subckt stage_cs in out vbp vdd vss
 
+* Every stage source is at least 0.5 um2. The five stages' errors average out,
+* so this keeps their share of the frequency spread under 1%.
+
 * Input and load
-xmn  out  in   vss  vss  sg13_lv_nmos  w=1.1u  l=0.13u  ng=1   $ least gate load that still pulls down fast at full input
-xmp  out  vbp  vdd  vdd  sg13_lv_pmos  w=5.2u  l=0.18u  ng=2   $ 0.94 um2, 72 uA at the top, one shared drain keeps the node light
+xmn  out  in   vss  vss  sg13_lv_nmos  w=1.8u  l=0.13u  ng=1   $ pulls under the load at full input, light gate
+xmp  out  vbp  vdd  vdd  sg13_lv_pmos  w=3.4u  l=0.18u  ng=2   $ 2.6 times P0a, 0.61 um2 for matching
 
 .ends stage_cs

@@ -8,12 +8,12 @@
 * Sources
 * Both sources are wide on purpose. Their drains sit on the internal nodes, which
 * act as charge reservoirs, so the width costs no ring-node capacitance.
-xmps  top  vbp  vdd  vdd  sg13_lv_pmos  w=32u   l=0.25u  ng=4   $ four times the load per um, same L as P0a
-xmns  bot  vbn  vss  vss  sg13_lv_nmos  w=40u   l=0.5u   ng=4   $ 20 times N0, long for a low threshold when cold
+xmps  top  vbp  vdd  vdd  sg13_lv_pmos  w=20u   l=0.18u  ng=2   $ 15 times P0a, same L
+xmns  bot  vbn  vss  vss  sg13_lv_nmos  w=12u   l=0.25u  ng=4   $ 40 times N0, same L
 
 * Inverter pair
-xmpi  out  in   top  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=2   $ light gate load on the ring
-xmni  out  in   bot  vss  sg13_lv_nmos  w=0.7u  l=0.13u  ng=1   $ light gate load on the ring
+xmpi  out  in   top  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=2
+xmni  out  in   bot  vss  sg13_lv_nmos  w=1.0u  l=0.18u  ng=1   $ 0.18 um carries more than 0.13 um when cold
 
 * Wire loads
 xcw_top  top  vss  cparasitic  c=0.3f   $ 1.5 um inside the cell
