@@ -116,6 +116,10 @@ def tian_return_ratio(voltage_run, current_run):
     return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
+class NoCrossover(measure.MeasureError):
+    pass
+
+
 def phase_crossover(frequency, ratio):
     """|T| where the phase of T, zero at low frequency, reaches -180 degrees.
 
@@ -124,10 +128,10 @@ def phase_crossover(frequency, ratio):
     """
     phase = np.unwrap(np.angle(ratio))
     if abs(phase[0]) > np.pi / 2:
-        raise measure.MeasureError("loop is not negative feedback at the lowest frequency")
+        raise NoCrossover("loop is not negative feedback at the lowest frequency")
     crossing = np.nonzero((np.abs(phase[:-1]) < np.pi) & (np.abs(phase[1:]) >= np.pi))[0]
     if len(crossing) == 0:
-        raise measure.MeasureError("loop phase never turns through 180 degrees")
+        raise NoCrossover("loop phase never turns through 180 degrees")
     index = crossing[0]
     fraction = (np.pi - abs(phase[index])) / (abs(phase[index + 1]) - abs(phase[index]))
     magnitude = np.abs(ratio[index]) + fraction * (np.abs(ratio[index + 1]) - np.abs(ratio[index]))
@@ -141,7 +145,16 @@ def loopgain():
     current_run = rawfile.read(run_folder() / "probe_current.raw", names)
     frequency = np.real(voltage_run["frequency"])
     ratio = tian_return_ratio(voltage_run, current_run)
-    magnitude, crossover = phase_crossover(frequency, ratio)
+    try:
+        magnitude, crossover = phase_crossover(frequency, ratio)
+    except NoCrossover as error:
+        # A loop with no phase crossover, or a latch, has no oscillation
+        # condition at all, so the gain it offers there is taken as zero.
+        print(f"post: {error} between {frequency[0]:g} and {frequency[-1]:g} Hz; "
+              "the ring cannot oscillate from its DC point", file=sys.stderr)
+        emit("gain_vv", 0.0)
+        emit("gain_dc_vv", float(np.real(ratio[0])))
+        return
     emit("gain_vv", magnitude)
     emit("crossover_ghz", crossover / 1e9)
     emit("gain_dc_vv", float(np.abs(ratio[0])))

@@ -20,9 +20,9 @@
 * and top devices must keep one W/L ratio within a mirror.
 *
 * Trim counts (each a count of units):
-*   floor  = IREF x MN3 units / MN2 units          (6/5, 12 uA)
+*   floor  = IREF x MN3 units / MN2 units          (4/5, 8 uA)
 *   top    = floor + 2 uA x MNT units x MPB/MPA x MNO/MND
-*                                                  (2, 1, 19/2 -> +38 uA)
+*                                                  (2, 1, 21/2 -> +42 uA)
 *   V_on   = number of RREF segments, about 25 mV each at typical
 
 .subckt vtoi vctrl iref iin vdd vss
@@ -33,8 +33,8 @@
 * NMOS unit w=2u l=1u at 2 uA, top device w=8u l=0.5u
 xmn2      x2        iref   vss      vss  sg13_lv_nmos w=10u  l=1u   ng=5   ; IREF diode, 5 units, 10 um2
 xmn2c     iref      iref   x2       vss  sg13_lv_nmos w=40u  l=0.5u ng=5
-xmn3      x3        iref   vss      vss  sg13_lv_nmos w=12u  l=1u   ng=6   ; floor, 6 units, 12 um2
-xmn3c     iin       iref   x3       vss  sg13_lv_nmos w=48u  l=0.5u ng=6
+xmn3      x3        iref   vss      vss  sg13_lv_nmos w=8u   l=1u   ng=4   ; floor, 4 units, 8 um2, low enough for ff
+xmn3c     iin       iref   x3       vss  sg13_lv_nmos w=32u  l=0.5u ng=4
 xmn4      x4        iref   vss      vss  sg13_lv_nmos w=2u   l=1u   ng=1   ; 2 uA into the PMOS mirror
 xmn4c     pgate     iref   x4       vss  sg13_lv_nmos w=8u   l=0.5u ng=1
 
@@ -59,7 +59,7 @@ xmp1c     pgate     pgate  y1       vdd  sg13_lv_pmos w=8u   l=0.5u ng=2
 xmp2      y2        pgate  vdd      vdd  sg13_lv_pmos w=5u   l=0.5u ng=5   ; 5 uA into RREF
 xmp2c     vref      pgate  y2       vdd  sg13_lv_pmos w=20u  l=0.5u ng=5
 
-* 17 segments of 5.3 kOhm
+* 19 segments of 5.3 kOhm
 xrref1    vref      vr1    vss  rppd w=0.5u l=10u b=0
 xrref2    vr1       vr2    vss  rppd w=0.5u l=10u b=0
 xrref3    vr2       vr3    vss  rppd w=0.5u l=10u b=0
@@ -76,7 +76,9 @@ xrref13   vr12      vr13   vss  rppd w=0.5u l=10u b=0
 xrref14   vr13      vr14   vss  rppd w=0.5u l=10u b=0
 xrref15   vr14      vr15   vss  rppd w=0.5u l=10u b=0
 xrref16   vr15      vr16   vss  rppd w=0.5u l=10u b=0
-xrref17   vr16      vss    vss  rppd w=0.5u l=10u b=0
+xrref17   vr16      vr17   vss  rppd w=0.5u l=10u b=0
+xrref18   vr17      vr18   vss  rppd w=0.5u l=10u b=0
+xrref19   vr18      vss    vss  rppd w=0.5u l=10u b=0
 
 * VREF is left unfiltered. A filter capacitor slows start-up by tens of ns,
 * and the string's 40 nV/rtHz then reaches the pair input.
@@ -110,8 +112,8 @@ xmpb      copy      load1  vdd      vdd  sg13_lv_pmos w=8u   l=0.5u ng=2   ; all
 * here, not 8, to keep XO low for headroom on iin.
 xmnd      xd        copy   vss      vss  sg13_lv_nmos w=2u   l=0.5u ng=2   ; output diode, 2 units
 xmndc     copy      copy   xd       vss  sg13_lv_nmos w=8u   l=0.5u ng=2
-xmno      xo        copy   vss      vss  sg13_lv_nmos w=19u  l=0.5u ng=19  ; 19 units
-xmnoc     iin       copy   xo       vss  sg13_lv_nmos w=76u  l=0.5u ng=19
+xmno      xo        copy   vss      vss  sg13_lv_nmos w=21u  l=0.5u ng=21  ; 21 units
+xmnoc     iin       copy   xo       vss  sg13_lv_nmos w=84u  l=0.5u ng=21
 
 * ------------------------------------------------------------------------------
 * Wire loads, 0.2 fF/um

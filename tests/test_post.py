@@ -71,9 +71,9 @@ def test_weak_loop_reads_below_one():
 
 def test_loop_that_never_turns_fails():
     frequency = np.logspace(7, 8, 50)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(post.NoCrossover):
         post.phase_crossover(frequency, np.full(50, 5.0 + 0j))
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(post.NoCrossover, match="not negative feedback"):
         post.phase_crossover(frequency, np.full(50, -5.0 + 0j))
 
 
