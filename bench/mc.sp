@@ -3,7 +3,7 @@
 * ==============================================================================
 * vctrl is the Vctrl that the tune bench finds for 1.25 GHz in the high range at
 * the typical corner, held fixed for every sample.
-.param vctrl = 0.55
+.param vctrl = 0.506
 .param rng   = 1
 
 .include stimulus.inc
@@ -15,7 +15,7 @@ xdut     vdd vddd 0 vctrl iref rng rstb ckout ckdiv2 gusring
 .option method=gear reltol=1e-4
 .control
 save v(ckout) v(ckdiv2)
-tran 2p 100n
+tran 10p 100n
 write run.raw v(ckout) v(ckdiv2)
 .endc
 .end

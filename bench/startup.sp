@@ -13,7 +13,7 @@ xdut     vdd vddd 0 vctrl iref rng rstb ckout ckdiv2 gusring
 .option method=gear reltol=1e-4
 .control
 save v(ckout) v(ckdiv2)
-tran 2p 120n
+tran 10p 120n
 write run.raw v(ckout) v(ckdiv2)
 .endc
 .end

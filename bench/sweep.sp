@@ -21,7 +21,7 @@ xdut     vdd vddd 0 vctrl iref rng rstb ckout ckdiv2 gusring
 .option method=gear reltol=1e-4
 .control
 save v(ckout) v(vctrl_src)
-tran 2p 590n
+tran 10p 590n
 write run.raw v(ckout) v(vctrl_src)
 .endc
 .end

@@ -13,7 +13,7 @@ xdut     vdd vddd 0 vctrl iref rng rstb ckout ckdiv2 gusring
 .option method=gear reltol=1e-4
 .control
 save v(ckout) i(vsupply) i(vdigital)
-tran 2p 100n
+tran 10p 100n
 write run.raw v(ckout) i(vsupply) i(vdigital)
 .endc
 .end

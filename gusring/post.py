@@ -19,6 +19,7 @@ from gusring import measure, rawfile
 
 BANDS_HZ = {0: (0.5e9, 1.05e9), 1: (0.95e9, 1.8e9)}
 SWEEP_STEP_V = 0.025
+SWEEP_FIRST_V = 0.3
 
 
 def environment(name):
@@ -68,7 +69,8 @@ def sweep_table(time, clock, control, vdd, settle=0.5):
     """(Vctrl, frequency) for each plateau of the stepped control source."""
     levels = np.round(control / SWEEP_STEP_V) * SWEEP_STEP_V
     table = []
-    for level in np.unique(levels):
+    # the supply ramp passes through the levels below the first plateau
+    for level in np.unique(levels[levels >= SWEEP_FIRST_V - 1e-6]):
         inside = np.nonzero(np.isclose(levels, level) & np.isclose(control, level, atol=1e-4))[0]
         if len(inside) < 4:
             continue
