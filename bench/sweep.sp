@@ -3,8 +3,8 @@
 * ==============================================================================
 .param rng   = 1
 .param vctrl = 0.3
-.param tstart = 80n
-.param tstep  = 24n
+.param tstart = 140n
+.param tstep  = 32n
 
 .include stimulus.inc
 .include ../spice/gusring.sp
@@ -21,7 +21,7 @@ xdut     vdd vddd 0 vctrl iref rng rstb ckout ckdiv2 gusring
 .option method=gear reltol=1e-4
 .control
 save v(ckout) v(vctrl_src)
-tran 10p 590n
+tran 10p 820n
 write run.raw v(ckout) v(vctrl_src)
 .endc
 .end

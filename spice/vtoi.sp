@@ -22,7 +22,7 @@
 * Trim counts (each a count of units):
 *   floor  = IREF x MN3 units / MN2 units          (4/5, 8 uA)
 *   top    = floor + 2 uA x MNT units x MPB/MPA x MNO/MND
-*                                                  (2, 1, 21/2 -> +42 uA)
+*                                                  (2, 1, 22/2 -> +44 uA)
 *   V_on   = number of RREF segments, about 25 mV each at typical
 
 .subckt vtoi vctrl iref iin vdd vss
@@ -112,8 +112,8 @@ xmpb      copy      load1  vdd      vdd  sg13_lv_pmos w=8u   l=0.5u ng=2   ; all
 * here, not 8, to keep XO low for headroom on iin.
 xmnd      xd        copy   vss      vss  sg13_lv_nmos w=2u   l=0.5u ng=2   ; output diode, 2 units
 xmndc     copy      copy   xd       vss  sg13_lv_nmos w=8u   l=0.5u ng=2
-xmno      xo        copy   vss      vss  sg13_lv_nmos w=21u  l=0.5u ng=21  ; 21 units
-xmnoc     iin       copy   xo       vss  sg13_lv_nmos w=84u  l=0.5u ng=21
+xmno      xo        copy   vss      vss  sg13_lv_nmos w=22u  l=0.5u ng=22  ; 22 units, 1.8 GHz at ss_lv_cold
+xmnoc     iin       copy   xo       vss  sg13_lv_nmos w=88u  l=0.5u ng=22
 
 * ------------------------------------------------------------------------------
 * Wire loads, 0.2 fF/um
