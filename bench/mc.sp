@@ -3,7 +3,7 @@
 * ==============================================================================
 * vctrl is the Vctrl that the tune bench finds for 1.25 GHz in the high range at
 * the typical corner, held fixed for every sample.
-.param vctrl = 0.506
+.param vctrl = 0.5035
 .param rng   = 1
 
 .include stimulus.inc

@@ -68,8 +68,7 @@ Slope                length of R1 and RR, w=0.5 um             20 um     none
 
 The floor was cut from 12 to 8 uA and MNO raised from 19 to 22 units, so
 that the floor frequency at ff_lv_hot stays under the specification's limits
-at 0.3 V, and the top at ss_lv_cold reaches the band's 1.8 GHz. The DC
-tables of section 3 were run with 21 MNO units. Two RREF segments were added to move V_on and V_top up by about
+at 0.3 V, and the top at ss_lv_cold reaches the band's 1.8 GHz. Two RREF segments were added to move V_on and V_top up by about
 50 mV, which puts 1.25 GHz near VCTRL 0.5 V at tt in the macro.
 
 VREF is driven from one MN4 unit (2 uA) through the PMOS mirror MP1/MP2 at a
@@ -107,13 +106,13 @@ Figure                  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot  Target
 v_on_v (V)              0.421   0.457       0.475       0.369      0.31 min ff
 v_top_v (V)             0.748   0.732       0.758       0.734      0.78 max ss
 iin_floor_ua            8.3     8.1         8.3         8.5        8
-iin_top_ua              52.9    47.4        52.2        54.1       50
-iin_0v30_ua             8.4     8.1         8.3         8.9
-iin_0v80_ua             52.2    47.2        51.3        53.5
-gm_max_ua_v             162     164         181         151
-v_iin_top_v (V)         0.348   0.213       0.432       0.285
+iin_top_ua              55.0    49.3        54.2        56.1       50
+iin_0v30_ua             8.4     8.1         8.3         9.0
+iin_0v80_ua             54.2    49.0        53.3        55.5
+gm_max_ua_v             170     172         189         158
+v_iin_top_v (V)         0.339   0.205       0.424       0.275
 held_floor_ua           7.8     7.7         7.7         8.0
-held_top_ua             51.4    47.3        50.4        52.9
+held_top_ua             53.4    49.2        52.4        55.0
 idd_0v80_ua             25.6    24.8        25.4        25.9       25 max
 sat_margin_v (MNO)      0.001   0.034       0.032       -0.026     0.05 min
 floor_margin_v (MN3)    0.007   0.048       0.048       -0.027     0.05 min

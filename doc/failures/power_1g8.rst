@@ -1,0 +1,25 @@
+=====================================
+VDD power at 1.8 GHz over 500 uW
+=====================================
+
+What failed
+-----------
+The tune testbench at tt, high range, 1.8 GHz gives 516.5 uW from VDD,
+against the specification's 500 uW. The divider's VDDD power is reported
+beside it and is not part of the figure. The run was the tune testbench of
+signoff/gusring.toml in `signoff run`.
+
+Cause
+-----
+The core draws about 305 uA at 1.8 GHz (its ring-only testbench reached
+1.8 GHz at about 31 uA of IIN), the buffer about 101 uA into 20 fF and the
+divider's clock pin, and the converter 26 uA with IREF's 10 uA. The ring was
+sized for 1.8 GHz at ss_lv_cold within the converter's headroom, and at tt
+it costs about 170 uA per GHz. The architecture's budget of 80 uA for the
+ring was not reachable with these stages (see the core's speed notes).
+
+Fix
+---
+Not fixed yet. The buffer's last inverter can be cut to 0.75 and 1.5 um for
+about 5 uA, and the converter's reference branch is to be redesigned for
+matching. The row stays on the pending list.
