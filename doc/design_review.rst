@@ -55,7 +55,9 @@ the project exercises the finding today.
      - k is measured per corner by the ring-only bench before the converter
        is sized; the trip point is held 0.1 V under VDD less the load
        overdrive.
-     - Ring-only bench at four corners, recorded in the core note.
+     - Ring-only bench at four corners, with the trip-point margins, recorded
+       in the core note. k at ss_lv_cold came out near 0.8 of tt, and the
+       converter's top current was set from it.
    * - R5
      - Slow corner, 0.30 to 0.35 V: on the floor plateau the frequency moves
        by about 0.5 MHz/V, which fails a monotonic bar of 1 MHz/V taken over
@@ -147,6 +149,61 @@ A second reading of the plan raised the cases in the following table.
    * - S2
      - A standing current subtracted from MN1's drain leaves the turn-on at
        VGS(I0) + I0 R1, so the threshold's spread remains.
-     - That circuit is not used (see the V-to-I note for the circuit chosen
-       and the short run that shows the spread).
-     - V-to-I bench at four corners.
+     - That circuit is not used. The converter is a degenerated NMOS pair
+       whose reference gate sits at a current from IREF times rppd; a short
+       DC run of the rejected circuit gave V_on of 0.393 V at tt and
+       0.282 V at ff_lv_hot.
+     - V-to-I bench at four corners (V-to-I note, sections 3 and 4).
+
+3. Findings of the first cut
+----------------------------
+
+Building the blocks raised the cases in the following table. Each has a
+note of its own in doc/failures/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The kit flip-flop divides correctly only up to about 1.92 GHz at
+       ss_lv_cold, so the high range's top there must lie between 1.8 and
+       1.92 GHz.
+     - serious
+     - The converter's top current is an IREF ratio set so that the top at
+       ss_lv_cold is 1.80 GHz; the ring is slower per microamp there than
+       at ss_hv_cold.
+     - startup at Vctrl = VDD (startup_all); sweep at ss_lv_cold
+       (hi_covers_top).
+   * - F2
+     - The ring of the plan could not reach 1.8 GHz at ss_lv_cold with
+       VSG(P0a) held to 0.72 V, nor the power budget at tt.
+     - serious
+     - A small P0a at up to 0.86 V of VSG with a large mirror gain, and a
+       low-headroom converter output; power stays over its limit.
+     - Ring-only bench at four corners; tune at 1.8 GHz (power_1g8,
+       pending).
+   * - F3
+     - VREF and the converter's mirrors near weak inversion spread IIN by
+       20% sigma at the operating point.
+     - serious
+     - Not fixed yet.
+     - mc (mc_sigma, pending); the converter's own mismatch bench.
+   * - F4
+     - The converter's exponential turn-on and slow fold put the peak Kvco
+       near turn-on above 8 GHz/V at tt and the slow corners.
+     - serious
+     - Not fixed yet.
+     - sweep at four corners (kvco rows, pending).
+   * - F5
+     - The bias nodes VBP and VBN follow the ring and close a second loop
+       through every stage.
+     - minor
+     - The loop-gain bench holds them with bench capacitors, so its figure
+       is the ring's own loop; the coupling itself is left open.
+     - loopgain at four corners (loop_gain).

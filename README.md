@@ -28,7 +28,37 @@ drives CKOUT, and a kit flip-flop on its own supply VDDD divides it by two.
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below are from `signoff run signoff/gusring.toml`, run on this
+machine on 2026-12-25 at the four corners, with every block simulated from
+its schematic (no layout is drawn yet, so no figure is extracted). The
+typical value is given with the worst corner. A row that is not met stands
+on signoff/pending with its reason.
+
+| Row | Limit | tt | Worst (corner) | Status |
+|-----|-------|----|----------------|--------|
+| macro_tt, high range at Vctrl 0.55 V | 0.95 to 1.8 GHz | 1.582 GHz | | met |
+| startup_all, CKDIV2 ratio at Vctrl 0.3 V and VDD, both ranges | 2 | 2 | 2 (every corner) | met |
+| loop_gain, at the DC point, Vctrl 0.3 V | at least 1 | 3.3e4 | 1.9e4 (ff_lv_hot, low) | met |
+| lo_covers_top, low range at 0.8 V | at least 1.05 GHz | 1.530 GHz | 1.241 GHz (ss_lv_cold) | met |
+| lo_at_0v3, low range at 0.3 V | at most 0.45 GHz | 0.376 GHz | 0.441 GHz (ff_lv_hot) | met |
+| hi_covers_top, high range at 0.8 V | at least 1.8 GHz | 2.381 GHz | 1.803 GHz (ss_lv_cold) | met |
+| hi_at_0v3, high range at 0.3 V | at most 0.85 GHz | 0.712 GHz | 0.829 GHz (ff_lv_hot) | met |
+| lo_monotonic, least Kvco across the low band | at least 0.001 GHz/V | 4.19 | 3.07 (ss_lv_cold) | met |
+| hi_monotonic, least Kvco across the high band | at least 0.001 GHz/V | 5.80 | 0.145 (ss_lv_cold) | met |
+| lo_kvco_max, peak Kvco, low band | at most 8 GHz/V | 5.55 | 8.80 (ss_hv_cold) | pending |
+| hi_kvco_max, peak Kvco, high band | at most 8 GHz/V | 9.24 | 16.2 (ss_hv_cold) | pending |
+| hi_reaches_1g25, Vctrl for 1.25 GHz | 0.3 to 0.8 V | 0.504 V | | met |
+| hi_swing, CKOUT swing at 1.25 GHz | at least 90% of VDD | 104.3% | | met |
+| duty_1g25, CKOUT duty at 1.25 GHz | 40 to 60% | 56.2% | 56.8% (ff_lv_hot) | met |
+| power_1g8, VDD power at 1.8 GHz | at most 500 uW | 516.5 uW | | pending |
+| mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.169 | | pending |
+| pn_1m, model_agrees, div2 rows | | | | not built, pending |
+
+The swing is each cycle's peak less its trough, so CKOUT's overshoot of
+about 50 mV puts it above 100%. The divider draws 94 uW from VDDD at
+1.8 GHz at tt (65 uW at 1.25 GHz), reported apart from the VDD figure. A whole `signoff run` took 7 min
+46 s of wall time (59 CPU minutes) on 8 cores, the planted fault's reruns
+included.
 
 ## 2. Set-up
 
