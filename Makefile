@@ -28,17 +28,21 @@ $(DEPS): requirements.txt
 # ------------------------------------------------------------------------------
 # Working targets
 # ------------------------------------------------------------------------------
+# Each plots what it ran, then exits with signoff's status, which is non-zero
+# when a row is missed.
 sim: $(DEPS)
 	@test -n "$(RNG)" || { echo "RANGE must be hi or lo"; exit 2; }
 	signoff sim $(CONFIG) tune --corner $(CORNER) --at ftarget=1.25e9 --at rng=$(RNG) \
-	    --out build/sim/$(CORNER)_$(RANGE)
-	$(PYTHON) -m gusring.plots wave build/sim/$(CORNER)_$(RANGE) build/sim_$(CORNER)_$(RANGE).png
+	    --out build/sim/$(CORNER)_$(RANGE); status=$$?; \
+	$(PYTHON) -m gusring.plots wave build/sim/$(CORNER)_$(RANGE) build/sim_$(CORNER)_$(RANGE).png \
+	    && exit $$status
 
 sweep: $(DEPS)
 	@test -n "$(RNG)" || { echo "RANGE must be hi or lo"; exit 2; }
 	signoff sim $(CONFIG) sweep --corner $(shell echo $(CORNERS) | tr ' ' ',') \
-	    --at rng=$(RNG) -j $(JOBS) --out build/sweep/$(RANGE)
-	$(PYTHON) -m gusring.plots sweep build/sweep/$(RANGE) $(RNG) build/sweep_$(RANGE)
+	    --at rng=$(RNG) -j $(JOBS) --out build/sweep/$(RANGE); status=$$?; \
+	$(PYTHON) -m gusring.plots sweep build/sweep/$(RANGE) $(RNG) build/sweep_$(RANGE) \
+	    && exit $$status
 
 mc: $(DEPS)
 	signoff sim $(CONFIG) mc --corner tt --samples 30 -j $(JOBS) --out build/mc

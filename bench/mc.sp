@@ -1,5 +1,5 @@
 * ==============================================================================
-* mc.sp - mismatch sample of the frequency at the typical 1.25 GHz Vctrl
+* mc.sp - frequency mismatch sample at the typical 1.25 GHz Vctrl
 * ==============================================================================
 * vctrl is the Vctrl that the tune bench finds for 1.25 GHz in the high range at
 * the typical corner, held fixed for every sample.

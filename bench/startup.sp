@@ -1,5 +1,5 @@
 * ==============================================================================
-* startup.sp - macro start-up from a supply ramp, frequency and divide ratio
+* startup.sp - macro start-up from a supply ramp
 * ==============================================================================
 .param vctrl = 0.55
 .param rng   = 1

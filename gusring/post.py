@@ -25,7 +25,7 @@ SWEEP_FIRST_V = 0.3
 def environment(name):
     value = os.environ.get(f"SIGNOFF_{name}")
     if value in (None, ""):
-        raise SystemExit(f"post: SIGNOFF_{name} is not set")
+        raise SystemExit(f"SIGNOFF_{name} is not set")
     return value
 
 

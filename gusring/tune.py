@@ -15,17 +15,11 @@ import sys
 from pathlib import Path
 
 from gusring import measure, rawfile
+from gusring.post import environment
 from gusring.search import bracketed_search
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-
-
-def environment(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if value in (None, ""):
-        raise SystemExit(f"tune: SIGNOFF_{name} is not set")
-    return value
 
 
 def write_spiceinit(folder):

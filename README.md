@@ -60,6 +60,12 @@ about 50 mV puts it above 100%. The divider draws 94 uW from VDDD at
 46 s of wall time (59 CPU minutes) on 8 cores, the planted fault's reruns
 included.
 
+Frequency and Kvco against Vctrl at the four corners are plotted in
+doc/sweep_hi.png and doc/sweep_lo.png, written by `make sweep RANGE=hi` and
+`make sweep RANGE=lo` on 2026-12-25 from the same schematics; the band is
+shaded and the 8 GHz/V limit dashed. doc/ckout_tt_hi.png is CKOUT at
+1.25 GHz at tt, written by `make sim CORNER=tt RANGE=hi`.
+
 ## 2. Set-up
 
 Two commands do all the set-up on a fresh machine, from the project's root:
@@ -70,7 +76,9 @@ make check                     # tests, sign-off of every configuration, pending
 ```
 
 `make sim` finds the Vctrl for 1.25 GHz by the tune bench, prints frequency,
-swing, duty and power, and writes `build/sim_tt_hi.png`. `make sweep RANGE=lo`
+swing, duty and power, and writes `build/sim_tt_hi.png`. Every figure it
+prints is taken at 1.25 GHz, including the power that signoff then holds to
+the 1.8 GHz rows. `make sweep RANGE=lo`
 gives frequency and Kvco against Vctrl at every corner as CSV and PNG in
 `build/`. `make mc` runs the fixed-seed mismatch samples. Continuous
 integration runs `bash .ci/run`, which installs what it uses and calls
