@@ -51,14 +51,17 @@ on signoff/pending with its reason.
 | hi_swing, CKOUT swing at 1.25 GHz | at least 90% of VDD | 104.3% | | met |
 | duty_1g25, CKOUT duty at 1.25 GHz | 40 to 60% | 56.2% | 56.8% (ff_lv_hot) | met |
 | power_1g8, VDD power at 1.8 GHz | at most 500 uW | 516.5 uW | | pending |
-| mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.169 | | pending |
+| mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.171 | | pending |
 | pn_1m, model_agrees, div2 rows | | | | not built, pending |
 
 The swing is each cycle's peak less its trough, so CKOUT's overshoot of
 about 50 mV puts it above 100%. The divider draws 94 uW from VDDD at
-1.8 GHz at tt (65 uW at 1.25 GHz), reported apart from the VDD figure. A whole `signoff run` took 7 min
-46 s of wall time (59 CPU minutes) on 8 cores, the planted fault's reruns
-included.
+1.8 GHz at tt (65 uW at 1.25 GHz), reported apart from the VDD figure. The mismatch row was run at the Vctrl that the tune
+bench found for 1.25 GHz (0.5035 V); the other figures come from the run
+before it, whose circuits were the same. Continuous integration (`bash
+.ci/run` on a clean clone, with an empty HOME) took 488 s of wall time and
+62 CPU minutes on 8 cores, the planted fault's reruns included, so about 35
+minutes are expected on 2 cores.
 
 Frequency and Kvco against Vctrl at the four corners are plotted in
 doc/sweep_hi.png and doc/sweep_lo.png, written by `make sweep RANGE=hi` and
