@@ -28,10 +28,11 @@ drives CKOUT, and a kit flip-flop on its own supply VDDD divides it by two.
 
 ## 1. Results
 
-The figures below are from `signoff run signoff/gusring.toml`, run on this
-machine on 2026-12-25 at the four corners, with every block simulated from
-its schematic (no layout is drawn yet, so no figure is extracted). The
-typical value is given with the worst corner. A row that is not met stands
+The figures below are from `signoff run signoff/gusring.toml` in the
+continuous-integration run of 2026-12-25 on this machine, at the four
+corners, with every block simulated from its schematic (no layout is drawn
+yet, so no figure is extracted). The typical value is given with the worst
+corner. A row that is not met stands
 on signoff/pending with its reason.
 
 | Row | Limit | tt | Worst (corner) | Status |
@@ -40,8 +41,10 @@ on signoff/pending with its reason.
 | startup_all, CKDIV2 ratio at Vctrl 0.3 V and VDD, both ranges | 2 | 2 | 2 (every corner) | met |
 | loop_gain, at the DC point, Vctrl 0.3 V | at least 1 | 3.3e4 | 1.9e4 (ff_lv_hot, low) | met |
 | lo_covers_top, low range at 0.8 V | at least 1.05 GHz | 1.530 GHz | 1.241 GHz (ss_lv_cold) | met |
+| lo_covers_bottom, low range at 0.3 V | at most 0.5 GHz | 0.376 GHz | 0.441 GHz (ff_lv_hot) | met |
 | lo_at_0v3, low range at 0.3 V | at most 0.45 GHz | 0.376 GHz | 0.441 GHz (ff_lv_hot) | met |
 | hi_covers_top, high range at 0.8 V | at least 1.8 GHz | 2.381 GHz | 1.803 GHz (ss_lv_cold) | met |
+| hi_covers_bottom, high range at 0.3 V | at most 0.95 GHz | 0.712 GHz | 0.829 GHz (ff_lv_hot) | met |
 | hi_at_0v3, high range at 0.3 V | at most 0.85 GHz | 0.712 GHz | 0.829 GHz (ff_lv_hot) | met |
 | lo_monotonic, least Kvco across the low band | at least 0.001 GHz/V | 4.19 | 3.07 (ss_lv_cold) | met |
 | hi_monotonic, least Kvco across the high band | at least 0.001 GHz/V | 5.80 | 0.145 (ss_lv_cold) | met |
@@ -55,13 +58,12 @@ on signoff/pending with its reason.
 | pn_1m, model_agrees, div2 rows | | | | not built, pending |
 
 The swing is each cycle's peak less its trough, so CKOUT's overshoot of
-about 50 mV puts it above 100%. The divider draws 94 uW from VDDD at
-1.8 GHz at tt (65 uW at 1.25 GHz), reported apart from the VDD figure. The mismatch row was run at the Vctrl that the tune
-bench found for 1.25 GHz (0.5035 V); the other figures come from the run
-before it, whose circuits were the same. Continuous integration (`bash
-.ci/run` on a clean clone, with an empty HOME) took 488 s of wall time and
-62 CPU minutes on 8 cores, the planted fault's reruns included, so about 35
-minutes are expected on 2 cores.
+about 50 mV puts it above 100%. The divider draws 94 uW from VDDD at 1.8 GHz
+at tt (65 uW at 1.25 GHz), reported apart from the VDD figure. The mismatch
+row was run at the Vctrl that the tune bench found for 1.25 GHz (0.5035 V).
+Continuous integration (`bash .ci/run` on a clean clone, with an empty HOME)
+took 488 s of wall time and 62 CPU minutes on 8 cores, the planted fault's
+reruns included, so about 35 minutes are expected on 2 cores.
 
 Frequency and Kvco against Vctrl at the four corners are plotted in
 doc/sweep_hi.png and doc/sweep_lo.png, written by `make sweep RANGE=hi` and
