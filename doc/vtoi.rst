@@ -151,7 +151,27 @@ at 0.55 V from 71 to 52 ns in a run made before the floor was cut. The
 remaining slow terms at 0.55 V were not traced. Every run took well under 5 s of CPU
 time.
 
-4. Open points
+4. Standing-current variant
+===========================
+
+The other circuit named in the architecture subtracts a standing current I0
+from the drain current of MN1, so IIN starts where MN1 carries I0 and V_on is
+VGS(I0) + I0 R1. It was simulated once on the first cut's floor, fold and
+output (top 165 uA), with I0 = 5 uA and R1 = 23 kOhm, in a deck kept outside
+the project, taking V_on as the VCTRL where IIN has risen 6 uA (5% of the
+120 uA span). The results are given in the following table.
+
+=================  =======  ==========  =========
+Figure             tt       ss_lv_cold  ff_lv_hot
+=================  =======  ==========  =========
+V_on (V)           0.393    0.500       0.282
+=================  =======  ==========  =========
+
+The threshold of MN1 still sets V_on, which spreads by 0.22 V and falls below
+0.31 V at ff_lv_hot. The first cut's pair spread by 0.11 V over the same
+corners, so the pair was kept.
+
+5. Open points
 ==============
 
 The top current spreads from 47.4 uA (ss_lv_cold) to 54.1 uA (ff_lv_hot),
