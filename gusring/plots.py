@@ -13,7 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from gusring import measure, rawfile
+from gusring import rawfile
+from gusring.post import BANDS_HZ
 
 CORNERS = ("tt", "ss_lv_cold", "ss_hv_cold", "ff_lv_hot")
 
@@ -67,7 +68,7 @@ def sweep(folder, rng, stem):
         top.plot(table[:, 0], table[:, 1], marker=".", label=corner)
         middle = (table[1:, 0] + table[:-1, 0]) / 2
         bottom.plot(middle, np.diff(table[:, 1]) / np.diff(table[:, 0]), marker=".", label=corner)
-    low, high = (0.5, 1.05) if int(rng) == 0 else (0.95, 1.8)
+    low, high = (edge / 1e9 for edge in BANDS_HZ[int(rng)])
     top.axhspan(low, high, color="0.9", zorder=0)
     top.set_ylabel("frequency (GHz)")
     bottom.axhline(8.0, color="0.5", ls="--", lw=1)

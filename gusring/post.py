@@ -20,6 +20,8 @@ from gusring import measure, rawfile
 BANDS_HZ = {0: (0.5e9, 1.05e9), 1: (0.95e9, 1.8e9)}
 SWEEP_STEP_V = 0.025
 SWEEP_FIRST_V = 0.3
+SWEEP_LAST_V = 0.8
+SETTLED_FROM = 0.6
 
 
 def environment(name):
@@ -31,6 +33,13 @@ def environment(name):
 
 def run_folder():
     return Path(environment("DIR"))
+
+
+def settled(data, names):
+    """Time and the named vectors over the run's last 40%, after the bias settles."""
+    end = data["time"][-1]
+    windows = [measure.window(data["time"], data[name], SETTLED_FROM * end, end) for name in names]
+    return (windows[0][0], *[values for _, values in windows])
 
 
 def emit(name, value, digits=6):
@@ -55,9 +64,7 @@ def startup():
     vdd = float(environment("VDD"))
     vddd = float(environment("VDDD"))
     data = rawfile.read(run_folder() / "run.raw", ["v(ckout)", "v(ckdiv2)"])
-    end = data["time"][-1]
-    time, clock = measure.window(data["time"], data["v(ckout)"], 0.6 * end, end)
-    _, divided = measure.window(data["time"], data["v(ckdiv2)"], 0.6 * end, end)
+    time, clock, divided = settled(data, ["v(ckout)", "v(ckdiv2)"])
     emit("f_ghz", measure.frequency(time, clock, vdd / 2) / 1e9)
     emit("div_ratio", divide_ratio(time, clock, divided, vdd / 2, vddd / 2), 8)
 
@@ -73,7 +80,7 @@ def sweep_table(time, clock, control, vdd, settle=0.5):
     for level in np.unique(levels[levels >= SWEEP_FIRST_V - 1e-6]):
         inside = np.nonzero(np.isclose(levels, level) & np.isclose(control, level, atol=1e-4))[0]
         if len(inside) < 4:
-            continue
+            raise measure.MeasureError(f"plateau at {level:.3f} V holds {len(inside)} samples")
         start, stop = time[inside[0]], time[inside[-1]]
         start += settle * (stop - start)
         span_time, span_clock = measure.window(time, clock, start, stop)
@@ -88,15 +95,16 @@ def sweep():
     table = sweep_table(data["time"], data["v(ckout)"], data["v(vctrl_src)"], vdd)
     vctrl = np.array([row[0] for row in table])
     freq = np.array([row[1] for row in table])
-    for needed in (0.30, 0.80):
-        if not np.any(np.isclose(vctrl, needed)):
-            raise SystemExit(f"post: sweep has no plateau at {needed} V")
+    expected = np.arange(SWEEP_FIRST_V, SWEEP_LAST_V + SWEEP_STEP_V / 2, SWEEP_STEP_V)
+    if len(vctrl) != len(expected) or not np.allclose(vctrl, expected):
+        raise SystemExit(f"post: sweep plateaus {vctrl} are not every {SWEEP_STEP_V} V "
+                         f"from {SWEEP_FIRST_V} to {SWEEP_LAST_V} V")
     with open(run_folder() / "sweep.csv", "w") as out:
         out.write("vctrl_v,f_ghz\n")
         for level, value in table:
             out.write(f"{level:.3f},{value / 1e9:.6f}\n")
-    emit("f_0v30_ghz", freq[np.isclose(vctrl, 0.30)][0] / 1e9)
-    emit("f_0v80_ghz", freq[np.isclose(vctrl, 0.80)][0] / 1e9)
+    emit("f_0v30_ghz", freq[0] / 1e9)
+    emit("f_0v80_ghz", freq[-1] / 1e9)
     low, high = measure.kvco_over_band(vctrl, freq, *BANDS_HZ[rng])
     emit("kvco_min_ghz_v", low / 1e9)
     emit("kvco_max_ghz_v", high / 1e9)

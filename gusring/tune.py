@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from gusring import measure, rawfile
-from gusring.post import environment
+from gusring.post import environment, settled
 from gusring.search import bracketed_search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,10 +86,7 @@ class Point:
 
     def measure(self, path):
         data = rawfile.read(path, ["v(ckout)", "i(vsupply)", "i(vdigital)"])
-        end = data["time"][-1]
-        time, clock = measure.window(data["time"], data["v(ckout)"], 0.6 * end, end)
-        _, supply = measure.window(data["time"], data["i(vsupply)"], 0.6 * end, end)
-        _, digital = measure.window(data["time"], data["i(vdigital)"], 0.6 * end, end)
+        time, clock, supply, digital = settled(data, ["v(ckout)", "i(vsupply)", "i(vdigital)"])
         level = self.vdd / 2
         return {
             "f_hz": measure.frequency(time, clock, level),

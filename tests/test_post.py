@@ -101,3 +101,12 @@ def test_sweep_table_reads_each_plateau():
     table = post.sweep_table(time, clock, control, 1.2)
     assert [row[0] for row in table] == pytest.approx([0.3, 0.325, 0.35])
     assert [row[1] for row in table] == pytest.approx([0.5e9, 0.625e9, 0.8e9], rel=5e-3)
+
+
+def test_sweep_table_refuses_a_cut_plateau():
+    time = np.arange(0, 40e-9, 2e-12)
+    control = np.where(time < 20e-9, 0.3, 0.325)
+    control[-2:] = 0.35
+    clock = np.where(np.mod(time, 1e-9) < 0.5e-9, 1.2, 0.0)
+    with pytest.raises(measure.MeasureError, match="plateau at 0.350"):
+        post.sweep_table(time, clock, control, 1.2)
