@@ -13,7 +13,7 @@ rng_hi := 1
 rng_lo := 0
 RNG     = $(rng_$(RANGE))
 
-.PHONY: sim sweep mc check test signoff pending
+.PHONY: sim sweep mc crossings check test signoff pending
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -46,6 +46,24 @@ sweep: $(DEPS)
 
 mc: $(DEPS)
 	signoff sim $(CONFIG) mc --corner tt --samples 30 -j $(JOBS) --out build/mc
+
+# Block benches and the macro sweep at the crossings of bench/crossings.toml.
+# Every run is made even when one fails, and the tables list the failures.
+XCONFIG  := bench/crossings.toml
+XCORNERS := ss_lv_hot,ff_hv_hot,ff_lv_cold,tt_lv,tt_hv,ss_lv_cold_bcs,ss_hv_cold_bcs,ff_lv_hot_wcs
+XRUNS    := vtoi:vtoi: ring:ring:rng=0,1 buffer:buffer: divider:divider:ftop=1.8e9 \
+            sweep:sweep:rng=0,1
+
+crossings: $(DEPS)
+	@mkdir -p build/crossings; status=0; \
+	for run in $(XRUNS); do \
+	    name=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; at=$${rest#*:}; \
+	    echo "== $$name"; \
+	    signoff sim $(XCONFIG) $$bench --corner $(XCORNERS) $${at:+--at $$at} -j $(JOBS) \
+	        --out build/crossings/$$name > build/crossings/$$name.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m gusring.crossings build/crossings/*.log > build/crossings/crossings.rst || status=1; \
+	echo "tables in build/crossings/crossings.rst"; exit $$status
 
 # ------------------------------------------------------------------------------
 # Continuous integration

@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .param fclk=1.8e9
+.param ftop=0
 .param fscale=1
 .param tedge={0.2/fclk}
 .param tstart=1.5n
@@ -21,6 +22,7 @@ vvbench  vbench  0  pwl(0 0 1n {vddd})
 btemp    tsense  0  v=temper
 rtemp    tsense  0  1k
 vscale   scale   0  {fscale}
+vforce   force   0  {ftop}
 
 * ------------------------------------------------------------------------------
 * Ring-like drive on node 2 and node 4
@@ -48,9 +50,9 @@ xrst     rstb rst vbench 0  sg13g2_inv_1
 .option method=gear reltol=1e-4
 
 .control
-save v(ckout) v(ckdiv2) v(vdd) v(vddd) i(vvddd) v(tsense) v(scale)
+save v(ckout) v(ckdiv2) v(vdd) v(vddd) i(vvddd) v(tsense) v(scale) v(force)
 
-* top clock of the corner, told apart by temperature
+* top clock of the corner, told apart by temperature unless ftop is given
 op
 let celsius = v(tsense)
 let fsel = 1.8e9
@@ -61,6 +63,9 @@ if celsius lt 0
   let fsel = 2.2e9
 end
 let fsel = fsel*v(scale)
+if v(force) gt 0
+  let fsel = v(force)
+end
 let tstop = 4e-9 + 30/fsel
 set fclk_value = $&fsel
 set tstop_value = $&tstop
