@@ -33,12 +33,13 @@ xrange     rng       rng_in vdd 0 sg13g2_inv_1
 * Converter, core with the probe, buffer
 * ------------------------------------------------------------------------------
 xvtoi      vctrl iref iin vdd 0                  vtoi
-xbank      iin rng iin vbn vdd 0                 bank
-xring      n1 n2 n3 n4 x y iin vbn vdd 0         ring
+xbank      iin rng iin vbn vbl vdd 0             bank
+xring      n1 n2 n3 n4 x y iin vbn vbl vdd 0     ring
 xbuf       n2 n4 ckout vdd 0                     buf
 cckout     ckout 0 20f
 chold_vbp  iin   vdd    1u
 chold_vbn  vbn   0      1u
+chold_vbl  vbl   vdd    1u
 
 * ------------------------------------------------------------------------------
 * Tian probe from node 5 (x) to CS1's gate (y)

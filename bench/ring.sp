@@ -6,7 +6,7 @@
 
 .param rng=1
 .param tramp=2n
-.param itrip=50u
+.param itrip=120u
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -23,13 +23,16 @@ rrng  rng_src  rng  10k
 * ------------------------------------------------------------------------------
 * The sink gives way below 0.1 V on iin, so the ramp never drives the pin negative.
 * The first window opens late, because VBN settles slowly at 8 uA.
-vprog  prog  0  pwl(0      0    {tramp} 8
-+                   34n    8    34.05n  12
-+                   43.5n  12   43.55n  20
-+                   50n    20   50.05n  30
-+                   56.5n  30   56.55n  40
-+                   63n    40   63.05n  50
-+                   69.5n  50   69.55n  60)
+vprog  prog  0  pwl(0      0    {tramp} 12
++                   34n    12   34.05n  16
++                   43n    16   43.05n  24
++                   52n    24   52.05n  36
++                   61n    36   61.05n  50
++                   70n    50   70.05n  65
++                   79n    65   79.05n  80
++                   88n    80   88.05n  100
++                   97n    100  97.05n  120
++                   106n   120  106.05n 140)
 bsink  iin  0  i = 1e-6*v(prog)*tanh(max(v(iin), 0)/0.05)
 
 * ------------------------------------------------------------------------------
@@ -58,32 +61,32 @@ vddb   vddb   0  {vdd}
 vddc   vddc   0  {vdd}
 vrngc  rngc   0  {rng*vdd}
 isnk   iinc   0  {itrip}
-xbk    iinc   rngc  iinc  vbnc  vddb  vss  bank
+xbk    iinc   rngc  iinc  vbnc  vblc  vddb  vss  bank
 
 * CS load held at a forced output, input off
-xload  vss    outf  iinc        vddc  vss  stage_cs
+xload  vss    outf  vblc        vddc  vss  stage_cs
 vforc  outf   0     0
 
 * Pull-down trip of each stage type
 vtrip  intr   0     0
 xtcsi  intr   outi  iinc  vbnc  vddc  vss  stage_csi
-xtcs   intr   outc  iinc        vddc  vss  stage_cs
+xtcs   intr   outc  vblc        vddc  vss  stage_cs
 
 .control
 save v(n2) i(vdd) v(vdd) v(iin) i(vddb) i(vforc) v(outi) v(outc)
-tran 2p 76n
+tran 2p 115n
 meas tran vsup find v(vdd) at=20n
 let vmid = 0.5*vsup
 
 * ------------------------------------------------------------------------------
 * Frequency, k and VDD current at each IIN step
 * ------------------------------------------------------------------------------
-* The first two steps are long because the low range runs near 0.3 GHz there.
-compose tstart values 22n 35.5n 45n 51.5n 58n 64.5n 71n
-compose tstop  values 34n 43.5n 50n 56.5n 63n 69.5n 76n
-compose level  values 8   12    20  30    40  50    60
+* The first window is long, because the bias settles from the supply ramp.
+compose tstart values 22n 37n 46n 55n 64n 73n 82n 91n 100n 109n
+compose tstop  values 34n 43n 52n 61n 70n 79n 88n 97n 106n 115n
+compose level  values 12  16  24  36  50  65  80  100 120  140
 let j = 0
-foreach step 08 12 20 30 40 50 60
+foreach step 012 016 024 036 050 065 080 100 120 140
   let ta = tstart[j]
   let tb = tstop[j]
   let iin_ua = level[j]
@@ -114,10 +117,10 @@ end
 set vmid_s = "$&vmid"
 set vsup_s = "$&vsup"
 
-dc isnk 10u 80u 5u
-meas dc im_bank find i(vddb) at=50u
-let inbranch_ua = -1e6*im_bank - 50
-echo "n_branch_50_ua = $&inbranch_ua"
+dc isnk 10u 150u 5u
+meas dc im_bank find i(vddb) at=120u
+let inbranch_ua = -1e6*im_bank - 120
+echo "n_branch_120_ua = $&inbranch_ua"
 
 dc vforc 0 1.35 2m
 meas dc im_load find i(vforc) at=$vmid_s
