@@ -71,7 +71,7 @@ crossings: $(DEPS)
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \
@@ -83,3 +83,17 @@ pending:
 	@cat signoff/pending
 
 check: test signoff pending
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# The GDS is built here and never committed. pex judges DRC, LVS and the
+# extracted core's bench, and leaves the extracted netlist in build/extracted.
+.PHONY: layout pex
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py
+
+pex: $(DEPS) layout
+	signoff extract signoff/core.toml vco_core
+	signoff run signoff/core.toml -j $(JOBS)

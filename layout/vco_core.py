@@ -1,0 +1,603 @@
+# ==============================================================================
+# vco_core.py - drawn VCO core, ring row and bias bank
+# ==============================================================================
+# Run from the project's root:
+#     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vco_core.py
+# Device sizes come from the core's netlists in spice/, and every position from
+# the PCells' own geometry, so a resize only needs this script to run again.
+
+import os
+import re
+
+import klayout.db as db
+
+ROOT = os.getcwd()
+OUTPUT = os.path.join(ROOT, "build", "gds", "vco_core.gds")
+NETLISTS = ["vco_core.sp", "bank.sp", "ring.sp", "stage_cs.sp", "stage_csi.sp"]
+
+# ------------------------------------------------------------------------------
+# Placement rules (um)
+# ------------------------------------------------------------------------------
+GRID         = 0.005
+POLY_END     = 0.18    # PCell gate extension past the active
+BAR          = 0.30    # gate bar, one contact high
+PAD          = 0.33    # gate contact centre from the active edge
+STRIP        = 0.16    # PCell source and drain Metal1
+JOIN         = 0.30    # Metal1 join bar, holds a via, not over the wide-line width
+JOIN_GAP     = 0.66    # active to active across a join bar
+SPINE        = 0.30    # gate spine width
+SPINE_OFFSET = 0.30    # spine centre outside the active
+TRACK        = 0.30    # Metal2 track
+TRACK_PITCH  = 0.55
+MID_MARGIN   = 0.90    # active edge to the nearest middle track
+RAIL         = 1.20    # supply rail height
+RAIL_GAP     = 0.395   # bias track centre to rail edge
+WELL_MARGIN  = 0.40    # NWell past the PMOS actives
+EDGE         = 0.60    # rails and well past the outermost device
+STUB         = 0.18    # a bar for some fingers only lies this much further out
+ROW_GAP      = 0.50    # between the rows of a folded transistor
+UNIT_GAP     = 0.40    # active to active inside the bank array
+COLUMN_GAP   = 0.50    # between columns
+STACK_GAP    = 0.50    # CS input device to the N0 and N1 stack beside it
+STAGE_WIDTH  = 5.2     # inverter stage sources fold into rows no wider
+DECAP_WIDTH  = 6.2     # decoupling folds into rows no wider
+TAP_PITCH    = 4.0
+TIE_DROP     = 1.0     # substrate tie centre under an input device
+PSD_MARGIN   = 0.30    # pSD past the PMOS actives
+LANDING      = 0.36    # Metal1 under a via on a gate pad, across
+LANDING_ROOM = 0.465   # pad centre to the nearest strip for a landing across
+LANDING_REACH = 0.45   # or else along the wire
+
+LAYERS = {
+    "Activ":  (1, 0),  "GatPoly": (5, 0),  "Cont":   (6, 0),
+    "Metal1": (8, 0),  "Metal2":  (10, 0), "NWell":  (31, 0),
+    "pSD":    (14, 0), "M1pin":  (8, 2),  "M2pin":   (10, 2), "M1text": (8, 25), "M2text": (10, 25),
+}
+
+# Ring row, left to right, by instance in ring.sp
+ROW = ["xdum1", "xcs1", "xcs5", "xcsi2", "xcsi4", "xcs3", "xdum2"]
+
+# Middle tracks, 0 at the top; the bias tracks run above and below the row
+SLOTS = {"n1": 0, "n3": 0, "n4": 1, "n5": 2, "n2": 2,
+         "gate": 0, "rng": 1, "rngb": 2}
+SLOT_COUNT = 3
+
+
+class LayoutError(RuntimeError):
+    """KLayout ends a script that raises SystemExit with status 0, so failures raise this."""
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+class Device:
+    def __init__(self, name, nets, model, w, l, ng):
+        self.name, self.nets, self.model = name, nets, model
+        self.w, self.l, self.ng = w, l, ng
+
+
+def microns(text):
+    found = re.fullmatch(r"([0-9.]+)([unm]?)", text.strip().lower())
+    if not found:
+        raise LayoutError(f"cannot read the size {text}")
+    return float(found[1]) * {"u": 1.0, "n": 1e-3, "m": 1e3}.get(found[2], 1e6)
+
+
+def read_netlists():
+    """{(subcircuit, instance): Device or its node list}, and {subcircuit: ports}."""
+    elements, ports = {}, {}
+    for name in NETLISTS:
+        with open(os.path.join(ROOT, "spice", name)) as file:
+            text = re.sub(r"\n\+", " ", file.read())
+        subckt = None
+        for line in text.splitlines():
+            words = line.split("$")[0].lower().split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                subckt = words[1]
+                ports[subckt] = words[2:]
+            elif words[0] == ".ends":
+                subckt = None
+            elif subckt and words[0].startswith("x"):
+                models = [word for word in words if word.startswith("sg13_lv_")]
+                if models:
+                    at = words.index(models[0])
+                    values = dict(word.split("=") for word in words[at + 1:])
+                    elements[subckt, words[0]] = Device(words[0], words[1:at], models[0], microns(values["w"]),
+                                                        microns(values["l"]), int(values.get("ng", "1")))
+                else:
+                    elements[subckt, words[0]] = words[1:]
+    return elements, ports
+
+
+ELEMENTS, PORTS = read_netlists()
+drawn = set()
+
+
+def device(subckt, name):
+    found = ELEMENTS.get((subckt, name))
+    if not isinstance(found, Device):
+        raise LayoutError(f"{subckt} has no transistor {name}")
+    finger = found.w / found.ng
+    if abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise LayoutError(f"{subckt}.{name} has fingers of {finger:.4f} um, not a multiple of 10 nm")
+    drawn.add((subckt, name))
+    return found
+
+
+def check_drawn():
+    listed = {key for key, value in ELEMENTS.items() if isinstance(value, Device)}
+    if listed != drawn:
+        raise LayoutError(f"not drawn {sorted(listed - drawn)}, not in the netlists {sorted(drawn - listed)}")
+
+
+def core_nets(instance, subckt):
+    """The core's net for each port of a ring or bank instance."""
+    return dict(zip(PORTS[subckt], ELEMENTS["vco_core", instance][:-1]))
+
+
+# ------------------------------------------------------------------------------
+# Layout and kit cells
+# ------------------------------------------------------------------------------
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("vco_core")
+layer = {name: layout.layer(*numbers) for name, numbers in LAYERS.items()}
+variants = {}
+track_x = {}
+
+
+def pcell(name, **parameters):
+    key = (name, tuple(sorted(parameters.items())))
+    if key not in variants:
+        cell = layout.create_cell(name, "SG13_dev", parameters)
+        if cell is None:
+            raise LayoutError(f"the kit has no PCell {name}; is KLAYOUT_PATH set?")
+        variants[key] = cell
+    return variants[key]
+
+
+def boxes(cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    return [] if index is None else [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
+
+
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+def rect(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def via(x, y, net=None):
+    """Via1 as the kit's via_stack draws it, turned so that its Metal1 runs along a strip."""
+    cell = pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=1)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(snap(x), snap(y)))))
+    if net:
+        track_x.setdefault(net, []).append(x)
+
+
+def contact(x, y, wide=False):
+    """A wide pad holds a via and meets the Metal1 area rule alone."""
+    rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    half = 0.155 if wide else 0.08
+    rect("Metal1", x - half, y - 0.13 - 0.025 * wide, x + half, y + 0.13 + 0.025 * wide)
+
+
+def tie(x, y):
+    """Substrate tie centred on a VSS strip, for the latch-up distance."""
+    place(pcell("ptap1", w="0.78u", l="0.78u"), x - 0.39, y - 0.39)
+
+
+def label(name, metal, x, y):
+    pin, text = ("M1pin", "M1text") if metal == 1 else ("M2pin", "M2text")
+    rect(pin, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    for purpose in (pin, text):
+        top.shapes(layer[purpose]).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+# ------------------------------------------------------------------------------
+# Transistor, folded into rows, with its strips and gate bars
+# ------------------------------------------------------------------------------
+class Mos:
+    """A kit transistor of ng fingers in rows of equal PCells, placed by the lower left of its active."""
+
+    def __init__(self, found, ng=None, rows=1):
+        self.device, self.ng, self.rows = found, ng or found.ng, rows
+        if self.ng % rows:
+            raise LayoutError(f"{found.name}: {self.ng} fingers do not fold into {rows} rows")
+        per_row = self.ng // rows
+        kind = "pmos" if "pmos" in found.model else "nmos"
+        finger = found.w / found.ng
+        self.cell = pcell(kind, model=found.model, w=f"{finger * per_row:.3f}u", l=f"{found.l:.3f}u", ng=str(per_row))
+        active = max(boxes(self.cell, "Activ"), key=lambda box: box.area())
+        self.origin = active.p1
+        self.width, self.row_height = active.width(), active.height()
+        self.height = rows * self.row_height + (rows - 1) * ROW_GAP
+        self.strip_x = sorted({round(box.center().x - active.left, 4) for box in boxes(self.cell, "Metal1")})
+        self.finger_x = sorted({(round(box.left - active.left, 4), round(box.right - active.left, 4))
+                                for box in boxes(self.cell, "GatPoly")})
+        if len(self.strip_x) != per_row + 1 or len(self.finger_x) != per_row:
+            raise LayoutError(f"the {kind} PCell for {found.name} is not as expected")
+        self.x = self.y = None
+
+    def at(self, x, y):
+        """Place the rows, joining each finger and each strip across the gaps between them."""
+        self.x, self.y = snap(x), snap(y)
+        for row in range(self.rows):
+            place(self.cell, self.x - self.origin.x, self.y + row * (self.row_height + ROW_GAP) - self.origin.y)
+        for row in range(self.rows - 1):
+            low = self.y + row * (self.row_height + ROW_GAP) + self.row_height
+            for x0, x1 in self.finger_x:
+                rect("GatPoly", self.x + x0, low, self.x + x1, low + ROW_GAP)
+            for strip in self.strip_x:
+                rect("Metal1", self.x + strip - STRIP / 2, low, self.x + strip + STRIP / 2, low + ROW_GAP)
+        return self
+
+    @property
+    def right(self):
+        return self.x + self.width
+
+    @property
+    def top(self):
+        return self.y + self.height
+
+    def strips(self, parity):
+        return [self.x + x for n, x in enumerate(self.strip_x) if n % 2 == parity]
+
+    def fingers(self, chosen=None):
+        return [self.x + (x0 + x1) / 2 for n, (x0, x1) in enumerate(self.finger_x) if chosen is None or n in chosen]
+
+    def extend(self, parity, to, net=None):
+        """Carry the even (0) or odd (1) strips to the height to, with a via there for a track's net."""
+        edge = self.top if to > self.top else self.y
+        for x in self.strips(parity):
+            rect("Metal1", x - STRIP / 2, edge, x + STRIP / 2, to)
+            if net:
+                via(x, to, net)
+
+    def bar(self, side, reach=(), chosen=None):
+        """Poly bar past the active on side, widened to each x in reach. A bar that serves only the
+        chosen fingers lies one space further out, and reaches them by stubs."""
+        members = range(len(self.finger_x)) if chosen is None else chosen
+        lift = 0 if chosen is None else STUB
+        y = self.top + PAD + lift if side == "top" else self.y - PAD - lift
+        end = self.top + POLY_END if side == "top" else self.y - POLY_END
+        xs = [self.x + x for n in members for x in self.finger_x[n]] + [x + sign * BAR / 2 for x in reach for sign in (-1, 1)]
+        rect("GatPoly", min(xs), y - BAR / 2, max(xs), y + BAR / 2)
+        if chosen is None:
+            rect("GatPoly", min(xs), y, max(xs), end)
+        for n in members:
+            rect("GatPoly", self.x + self.finger_x[n][0], y, self.x + self.finger_x[n][1], end)
+        return y
+
+    def gate(self, side, pads, to=None, net=None, chosen=None):
+        """Gate bar with a contact at each x in pads, carried in Metal1 to the height to, where a
+        via lands on a pad wide enough for the Metal1 area rule: across, where the strips leave
+        room, or else along the wire and away from the active."""
+        y = self.bar(side, pads, chosen)
+        end = y if to is None else to
+        outward = 1 if side == "top" else -1
+        for x in pads:
+            contact(x, y)
+            rect("Metal1", x - STRIP / 2, min(y, end), x + STRIP / 2, max(y, end))
+            if net:
+                room = min(abs(x - strip) for strip in self.strips(0) + self.strips(1) if abs(x - strip) > 0.01)
+                if room >= LANDING_ROOM:
+                    rect("Metal1", x - LANDING / 2, end - 0.13, x + LANDING / 2, end + 0.13)
+                else:
+                    reach = end + LANDING_REACH * outward
+                    if vss_rail + RAIL > reach or reach > vdd_rail:
+                        raise LayoutError(f"{self.device.name}: no room for a via landing at {x:.2f}, {end:.2f}")
+                    rect("Metal1", x - STRIP / 2, end - 0.13 * outward, x + STRIP / 2, reach)
+                via(x, end, net)
+        return y
+
+
+def spine(parts, x, to, net=None):
+    """Poly spine at x joining the gate bars of (transistor, side) parts, with a contact at the height to."""
+    heights = [to] + [one.bar(side, [x]) for one, side in parts]
+    rect("GatPoly", x - SPINE / 2, min(heights) - BAR / 2, x + SPINE / 2, max(heights) + BAR / 2)
+    contact(x, to, wide=net is not None)
+    if net:
+        via(x, to, net)
+
+
+def join(strips, y, net=None):
+    """Metal1 bar at y across (transistor, parity) strips carried to it; a via on the first for a track's net."""
+    xs = []
+    for one, parity in strips:
+        one.extend(parity, y)
+        xs += one.strips(parity)
+    rect("Metal1", min(xs) - STRIP / 2, y - JOIN / 2, max(xs) + STRIP / 2, y + JOIN / 2)
+    if net:
+        via(min(xs), y, net)
+
+
+def fold(found, widest):
+    """The fewest rows, dividing ng, whose width stays within widest."""
+    for rows in range(1, found.ng + 1):
+        if found.ng % rows == 0 and Mos(found, rows=rows).width <= widest:
+            return Mos(found, rows=rows)
+    raise LayoutError(f"{found.name} does not fold within {widest} um")
+
+
+def interleave(counts):
+    """Tags spread evenly along a line, each by its share: {'a': 4, 'b': 5} gives b a b a b a b a b."""
+    spread = [((n + 0.5) / count, tag) for tag, count in counts.items() for n in range(count)]
+    return [tag for _, tag in sorted(spread, key=lambda item: (item[0], -counts[item[1]]))]
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# Ring stages, by the core's net on each stage port
+ring_nets = core_nets("xring", "ring")
+stages = []
+for name in ROW:
+    *nodes, kind = ELEMENTS["ring", name]
+    ports = {port: ring_nets.get(node, node) for port, node in zip(PORTS[kind], nodes)}
+    if kind == "stage_cs":
+        parts = {"mn": Mos(device(kind, "xmn")), "mp": Mos(device(kind, "xmp"))}
+    else:
+        parts = {"mps": fold(device(kind, "xmps"), STAGE_WIDTH), "mns": fold(device(kind, "xmns"), STAGE_WIDTH),
+                 "mpi": Mos(device(kind, "xmpi")), "mni": Mos(device(kind, "xmni"))}
+    stages.append({"name": name, "kind": kind, "ports": ports, "dummy": ports["in"] == "vss", **parts})
+
+# P0a and P0b share one active, their fingers interleaved, folded into rows
+# that keep each finger's column; P1 halves and P2 flank it, dummies at the ends
+p0a, p0b = device("bank", "xp0a"), device("bank", "xp0b")
+if (p0a.w / p0a.ng, p0a.l) != (p0b.w / p0b.ng, p0b.l):
+    raise LayoutError("P0a and P0b need equal fingers to share an active")
+rows = max(r for r in range(1, 5) if p0a.ng % r == 0 and p0b.ng % r == 0)
+pattern = interleave({"a": p0a.ng // rows, "b": p0b.ng // rows})
+mirror = Mos(p0a, ng=p0a.ng + p0b.ng, rows=rows)
+p1 = device("bank", "xp1")
+p1_halves = [Mos(p1, ng=p1.ng // 2), Mos(p1, ng=p1.ng // 2)] if p1.ng % 2 == 0 else [Mos(p1)]
+p2 = Mos(device("bank", "xp2"))
+bank_row = [("dummy", Mos(p0a, ng=1)), ("p1", p1_halves[0]), ("mirror", mirror)] \
+    + [("p1", half) for half in p1_halves[1:]] + [("p2", p2), ("dummy", Mos(p0a, ng=1))]
+
+# N0 with N1 stacked on it, in halves beside the two inverter stages, or whole
+# beside CSI2 with a shorted copy beside CSI4
+n0, n1 = device("bank", "xn0"), device("bank", "xn1")
+if n0.ng != n1.ng or n0.l != n1.l:
+    raise LayoutError("N0 and N1 need equal finger counts and one L to share their gates")
+half = n0.ng // 2 if n0.ng % 2 == 0 else n0.ng
+stacks = {"xcs5": (Mos(n0, ng=half), Mos(n1, ng=half), True),
+          "xcs3": (Mos(n0, ng=half), Mos(n1, ng=half), n0.ng % 2 == 0)}
+
+# Range switches and the RNG inverter
+switches = [(pair, Mos(device("bank", f"x{pair}_p")), Mos(device("bank", f"x{pair}_n"))) for pair in ("mi", "mh", "mt")]
+for pair, p, n in switches:
+    if p.strip_x != n.strip_x:
+        raise LayoutError(f"x{pair}_p and x{pair}_n need the same strips to meet")
+
+# Bias decoupling
+DECAP_NETS = {"xcdp": "vbp", "xcdl": "vbl", "xcdn": "vbn"}
+decaps = {name: fold(device("ring", name), DECAP_WIDTH) for name in DECAP_NETS if isinstance(ELEMENTS.get(("ring", name)), Device)}
+
+check_drawn()
+
+# ------------------------------------------------------------------------------
+# Heights
+# ------------------------------------------------------------------------------
+cs = next(stage for stage in stages if stage["kind"] == "stage_cs")
+csi = next(stage for stage in stages if stage["kind"] == "stage_csi")
+stack_height = max(low.height + ROW_GAP + high.height for low, high, _ in stacks.values())
+nmos_height = max([csi["mni"].height + JOIN_GAP + csi["mns"].height, cs["mn"].height, stack_height]
+                  + [n.height for _, _, n in switches]
+                  + [one.height for name, one in decaps.items() if name == "xcdn"])
+pmos_height = max([csi["mps"].height + JOIN_GAP + csi["mpi"].height, cs["mp"].height]
+                  + [one.height for _, one in bank_row] + [p.height for _, p, _ in switches]
+                  + [one.height for name, one in decaps.items() if name != "xcdn"])
+
+vss_rail = 0.0
+vbn_y = snap(vss_rail + RAIL + RAIL_GAP)
+nmos_bottom = snap(vbn_y + PAD)
+nmos_top = snap(nmos_bottom + nmos_height)
+pmos_bottom = snap(nmos_top + 2 * MID_MARGIN + (SLOT_COUNT - 1) * TRACK_PITCH)
+pmos_top = snap(pmos_bottom + pmos_height)
+vbp_y = snap(pmos_top + PAD + STUB)
+vbl_y = snap(vbp_y + TRACK_PITCH)
+vdd_rail = snap(vbl_y + RAIL_GAP)
+height = vdd_rail + RAIL
+slot_y = [snap(pmos_bottom - MID_MARGIN - k * TRACK_PITCH) for k in range(SLOT_COUNT)]
+vdd_in, vss_in = vdd_rail + RAIL / 2, vss_rail + RAIL / 2
+bias_y = {"vbp": vbp_y, "vbl": vbl_y, "vbn": vbn_y}
+
+
+def track(net):
+    return bias_y[net] if net in bias_y else slot_y[SLOTS[net]]
+
+
+# ------------------------------------------------------------------------------
+# Range switches and RNG inverter
+# ------------------------------------------------------------------------------
+x = EDGE
+for pair, p, n in switches:
+    spines = pair != "mi"
+    left = x + (SPINE_OFFSET + SPINE / 2 if spines else 0)
+    p.at(left, pmos_bottom)
+    n.at(left, nmos_top - n.height)
+    if pair == "mi":
+        # rng to both gates, rngb from both drains
+        p.extend(0, vdd_in)
+        n.extend(0, vss_in)
+        tie(n.strips(0)[0], n.y - TIE_DROP)
+        p.extend(1, track("rngb"), "rngb")
+        n.extend(1, track("rngb"))
+        p.gate("bottom", p.strips(0), track("rng"), "rng")
+        n.gate("top", n.strips(0), track("rng"))
+    else:
+        # Sources and drains meet in the middle, drains on gate, gates by spines
+        if pair == "mh":
+            p.extend(0, vdd_in)
+        else:
+            p.extend(0, vbp_y, "vbp")
+        p.extend(0, n.top)
+        p.extend(1, n.top)
+        via(p.strips(1)[0], track("gate"), "gate")
+        p_gate, n_gate = ("rngb", "rng") if pair == "mh" else ("rng", "rngb")
+        spine([(p, "bottom")], p.right + SPINE_OFFSET, track(p_gate), p_gate)
+        spine([(n, "bottom")], n.x - SPINE_OFFSET, track(n_gate), n_gate)
+    x = max(p.right, n.right) + (SPINE_OFFSET + SPINE / 2 if spines else 0) + COLUMN_GAP
+
+# ------------------------------------------------------------------------------
+# Mirror array
+# ------------------------------------------------------------------------------
+for tag, one in bank_row:
+    one.at(x, pmos_top - one.height)
+    one.extend(0, vdd_in)
+    if tag == "dummy":
+        one.gate("top", one.strips(1))
+        one.extend(1, vdd_in)
+    elif tag == "mirror":
+        a = [n for n, tag in enumerate(pattern) if tag == "a"]
+        b = [n for n, tag in enumerate(pattern) if tag == "b"]
+        one.extend(1, vbp_y, "vbp")
+        one.gate("top", one.fingers(a), vbp_y, "vbp", chosen=a)
+        one.gate("bottom", one.fingers(b), track("gate"), "gate", chosen=b)
+    elif tag == "p1":
+        one.gate("top", one.strips(1), vbp_y, "vbp")
+        one.extend(1, vbn_y, "vbn")
+    else:
+        one.gate("top", one.strips(1), vbl_y, "vbl")
+        one.extend(1, one.top + PAD)
+    x = one.right + UNIT_GAP
+x += COLUMN_GAP - UNIT_GAP
+
+# ------------------------------------------------------------------------------
+# Ring row
+# ------------------------------------------------------------------------------
+SPINE_ROOM = SPINE / 2 + SPINE_OFFSET
+
+
+def column_width(stage):
+    if stage["kind"] == "stage_cs":
+        beside = max(low.width for low, _, _ in stacks.values())
+        return max(SPINE_ROOM + stage["mp"].width, SPINE_ROOM + stage["mn"].width + STACK_GAP + beside)
+    return max(stage["mps"].width, stage["mns"].width, SPINE_ROOM + stage["mpi"].width, SPINE_ROOM + stage["mni"].width)
+
+
+pitch = snap(max(column_width(stage) for stage in stages) + COLUMN_GAP)
+row_left = x
+
+for index, stage in enumerate(stages):
+    column = row_left + index * pitch
+    spine_x = column + SPINE / 2
+    inner = column + SPINE_ROOM
+    net_in, net_out = stage["ports"]["in"], stage["ports"]["out"]
+    if stage["kind"] == "stage_cs":
+        mp = stage["mp"].at(inner, pmos_bottom)
+        mn = stage["mn"].at(inner, nmos_top - stage["mn"].height)
+        mp.extend(0, vdd_in)
+        mn.extend(0, vss_in)
+        tie(mn.strips(0)[0], mn.y - TIE_DROP)
+        if stage["dummy"]:
+            # Load shorted to VDD, input device off between VDD and VSS
+            mp.gate("top", mp.strips(1))
+            mp.extend(1, vdd_in)
+            join([(mp, 1), (mn, 1)], slot_y[0])
+            spine([(mn, "top")], spine_x, slot_y[-1])
+            rect("Metal1", spine_x - STRIP / 2, vss_in, spine_x + STRIP / 2, slot_y[-1])
+            rect("Metal1", spine_x - STRIP / 2, mn.y - TIE_DROP - 0.3, mn.strips(0)[0], mn.y - TIE_DROP + 0.3)
+        else:
+            mp.gate("top", mp.strips(1), vbl_y, "vbl")
+            join([(mp, 1), (mn, 1)], track(net_out), net_out)
+            spine([(mn, "top")], spine_x, track(net_in), net_in)
+        if stage["name"] in stacks:
+            # N0 on the VBN track, N1 above it on the same gates, its drain up to VBL
+            low, high, live = stacks[stage["name"]]
+            low.at(mn.right + STACK_GAP, nmos_bottom)
+            high.at(low.x, low.top + ROW_GAP)
+            for x0, x1 in low.finger_x:
+                rect("GatPoly", low.x + x0, low.top, low.x + x1, high.y)
+            for strip in low.strips(0) + ([] if live else low.strips(1)):
+                rect("Metal1", strip - STRIP / 2, low.top, strip + STRIP / 2, high.y)
+            low.extend(0, vss_in)
+            if live:
+                low.gate("bottom", low.strips(1), net="vbn")
+                low.extend(1, vbn_y)
+                high.extend(1, vbl_y, "vbl")
+                if min(high.strips(1)) - STRIP < mp.right + 0.2:
+                    raise LayoutError("N1's drain riser runs into the load above it")
+            else:
+                low.gate("bottom", low.strips(1))
+                low.extend(1, vss_in)
+    else:
+        mps = stage["mps"].at(column, pmos_top - stage["mps"].height)
+        mpi = stage["mpi"].at(inner, pmos_bottom)
+        mni = stage["mni"].at(inner, nmos_top - stage["mni"].height)
+        mns = stage["mns"].at(column, nmos_bottom)
+        mps.extend(0, vdd_in)
+        mps.gate("top", mps.strips(1), vbp_y, "vbp")
+        join([(mps, 1), (mpi, 0)], mpi.top + POLY_END + JOIN / 2)
+        join([(mpi, 1), (mni, 0)], track(net_out), net_out)
+        spine([(mpi, "bottom"), (mni, "top")], spine_x, track(net_in), net_in)
+        join([(mni, 1), (mns, 1)], mns.top + POLY_END + JOIN / 2)
+        mns.extend(0, vss_in)
+        mns.gate("bottom", mns.strips(1), net="vbn")
+x = row_left + len(stages) * pitch - COLUMN_GAP
+
+# ------------------------------------------------------------------------------
+# Bias decoupling
+# ------------------------------------------------------------------------------
+right = x
+x += COLUMN_GAP
+decap_x = x
+for name, one in decaps.items():
+    net = DECAP_NETS[name]
+    if net == "vbn":
+        one.at(decap_x, nmos_bottom)
+        one.gate("bottom", one.fingers(), net=net)
+        one.extend(0, vss_in)
+        one.extend(1, vss_in)
+    else:
+        one.at(x, pmos_top - one.height)
+        one.gate("top", one.fingers(), track(net), net)
+        one.extend(0, vdd_in)
+        one.extend(1, vdd_in)
+        x = one.right + UNIT_GAP
+    right = max(right, one.right)
+x = right + EDGE
+
+# ------------------------------------------------------------------------------
+# Tracks, rails, ties and well
+# ------------------------------------------------------------------------------
+for net, xs in track_x.items():
+    y = track(net)
+    rect("Metal2", min(xs) - TRACK / 2, y - TRACK / 2, max(xs) + TRACK / 2, y + TRACK / 2)
+
+rect("Metal1", 0, vss_rail, x, vss_rail + RAIL)
+rect("Metal1", 0, vdd_rail, x, vdd_rail + RAIL)
+ntap = pcell("ntap1", w="1u", l="0.78u")
+ptap = pcell("ptap1", w="0.78u", l="0.78u")
+count = int((x - 2 * EDGE) // TAP_PITCH) + 1
+for n in range(count):
+    at = EDGE + n * (x - 2 * EDGE - 1.0) / max(count - 1, 1)
+    place(ntap, at, vdd_in - 0.39)
+    place(ptap, at + 0.11, vss_in - 0.39)
+rect("NWell", 0, pmos_bottom - WELL_MARGIN, x, height + WELL_MARGIN)
+rect("pSD", 0, pmos_bottom - PSD_MARGIN, x, pmos_top + PSD_MARGIN)
+
+# ------------------------------------------------------------------------------
+# Port labels, in the subcircuit's order
+# ------------------------------------------------------------------------------
+where = {"iin": (2, min(track_x["vbp"]), vbp_y), "rng": (2, min(track_x["rng"]), track("rng")),
+         "n2": (2, min(track_x["n2"]), track("n2")), "n4": (2, min(track_x["n4"]), track("n4")),
+         "vdd": (1, EDGE, vdd_in), "vss": (1, EDGE, vss_in)}
+for port in PORTS["vco_core"]:
+    label(port, *where[port])
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+print(f"vco_core.py: wrote {os.path.relpath(OUTPUT, ROOT)}, {x:.2f} x {height:.2f} um, "
+      f"{x * height:.0f} um2, stage pitch {pitch:.2f} um")
