@@ -43,7 +43,7 @@ cckout    ckout    0        20f
 .control
 set num_threads=1
 save v(n2) v(vdd) i(vsupply)
-tran 10p 60n
+tran 10p 120n
 write run.raw v(n2) v(vdd)
 .endc
 .end

@@ -43,6 +43,9 @@ STAGE_WIDTH  = 5.2     # inverter stage sources fold into rows no wider
 DECAP_WIDTH  = 6.2     # decoupling folds into rows no wider
 TAP_PITCH    = 4.0
 TIE_DROP     = 1.0     # substrate tie centre under an input device
+WELL_TIE_RISE = 1.2    # well tie centre over a load, past its nBuLay spacing
+PSD_CLEAR    = 0.31    # pSD kept off a well tie's active
+PSD_WIDTH    = 0.31    # narrower pSD left between ties is dropped
 PSD_MARGIN   = 0.30    # pSD past the PMOS actives
 LANDING      = 0.36    # Metal1 under a via on a gate pad, across
 LANDING_ROOM = 0.465   # pad centre to the nearest strip for a landing across
@@ -194,6 +197,15 @@ def contact(x, y, wide=False):
 def tie(x, y):
     """Substrate tie centred on a VSS strip, for the latch-up distance."""
     place(pcell("ptap1", w="0.78u", l="0.78u"), x - 0.39, y - 0.39)
+
+
+well_ties = []
+
+
+def well_tie(x, y):
+    """NWell tie centred on a VDD strip; the pSD over the PMOS rows is cut away around it."""
+    place(pcell("ntap1", w="1u", l="0.78u"), x - 0.5, y - 0.39)
+    well_ties.append(db.DBox(x - 0.5, y - 0.39, x + 0.5, y + 0.39))
 
 
 def label(name, metal, x, y):
@@ -432,6 +444,7 @@ for pair, p, n in switches:
         p.extend(0, vdd_in)
         n.extend(0, vss_in)
         tie(n.strips(0)[0], n.y - TIE_DROP)
+        well_tie(p.strips(0)[0], p.top + WELL_TIE_RISE)
         p.extend(1, track("rngb"), "rngb")
         n.extend(1, track("rngb"))
         p.gate("bottom", p.strips(0), track("rng"), "rng")
@@ -440,6 +453,7 @@ for pair, p, n in switches:
         # Sources and drains meet in the middle, drains on gate, gates by spines
         if pair == "mh":
             p.extend(0, vdd_in)
+            well_tie(p.strips(0)[0], p.top + WELL_TIE_RISE)
         else:
             p.extend(0, vbp_y, "vbp")
         p.extend(0, n.top)
@@ -501,6 +515,7 @@ for index, stage in enumerate(stages):
         mp.extend(0, vdd_in)
         mn.extend(0, vss_in)
         tie(mn.strips(0)[0], mn.y - TIE_DROP)
+        well_tie(mp.strips(0)[0], mp.top + WELL_TIE_RISE)
         if stage["dummy"]:
             # Load shorted to VDD, input device off between VDD and VSS
             mp.gate("top", mp.strips(1))
@@ -586,7 +601,11 @@ for n in range(count):
     place(ntap, at, vdd_in - 0.39)
     place(ptap, at + 0.11, vss_in - 0.39)
 rect("NWell", 0, pmos_bottom - WELL_MARGIN, x, height + WELL_MARGIN)
-rect("pSD", 0, pmos_bottom - PSD_MARGIN, x, pmos_top + PSD_MARGIN)
+implant = db.Region(db.DBox(0, pmos_bottom - PSD_MARGIN, x, pmos_top + PSD_MARGIN).to_itype(layout.dbu))
+for box in well_ties:
+    implant -= db.Region(box.enlarged(PSD_CLEAR, PSD_CLEAR).to_itype(layout.dbu))
+narrowest = int(round(PSD_WIDTH / layout.dbu / 2))
+top.shapes(layer["pSD"]).insert(implant.sized(-narrowest).sized(narrowest))
 
 # ------------------------------------------------------------------------------
 # Port labels, in the subcircuit's order
