@@ -28,7 +28,8 @@ JOIN_GAP     = 0.66    # active to active across a join bar
 SPINE        = 0.30    # gate spine width
 SPINE_OFFSET = 0.30    # spine centre outside the active
 TRACK        = 0.30    # Metal2 track
-TRACK_PITCH  = 0.55
+TRACK_PITCH  = 0.90    # middle tracks, spaced to keep ring nodes apart
+BIAS_PITCH   = 0.55    # VBP to VBL track
 MID_MARGIN   = 0.90    # active edge to the nearest middle track
 RAIL         = 1.20    # supply rail height
 RAIL_GAP     = 0.395   # bias track centre to rail edge
@@ -39,7 +40,6 @@ ROW_GAP      = 0.50    # between the rows of a folded transistor
 UNIT_GAP     = 0.40    # active to active inside the bank array
 COLUMN_GAP   = 0.50    # between columns
 STACK_GAP    = 0.50    # CS input device to the N0 and N1 stack beside it
-STAGE_WIDTH  = 5.2     # inverter stage sources fold into rows no wider
 DECAP_WIDTH  = 6.2     # decoupling folds into rows no wider
 TAP_PITCH    = 4.0
 TIE_DROP     = 1.0     # substrate tie centre under an input device
@@ -64,6 +64,10 @@ ROW = ["xdum1", "xcs1", "xcs5", "xcsi2", "xcsi4", "xcs3", "xdum2"]
 SLOTS = {"n1": 0, "n3": 0, "n4": 1, "n5": 2, "n2": 2,
          "gate": 0, "rng": 1, "rngb": 2}
 SLOT_COUNT = 3
+
+
+SPINE_ROOM   = SPINE / 2 + SPINE_OFFSET
+FIXED_HEIGHT = 2 * (RAIL + RAIL_GAP + PAD) + STUB + BIAS_PITCH + 2 * MID_MARGIN + (SLOT_COUNT - 1) * TRACK_PITCH
 
 
 class LayoutError(RuntimeError):
@@ -350,19 +354,6 @@ def interleave(counts):
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# Ring stages, by the core's net on each stage port
-ring_nets = core_nets("xring", "ring")
-stages = []
-for name in ROW:
-    *nodes, kind = ELEMENTS["ring", name]
-    ports = {port: ring_nets.get(node, node) for port, node in zip(PORTS[kind], nodes)}
-    if kind == "stage_cs":
-        parts = {"mn": Mos(device(kind, "xmn")), "mp": Mos(device(kind, "xmp"))}
-    else:
-        parts = {"mps": fold(device(kind, "xmps"), STAGE_WIDTH), "mns": fold(device(kind, "xmns"), STAGE_WIDTH),
-                 "mpi": Mos(device(kind, "xmpi")), "mni": Mos(device(kind, "xmni"))}
-    stages.append({"name": name, "kind": kind, "ports": ports, "dummy": ports["in"] == "vss", **parts})
-
 # P0a and P0b share one active, their fingers interleaved, folded into rows
 # that keep each finger's column; P1 halves and P2 flank it, dummies at the ends
 p0a, p0b = device("bank", "xp0a"), device("bank", "xp0b")
@@ -396,6 +387,47 @@ for pair, p, n in switches:
 DECAP_NETS = {"xcdp": "vbp", "xcdl": "vbl", "xcdn": "vbn"}
 decaps = {name: fold(device("ring", name), DECAP_WIDTH) for name in DECAP_NETS if isinstance(ELEMENTS.get(("ring", name)), Device)}
 
+# Ring stages, by the core's net on each stage port. The inverter stages'
+# sources fold to the row width that gives the smallest core.
+def footprint(width):
+    """Estimated core width and height, with the inverter stages' sources folded within width."""
+    mps, mns = fold(device("stage_csi", "xmps"), width), fold(device("stage_csi", "xmns"), width)
+    mpi, mni = Mos(device("stage_csi", "xmpi")), Mos(device("stage_csi", "xmni"))
+    mp, mn = Mos(device("stage_cs", "xmp")), Mos(device("stage_cs", "xmn"))
+    beside = max(low.width for low, _, _ in stacks.values())
+    pitch = max(mps.width, mns.width, SPINE_ROOM + mpi.width, SPINE_ROOM + mni.width,
+                SPINE_ROOM + mp.width, SPINE_ROOM + mn.width + STACK_GAP + beside) + COLUMN_GAP
+    pmos = max([mps.height + JOIN_GAP + mpi.height, mp.height] + [one.height for _, one in bank_row]
+               + [p.height for _, p, _ in switches] + [one.height for name, one in decaps.items() if name != "xcdn"])
+    nmos = max([mni.height + JOIN_GAP + mns.height, mn.height] + [low.height + ROW_GAP + high.height for low, high, _ in stacks.values()]
+               + [n.height for _, _, n in switches] + [one.height for name, one in decaps.items() if name == "xcdn"])
+    sides = sum(max(p.width, n.width) + 2 * SPINE_ROOM + COLUMN_GAP for _, p, n in switches) \
+        + sum(one.width + UNIT_GAP for _, one in bank_row) \
+        + max(sum(one.width + UNIT_GAP for name, one in decaps.items() if name != "xcdn"),
+              sum(one.width for name, one in decaps.items() if name == "xcdn"))
+    return 2 * EDGE + sides + len(ROW) * pitch, pmos + nmos + FIXED_HEIGHT
+
+
+def stage_width():
+    sources = [device("stage_csi", "xmps"), device("stage_csi", "xmns")]
+    widths = sorted({Mos(one, rows=rows).width for one in sources for rows in range(1, one.ng + 1) if one.ng % rows == 0})
+    widths = [width for width in widths if width >= max(Mos(one, rows=one.ng).width for one in sources)]
+    return min(widths, key=lambda width: (footprint(width)[0] * footprint(width)[1], width))
+
+
+ring_nets = core_nets("xring", "ring")
+widest = stage_width()
+stages = []
+for name in ROW:
+    *nodes, kind = ELEMENTS["ring", name]
+    ports = {port: ring_nets.get(node, node) for port, node in zip(PORTS[kind], nodes)}
+    if kind == "stage_cs":
+        parts = {"mn": Mos(device(kind, "xmn")), "mp": Mos(device(kind, "xmp"))}
+    else:
+        parts = {"mps": fold(device(kind, "xmps"), widest), "mns": fold(device(kind, "xmns"), widest),
+                 "mpi": Mos(device(kind, "xmpi")), "mni": Mos(device(kind, "xmni"))}
+    stages.append({"name": name, "kind": kind, "ports": ports, "dummy": ports["in"] == "vss", **parts})
+
 check_drawn()
 
 # ------------------------------------------------------------------------------
@@ -418,7 +450,7 @@ nmos_top = snap(nmos_bottom + nmos_height)
 pmos_bottom = snap(nmos_top + 2 * MID_MARGIN + (SLOT_COUNT - 1) * TRACK_PITCH)
 pmos_top = snap(pmos_bottom + pmos_height)
 vbp_y = snap(pmos_top + PAD + STUB)
-vbl_y = snap(vbp_y + TRACK_PITCH)
+vbl_y = snap(vbp_y + BIAS_PITCH)
 vdd_rail = snap(vbl_y + RAIL_GAP)
 height = vdd_rail + RAIL
 slot_y = [snap(pmos_bottom - MID_MARGIN - k * TRACK_PITCH) for k in range(SLOT_COUNT)]
@@ -491,9 +523,6 @@ x += COLUMN_GAP - UNIT_GAP
 # ------------------------------------------------------------------------------
 # Ring row
 # ------------------------------------------------------------------------------
-SPINE_ROOM = SPINE / 2 + SPINE_OFFSET
-
-
 def column_width(stage):
     if stage["kind"] == "stage_cs":
         beside = max(low.width for low, _, _ in stacks.values())
@@ -617,6 +646,7 @@ for port in PORTS["vco_core"]:
     label(port, *where[port])
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.cleanup()
 layout.write(OUTPUT)
 print(f"vco_core.py: wrote {os.path.relpath(OUTPUT, ROOT)}, {x:.2f} x {height:.2f} um, "
       f"{x * height:.0f} um2, stage pitch {pitch:.2f} um")
