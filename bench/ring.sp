@@ -6,7 +6,7 @@
 
 .param rng=1
 .param tramp=2n
-.param itrip=120u
+.param itrip=200u
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -23,16 +23,16 @@ rrng  rng_src  rng  10k
 * ------------------------------------------------------------------------------
 * The sink gives way below 0.1 V on iin, so the ramp never drives the pin negative.
 * The first window opens late, because VBN settles slowly at 8 uA.
-vprog  prog  0  pwl(0      0    {tramp} 12
-+                   34n    12   34.05n  16
-+                   43n    16   43.05n  24
-+                   52n    24   52.05n  36
-+                   61n    36   61.05n  50
-+                   70n    50   70.05n  65
-+                   79n    65   79.05n  80
-+                   88n    80   88.05n  100
-+                   97n    100  97.05n  120
-+                   106n   120  106.05n 140)
+vprog  prog  0  pwl(0      0    {tramp} 16
++                   34n    16   34.05n  20
++                   43n    20   43.05n  28
++                   52n    28   52.05n  40
++                   61n    40   61.05n  55
++                   70n    55   70.05n  70
++                   79n    70   79.05n  85
++                   88n    85   88.05n  110
++                   97n    110  97.05n  150
++                   106n   150  106.05n 200)
 bsink  iin  0  i = 1e-6*v(prog)*tanh(max(v(iin), 0)/0.05)
 
 * ------------------------------------------------------------------------------
@@ -84,9 +84,9 @@ let vmid = 0.5*vsup
 * The first window is long, because the bias settles from the supply ramp.
 compose tstart values 22n 37n 46n 55n 64n 73n 82n 91n 100n 109n
 compose tstop  values 34n 43n 52n 61n 70n 79n 88n 97n 106n 115n
-compose level  values 12  16  24  36  50  65  80  100 120  140
+compose level  values 16  20  28  40  55  70  85  110  150  200
 let j = 0
-foreach step 012 016 024 036 050 065 080 100 120 140
+foreach step 016 020 028 040 055 070 085 110 150 200
   let ta = tstart[j]
   let tb = tstop[j]
   let iin_ua = level[j]
@@ -117,10 +117,10 @@ end
 set vmid_s = "$&vmid"
 set vsup_s = "$&vsup"
 
-dc isnk 10u 150u 5u
-meas dc im_bank find i(vddb) at=120u
-let inbranch_ua = -1e6*im_bank - 120
-echo "n_branch_120_ua = $&inbranch_ua"
+dc isnk 10u 220u 5u
+meas dc im_bank find i(vddb) at=67u
+let inbranch_ua = -1e6*im_bank - 67
+echo "bias_branches_67_ua = $&inbranch_ua"
 
 dc vforc 0 1.35 2m
 meas dc im_load find i(vforc) at=$vmid_s

@@ -13,8 +13,7 @@ copies VBN into the P2 diode, which sets VBL. The ring is CS1, CSI2, CS3,
 CSI4 and CS5 in a loop. The common-source stages (1, 3, 5) have an NMOS input
 and a PMOS load on VBL. The current-starved inverters (2, 4) have a PMOS
 source on VBP and an NMOS source on VBN. Node 2 feeds the buffer and node 4
-its dummy input. MOS capacitors beside the row hold VBP and VBL to VDD and
-VBN to VSS.
+its dummy input. A MOS capacitor beside the row holds VBP to VDD.
 
 P0a runs at low overdrive, because MN1 of the converter sinks IIN straight
 from VBP and must stay saturated at the top current. A mirror copies VSG, so
@@ -55,32 +54,31 @@ held at VSS and whose load gate is held at VDD.
 =========  ==========  ===========================  ===============  =========================================
 Cell       Device      Nets (d g s b)               W / L (um), ng   Role
 =========  ==========  ===========================  ===============  =========================================
-bank       xp0a        iin iin vdd vdd              24 / 0.5, 8      P0a, IIN diode (VBP)
-bank       xp0b        iin gate vdd vdd             30 / 0.5, 10     P0b, range switch
+bank       xp0a        iin iin vdd vdd              36 / 0.5, 12     P0a, IIN diode (VBP)
+bank       xp0b        iin gate vdd vdd             72 / 0.5, 24     P0b, range switch
 bank       xmi_n       rngb rng vss vss             0.5 / 0.13, 1    RNG inverter
 bank       xmi_p       rngb rng vdd vdd             1 / 0.13, 1      RNG inverter
 bank       xmt_n       gate rngb iin vss            1 / 0.13, 1      P0b gate to VBP, low range
 bank       xmt_p       gate rng iin vdd             1 / 0.13, 1      P0b gate to VBP, low range
 bank       xmh_n       gate rng vdd vss             1 / 0.13, 1      P0b gate to VDD, high range
 bank       xmh_p       gate rngb vdd vdd            1 / 0.13, 1      P0b gate to VDD, high range
-bank       xp1         vbn iin vdd vdd              8 / 0.5, 2       P1, copy of VBP into N0
-bank       xn0         vbn vbn vss vss              4 / 2, 2         N0, VBN diode
-bank       xn1         vbl vbn vss vss              4 / 2, 2         N1, copy of VBN into P2
-bank       xp2         vbl vbl vdd vdd              1.4 / 0.5, 1     P2, VBL diode
-stage_cs   xmn         out in vss vss               1.2 / 0.13, 1    input
-stage_cs   xmp         out vbl vdd vdd              4 / 0.5, 2       load
-stage_csi  xmps        top vbp vdd vdd              48 / 0.5, 16     PMOS source
-stage_csi  xmns        bot vbn vss vss              16 / 2, 8        NMOS source
-stage_csi  xmpi        out in top vdd               1.2 / 0.13, 1    inverter PMOS
-stage_csi  xmni        out in bot vss               1.2 / 0.18, 1    inverter NMOS
-ring       xcdp        vdd vbp vdd vdd              20 / 2.5, 4      VBP decoupling, PMOS
-ring       xcdl        vdd vbl vdd vdd              20 / 2.5, 4      VBL decoupling, PMOS
-ring       xcdn        vss vbn vss vss              20 / 2.5, 4      VBN decoupling, NMOS
+bank       xp1         vbn iin vdd vdd              12 / 0.5, 4      P1, copy of VBP into N0
+bank       xn0         vbn vbn vss vss              8 / 0.5, 4       N0, VBN diode
+bank       xn1         vbl vbn vss vss              8 / 0.5, 4       N1, copy of VBN into P2
+bank       xp2         vbl vbl vdd vdd              1.6 / 0.4, 1     P2, VBL diode
+stage_cs   xmn         out in vss vss               1.9 / 0.13, 1    input
+stage_cs   xmp         out vbl vdd vdd              5.5 / 0.4, 2     load
+stage_csi  xmps        top vbp vdd vdd              72 / 0.5, 24     PMOS source
+stage_csi  xmns        bot vbn vss vss              16 / 0.5, 8      NMOS source
+stage_csi  xmpi        out in top vdd               2.0 / 0.13, 2    inverter PMOS
+stage_csi  xmni        out in bot vss               1.1 / 0.18, 1    inverter NMOS
+ring       xcdp        vdd vbp vdd vdd              10 / 2, 2        VBP decoupling, PMOS
 =========  ==========  ===========================  ===============  =========================================
 
 Every device is sg13_lv. P0a, P0b, P1 and the inverter stages' PMOS sources
-are interdigitated as one family of 0.5 um devices, and N0, N1 and the
-inverter stages' NMOS sources as one family of 2 um devices.
+are interdigitated as one family of 0.5 um devices, N0, N1 and the inverter
+stages' NMOS sources as one family of 0.5 um devices, and P2 sits beside the
+common-source loads (0.4 um).
 
 3. Wire loads
 =============

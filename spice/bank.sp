@@ -14,8 +14,8 @@
 * P0a runs at low overdrive to leave MN1 of the converter its headroom. P0a, P0b,
 * P1 and the inverter stages' PMOS sources share L = 0.5 um, where |VT| is
 * within 15 mV of its long-channel value, so their ratios hold at every corner.
-xp0a  iin  iin   vdd  vdd  sg13_lv_pmos  w=24u  l=0.5u  ng=8    $ 12 um2, VSG under 0.68 V at the top, ss_lv_cold
-xp0b  iin  gate  vdd  vdd  sg13_lv_pmos  w=30u  l=0.5u  ng=10   $ 1.25 of P0a for the 1.8 range ratio
+xp0a  iin  iin   vdd  vdd  sg13_lv_pmos  w=36u   l=0.5u  ng=12   $ 18 um2, VSG under 0.68 V at the 200 uA top, ss_lv_cold
+xp0b  iin  gate  vdd  vdd  sg13_lv_pmos  w=72u   l=0.5u  ng=24   $ twice P0a, the ring is sublinear in current
 
 * RNG inverter
 xmi_n  rngb  rng  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
@@ -35,10 +35,10 @@ xmh_p  gate  rngb  vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
 * VBP sits at low overdrive, so the common-source loads would need wide, heavy
 * drains on the ring nodes. They take VBL instead, from a diode at high
 * overdrive fed by a copy of VBN.
-xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=8u  l=0.5u  ng=2   $ 1/3 of P0a, 4 um2
-xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=4u  l=2u    ng=2   $ 8 um2 at high overdrive
-xn1  vbl  vbn  vss  vss  sg13_lv_nmos  w=4u  l=2u    ng=2   $ as N0
-xp2  vbl  vbl  vdd  vdd  sg13_lv_pmos  w=1.4u l=0.5u  ng=1   $ same L as the loads
+xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=12u   l=0.5u  ng=4    $ 1/3 of P0a, 6 um2
+xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=8u    l=0.5u  ng=4    $ 4 um2, low VDSAT leaves N1 its headroom
+xn1  vbl  vbn  vss  vss  sg13_lv_nmos  w=8u    l=0.5u  ng=4    $ as N0
+xp2  vbl  vbl  vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.4u  ng=1    $ 1/3.4 of a load, same L
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -27,12 +27,9 @@ xdum2  vss  vdd  vdd     vdd  vss  stage_cs
 * ------------------------------------------------------------------------------
 * Bias decoupling beside the row
 * ------------------------------------------------------------------------------
-* The ring couples into VBP, VBL and VBN through the sources' gate-drain overlap.
-* These MOS capacitors hold the ripple down, and are sized so that the bias
-* still follows IIN at 30 MHz or more at the floor current.
-xcdp  vdd  vbp  vdd  vdd  sg13_lv_pmos  w=20u  l=2.5u  ng=4   $ VBP to VDD, 50 um2
-xcdl  vdd  vbl  vdd  vdd  sg13_lv_pmos  w=20u  l=2.5u  ng=4   $ VBL to VDD, 50 um2
-xcdn  vss  vbn  vss  vss  sg13_lv_nmos  w=20u  l=2.5u  ng=4   $ VBN to VSS, 50 um2
+* Only VBP is decoupled. VBL and VBN are diodes at a third of IIN, and any
+* capacitor there would pull their pole under 30 MHz at the floor current.
+xcdp  vdd  vbp  vdd  vdd  sg13_lv_pmos  w=10u  l=2u  ng=2   $ 20 um2, VBP pole stays above 30 MHz at the floor
 
 * ------------------------------------------------------------------------------
 * Wire loads

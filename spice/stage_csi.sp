@@ -8,12 +8,12 @@
 * Sources
 * Both sources are wide on purpose. Their drains sit on the internal nodes, which
 * act as charge reservoirs, so the width costs no ring-node capacitance.
-xmps  top  vbp  vdd  vdd  sg13_lv_pmos  w=48u   l=0.5u  ng=16   $ twice P0a, 24 um2
-xmns  bot  vbn  vss  vss  sg13_lv_nmos  w=16u   l=2u    ng=8    $ 4 times N0, 32 um2
+xmps  top  vbp  vdd  vdd  sg13_lv_pmos  w=72u   l=0.5u  ng=24   $ twice P0a, 36 um2
+xmns  bot  vbn  vss  vss  sg13_lv_nmos  w=16u   l=0.5u  ng=8    $ twice N0, 8 um2
 
 * Inverter pair
-xmpi  out  in   top  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
-xmni  out  in   bot  vss  sg13_lv_nmos  w=1.2u  l=0.18u  ng=1   $ 0.18 um carries more than 0.13 um when cold
+xmpi  out  in   top  vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
+xmni  out  in   bot  vss  sg13_lv_nmos  w=1.1u  l=0.18u  ng=1   $ 0.18 um carries more than 0.13 um when cold
 
 * Wire loads
 xcw_top  top  vss  cparasitic  c=1f   $ 5 um inside the cell
