@@ -374,8 +374,13 @@ n0, n1 = device("bank", "xn0"), device("bank", "xn1")
 if n0.ng != n1.ng or n0.l != n1.l:
     raise LayoutError("N0 and N1 need equal finger counts and one L to share their gates")
 half = n0.ng // 2 if n0.ng % 2 == 0 else n0.ng
-stacks = {"xcs5": (Mos(n0, ng=half), Mos(n1, ng=half), True),
-          "xcs3": (Mos(n0, ng=half), Mos(n1, ng=half), n0.ng % 2 == 0)}
+
+
+def make_stacks(room):
+    """N0 and N1 beside the CS input device, folded into rows no wider than room."""
+    rows = next((r for r in range(1, half + 1) if half % r == 0 and Mos(n0, ng=half, rows=r).width <= room), half)
+    return {"xcs5": (Mos(n0, ng=half, rows=rows), Mos(n1, ng=half, rows=rows), True),
+            "xcs3": (Mos(n0, ng=half, rows=rows), Mos(n1, ng=half, rows=rows), n0.ng % 2 == 0)}
 
 # Range switches and the RNG inverter
 switches = [(pair, Mos(device("bank", f"x{pair}_p")), Mos(device("bank", f"x{pair}_n"))) for pair in ("mi", "mh", "mt")]
@@ -394,6 +399,7 @@ def footprint(width):
     mps, mns = fold(device("stage_csi", "xmps"), width), fold(device("stage_csi", "xmns"), width)
     mpi, mni = Mos(device("stage_csi", "xmpi")), Mos(device("stage_csi", "xmni"))
     mp, mn = Mos(device("stage_cs", "xmp")), Mos(device("stage_cs", "xmn"))
+    stacks = make_stacks(max(mps.width, mns.width) - SPINE_ROOM - mn.width - STACK_GAP)
     beside = max(low.width for low, _, _ in stacks.values())
     pitch = max(mps.width, mns.width, SPINE_ROOM + mpi.width, SPINE_ROOM + mni.width,
                 SPINE_ROOM + mp.width, SPINE_ROOM + mn.width + STACK_GAP + beside) + COLUMN_GAP
@@ -417,6 +423,8 @@ def stage_width():
 
 ring_nets = core_nets("xring", "ring")
 widest = stage_width()
+sources = max(fold(device("stage_csi", name), widest).width for name in ("xmps", "xmns"))
+stacks = make_stacks(sources - SPINE_ROOM - Mos(device("stage_cs", "xmn")).width - STACK_GAP)
 stages = []
 for name in ROW:
     *nodes, kind = ELEMENTS["ring", name]
