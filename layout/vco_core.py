@@ -43,13 +43,13 @@ STACK_GAP    = 0.50    # CS input device to the N0 and N1 stack beside it
 DECAP_WIDTH  = 6.2     # decoupling folds into rows no wider
 TAP_PITCH    = 4.0
 TIE_DROP     = 1.0     # substrate tie centre under an input device
-WELL_TIE_RISE = 1.2    # well tie centre over a load, past its nBuLay spacing
+TIE_RISE     = 1.2     # well tie centre over a load, past its nBuLay spacing
 PSD_CLEAR    = 0.31    # pSD kept off a well tie's active
 PSD_WIDTH    = 0.31    # narrower pSD left between ties is dropped
 PSD_MARGIN   = 0.30    # pSD past the PMOS actives
 LANDING      = 0.36    # Metal1 under a via on a gate pad, across
 LANDING_ROOM = 0.465   # pad centre to the nearest strip for a landing across
-LANDING_REACH = 0.45   # or else along the wire
+LANDING_RUN  = 0.45    # or else along the wire
 
 LAYERS = {
     "Activ":  (1, 0),  "GatPoly": (5, 0),  "Cont":   (6, 0),
@@ -65,7 +65,7 @@ SLOTS = {"n1": 0, "n3": 0, "n4": 1, "n5": 2, "n2": 2,
          "gate": 0, "rng": 1, "rngb": 2}
 SLOT_COUNT = 3
 
-
+# Derived
 SPINE_ROOM   = SPINE / 2 + SPINE_OFFSET
 FIXED_HEIGHT = 2 * (RAIL + RAIL_GAP + PAD) + STUB + BIAS_PITCH + 2 * MID_MARGIN + (SLOT_COUNT - 1) * TRACK_PITCH
 
@@ -115,6 +115,8 @@ def read_netlists():
                 if models:
                     at = words.index(models[0])
                     values = dict(word.split("=") for word in words[at + 1:])
+                    if values.get("m", "1") != "1":
+                        raise LayoutError(f"{name}: {words[0]} has m={values['m']}, which the layout does not repeat")
                     elements[subckt, words[0]] = Device(words[0], words[1:at], models[0], microns(values["w"]),
                                                         microns(values["l"]), int(values.get("ng", "1")))
                 else:
@@ -309,7 +311,7 @@ class Mos:
                 if room >= LANDING_ROOM:
                     rect("Metal1", x - LANDING / 2, end - 0.13, x + LANDING / 2, end + 0.13)
                 else:
-                    reach = end + LANDING_REACH * outward
+                    reach = end + LANDING_RUN * outward
                     if vss_rail + RAIL > reach or reach > vdd_rail:
                         raise LayoutError(f"{self.device.name}: no room for a via landing at {x:.2f}, {end:.2f}")
                     rect("Metal1", x - STRIP / 2, end - 0.13 * outward, x + STRIP / 2, reach)
@@ -484,7 +486,7 @@ for pair, p, n in switches:
         p.extend(0, vdd_in)
         n.extend(0, vss_in)
         tie(n.strips(0)[0], n.y - TIE_DROP)
-        well_tie(p.strips(0)[0], p.top + WELL_TIE_RISE)
+        well_tie(p.strips(0)[0], p.top + TIE_RISE)
         p.extend(1, track("rngb"), "rngb")
         n.extend(1, track("rngb"))
         p.gate("bottom", p.strips(0), track("rng"), "rng")
@@ -493,7 +495,7 @@ for pair, p, n in switches:
         # Sources and drains meet in the middle, drains on gate, gates by spines
         if pair == "mh":
             p.extend(0, vdd_in)
-            well_tie(p.strips(0)[0], p.top + WELL_TIE_RISE)
+            well_tie(p.strips(0)[0], p.top + TIE_RISE)
         else:
             p.extend(0, vbp_y, "vbp")
         p.extend(0, n.top)
@@ -552,7 +554,7 @@ for index, stage in enumerate(stages):
         mp.extend(0, vdd_in)
         mn.extend(0, vss_in)
         tie(mn.strips(0)[0], mn.y - TIE_DROP)
-        well_tie(mp.strips(0)[0], mp.top + WELL_TIE_RISE)
+        well_tie(mp.strips(0)[0], mp.top + TIE_RISE)
         if stage["dummy"]:
             # Load shorted to VDD, input device off between VDD and VSS
             mp.gate("top", mp.strips(1))
