@@ -7,7 +7,7 @@
 * Partial sensitivities d ln f / d ln I of the ring to the common-source loads'
 * current and to the inverter stages' PMOS and NMOS source currents. They come
 * from a ring run of the first cut at 19.3 uA, tt, high range (converter
-* datasheet, section 6) and must be refreshed with the core.
+* datasheet, section 8.2) and must be refreshed with the core.
 .param alpha_l = 0.609
 .param alpha_p = 0.036
 .param alpha_n = 0.045
