@@ -41,14 +41,14 @@ bsink  iin  0  i = 1e-6*v(prog)*tanh(max(v(iin), 0)/0.05)
 xdut  iin  rng  n2  n4  vdd  vss  vco_core
 
 * First inverter of the buffer, real on node 2 and dummy on node 4
-xbn2  b2  n2  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
-xbp2  b2  n2  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
-xbn4  b4  n4  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
-xbp4  b4  n4  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+xbn2  b2  n2  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xbp2  b2  n2  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u
+xbn4  b4  n4  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xbp4  b4  n4  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u
 
 * Second-stage input and tap wires
-cb2  b2  0  3f
-cb4  b4  0  3f
+cb2  b2  0  2f
+cb4  b4  0  2f
 cw2  n2  0  1f
 cw4  n4  0  1f
 
@@ -72,8 +72,27 @@ vtrip  intr   0     0
 xtcsi  intr   outi  iinc  vbnc  vddc  vss  stage_csi
 xtcs   intr   outc  vblc        vddc  vss  stage_cs
 
+* ------------------------------------------------------------------------------
+* IIN to stage-current bandwidth at the floor (AC only)
+* ------------------------------------------------------------------------------
+* A second core sits at its DC point with IIN at the floor. Copies of a load and
+* of both inverter-stage sources, with their drains held at mid-supply, read
+* the stage currents. The sink is zero in the transient, so this core is idle,
+* and 10 MOhm to ground keeps its operating point defined.
+vddw   vddw   0  {vdd}
+vrngw  rngw   0  {rng*vdd}
+iinw   iinw   0  dc 0 ac 1
+rinw   iinw   0  10meg
+xbw    iinw   rngw  n2w  n4w  vddw  vss  vco_core
+xwl    dwl    xbw.vbl  vddw  vddw  sg13_lv_pmos  w=5.5u  l=0.4u  ng=2
+xwp    dwp    iinw     vddw  vddw  sg13_lv_pmos  w=72u   l=0.5u  ng=24
+xwn    dwn    xbw.vbn  vss   vss   sg13_lv_nmos  w=16u   l=0.5u  ng=8
+vwl    dwl    0  {vdd/2}
+vwp    dwp    0  {vdd/2}
+vwn    dwn    0  {vdd/2}
+
 .control
-save v(n2) i(vdd) v(vdd) v(iin) i(vddb) i(vforc) v(outi) v(outc)
+save v(n2) i(vdd) v(vdd) v(iin) i(vddb) i(vforc) v(outi) v(outc) i(vwl) i(vwp) i(vwn)
 tran 2p 115n
 meas tran vsup find v(vdd) at=20n
 let vmid = 0.5*vsup
@@ -140,6 +159,27 @@ let margin = $vsat_s - 0.1 - vm_csi
 echo "trip_csi_v = $&vm_csi"
 echo "trip_cs_v = $&vm_cs"
 echo "r4_margin_v = $&margin"
+
+* ------------------------------------------------------------------------------
+* Bandwidth at the floor
+* ------------------------------------------------------------------------------
+alter iinw dc = 20u
+ac dec 40 1e5 1e10
+let gl = abs(i(vwl))
+let gp = abs(i(vwp))
+let gn = abs(i(vwn))
+let hl = gl[0]/sqrt(2)
+let hp = gp[0]/sqrt(2)
+let hn = gn[0]/sqrt(2)
+meas ac fm_load when gl=$&hl fall=1
+meas ac fm_psrc when gp=$&hp fall=1
+meas ac fm_nsrc when gn=$&hn fall=1
+let v = fm_load/1e6
+echo "bw_load_mhz = $&v"
+let v = fm_psrc/1e6
+echo "bw_psrc_mhz = $&v"
+let v = fm_nsrc/1e6
+echo "bw_nsrc_mhz = $&v"
 .endc
 
 .end

@@ -15,12 +15,39 @@ and a PMOS load on VBL. The current-starved inverters (2, 4) have a PMOS
 source on VBP and an NMOS source on VBN. Node 2 feeds the buffer and node 4
 its dummy input. A MOS capacitor beside the row holds VBP to VDD.
 
-P0a runs at low overdrive, because MN1 of the converter sinks IIN straight
-from VBP and must stay saturated at the top current. A mirror copies VSG, so
-loads on VBP would run at the same low overdrive and need wide drains on the
-ring nodes. The common-source loads therefore take VBL, which sits at high
-overdrive. The inverter stages' PMOS sources stay on VBP, because their
-drains sit on internal nodes where width costs no ring-node capacitance.
+MN1 of the converter sinks IIN straight from VBP and must stay saturated at
+Vctrl 0.8 V, 1.08 V, ss, -40 C, so VSG of P0a may not exceed 0.68 V at the
+top current at ss_lv_cold. In this kit |VT| of sg13_lv_pmos falls as L
+grows and levels off above about 0.5 um. The constant-current threshold
+(100 nA per square, 1.08 V, ss, -40 C) is given in the following table.
+
+=========  =====  =====  =====  =====  =====  =====  =====  =====
+L (um)     0.13   0.18   0.25   0.35   0.5    0.7    1      2
+|VT| (V)   0.503  0.485  0.471  0.460  0.452  0.446  0.441  0.436
+=========  =====  =====  =====  =====  =====  =====  =====  =====
+
+P0a is 36 um / 0.5 um (18 um2). Longer devices gain under 16 mV more and
+cost area and VBP capacitance. P0a, P0b, P1 and the inverter stages' PMOS
+sources share that length so that their ratios hold at every corner.
+
+A mirror copies VSG, so loads on VBP would run at about 0.15 V of overdrive
+at tt. A common-source load for 60 to 80 uA would then be 16 to 30 um wide
+and put its drain on a ring node. With the loads on VBP (18 um / 0.3 um for
+about 67 uA) the ring ran at 0.91 GHz for 287 uA of VDD current at tt and
+67 uA of IIN, against 1.12 GHz for 272 uA with narrow loads on a separate
+high-overdrive bias. Both figures come from exploration decks that are not
+committed. The loads therefore take VBL from the P2 diode at 0.4 to 0.46 V
+of overdrive, which keeps them 5.5 um wide. The price is the N1 and P2
+branch, a third of IIN, and two more devices whose noise and mismatch are
+common to all three loads. The inverter stages' PMOS sources stay on VBP,
+because their drains sit on internal nodes where width costs no ring-node
+capacitance.
+
+N1 must stay saturated under P2, whose VSG reaches about 0.8 V at the top
+current at ss_lv_cold, so N0 and N1 run at low overdrive (W/L 16). This
+breaks the 0.25 V rule of the gusring architecture, section 13, for the N
+branch. Their 0.5 um length keeps the VBN pole above 30 MHz at the floor
+current (section 8).
 
 The pins are listed in the following table.
 
@@ -107,8 +134,168 @@ VBL      bank to row               15 um    3 fF
 The wires to the buffer belong to the top level. The bench adds 1 fF on
 nodes 2 and 4 for them.
 
-4. Results
-==========
+4. Bench
+========
 
-The frequency and current tables of this cut have not been run yet. The
-first cut's tables are in the history of this file.
+bench/ring.sp drives vco_core from a current sink on iin that ramps with the
+supply. The ring starts at 16 uA, and IIN then steps through 20, 28, 40, 55,
+70, 85, 110, 150 and 200 uA, 9 ns a step, in one transient of 115 ns. Each
+step is measured over its last 6 ns. RNG comes from a static source through
+10 kOhm. Nodes 2 and 4 carry the buffer's first inverter (0.3 um NMOS,
+0.6 um PMOS) with 2 fF of second-stage load and 1 fF of wire. For each step
+the deck prints the frequency of node 2, the VDD current (IIN included) and
+VSG of P0a. DC copies of the bank and of each stage at 200 uA give the trip
+points of section 7, and a second, idle core gives the bandwidth of
+section 8. Each run took about 50 CPU seconds. Every table below was made by
+
+    signoff sim bench/core.toml ring --corner CORNER --at rng=RNG --out DIR
+
+with CORNER in tt, ss_lv_cold, ss_hv_cold and ff_lv_hot, RNG 1 and 0, and
+one DIR per run. Every run started from the supply ramp with no initial
+condition, and the ring ran at every step of every run.
+
+5. Frequency against IIN
+========================
+
+The IIN range asked of the converter is a 20 uA floor and a 200 uA top. The
+high range (RNG = 1) is given in GHz in the following table.
+
+======  ==========  ==========  ==========  ==========
+IIN uA  tt          ss_lv_cold  ss_hv_cold  ff_lv_hot
+======  ==========  ==========  ==========  ==========
+16      0.637       0.521       0.603       0.665
+20      0.719       0.595       0.678       0.754
+28      0.905       0.739       0.852       0.960
+40      1.159       0.937       1.090       1.237
+55      1.431       1.138       1.343       1.530
+70      1.647       1.290       1.557       1.760
+85      1.824       1.413       1.740       1.941
+110     2.058       1.562       1.978       2.160
+150     2.325       1.709       2.275       2.387
+200     2.538       1.788       2.532       2.535
+======  ==========  ==========  ==========  ==========
+
+The low range (RNG = 0) is given in GHz in the following table.
+
+======  ==========  ==========  ==========  ==========
+IIN uA  tt          ss_lv_cold  ss_hv_cold  ff_lv_hot
+======  ==========  ==========  ==========  ==========
+16      0.250       0.253       0.261       0.254
+20      0.291       0.277       0.286       0.279
+28      0.393       0.386       0.378       0.377
+40      0.535       0.555       0.525       0.552
+55      0.701       0.722       0.663       0.733
+70      0.848       0.858       0.797       0.889
+85      0.973       0.976       0.909       1.036
+110     1.159       1.163       1.079       1.237
+150     1.405       1.379       1.321       1.502
+200     1.650       1.517       1.568       1.755
+======  ==========  ==========  ==========  ==========
+
+At tt in the high range, 1.25 GHz is reached at about 45 uA and 1.8 GHz at
+about 83 uA. At the 20 uA floor at ff_lv_hot the ring runs at 0.754 GHz in
+the high range and 0.279 GHz in the low range. The high-to-low ratio at
+85 uA is 1.88 at tt, 1.45 at ss_lv_cold, 1.92 at ss_hv_cold and 1.87 at
+ff_lv_hot, and at the 200 uA top 1.54, 1.18, 1.61 and 1.44.
+
+6. Current and power
+====================
+
+The VDD current of the core, IIN included, is given in uA in the following
+table for the high range.
+
+======  ==========  ==========  ==========  ==========
+IIN uA  tt          ss_lv_cold  ss_hv_cold  ff_lv_hot
+======  ==========  ==========  ==========  ==========
+16      114         90          115         118
+20      138         105         134         134
+28      172         150         177         173
+40      240         200         235         244
+55      311         256         314         310
+70      381         317         386         374
+85      443         363         454         438
+110     535         445         548         530
+150     676         566         693         664
+200     834         698         867         795
+======  ==========  ==========  ==========  ==========
+
+The low range is given in the following table.
+
+======  ==========  ==========  ==========  ==========
+IIN uA  tt          ss_lv_cold  ss_hv_cold  ff_lv_hot
+======  ==========  ==========  ==========  ==========
+16      54          36          40          56
+20      68          61          69          69
+28      85          79          85          84
+40      130         123         125         123
+55      172         170         167         165
+70      207         208         207         213
+85      242         248         242         248
+110     307         318         310         305
+150     403         423         405         400
+200     511         518         522         511
+======  ==========  ==========  ==========  ==========
+
+At 1.8 GHz, tt, high range, the core draws about 434 uA. Of this, 83 uA is
+IIN, about 59 uA the P1 and N1 branches (48 uA at 67 uA of IIN in the DC
+copy) and about 292 uA the ring.
+
+VSG of P0a in volts is given in the following table for the high range.
+
+======  ==========  ==========  ==========  ==========
+IIN uA  tt          ss_lv_cold  ss_hv_cold  ff_lv_hot
+======  ==========  ==========  ==========  ==========
+16      0.405       0.484       0.483       0.318
+20      0.416       0.492       0.492       0.329
+28      0.435       0.510       0.509       0.351
+40      0.459       0.530       0.529       0.378
+55      0.483       0.551       0.550       0.405
+70      0.504       0.569       0.568       0.427
+85      0.522       0.584       0.584       0.447
+110     0.547       0.606       0.606       0.475
+150     0.582       0.637       0.637       0.513
+200     0.619       0.670       0.670       0.553
+======  ==========  ==========  ==========  ==========
+
+The low range, with P0b in parallel, is given in the following table.
+
+======  ==========  ==========  ==========  ==========
+IIN uA  tt          ss_lv_cold  ss_hv_cold  ff_lv_hot
+======  ==========  ==========  ==========  ==========
+16      0.355       0.446       0.443       0.260
+20      0.364       0.453       0.450       0.271
+28      0.378       0.469       0.462       0.287
+40      0.397       0.488       0.476       0.307
+55      0.413       0.506       0.490       0.326
+70      0.427       0.520       0.502       0.342
+85      0.438       0.532       0.511       0.355
+110     0.455       0.552       0.526       0.374
+150     0.478       0.578       0.546       0.399
+200     0.501       0.596       0.567       0.425
+======  ==========  ==========  ==========  ==========
+
+At the 200 uA top, VSG of P0a is 0.670 V at ss_lv_cold, within the 0.68 V
+that MN1 allows.
+
+7. Trip points
+==============
+
+The load is taken to leave saturation where its current, with the input
+off, has fallen 5% below its value at mid-supply. The trip points are the
+inputs at which a stage's output crosses mid-supply. The figures at
+IIN = 200 uA in the high range are given in volts in the following table.
+The margin is the saturation edge less 0.1 V less the inverter trip point,
+and must not be negative at ss_lv_cold (design review, R4).
+
+==========  ========  =========  ========  ========  ========
+Corner      Load Vov  Sat. edge  CSI trip  CS trip   Margin
+==========  ========  =========  ========  ========  ========
+tt          0.460     0.740      0.593     0.812     0.047
+ss_lv_cold  0.399     0.681      0.519     0.864     0.062
+ss_hv_cold  0.462     0.858      0.646     0.892     0.113
+ff_lv_hot   0.438     0.642      0.546     0.729     -0.003
+==========  ========  =========  ========  ========  ========
+
+In the low range the margins are 0.126 V (tt), 0.128 V (ss_lv_cold),
+0.183 V (ss_hv_cold) and 0.062 V (ff_lv_hot). The common-source input
+still trips above the load's saturation edge at every corner.

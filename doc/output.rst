@@ -49,18 +49,18 @@ from its configuration.
 ===============
 
 All devices are sg13_lv at the minimum length of 0.13 um, as given in the
-following table. The chain tapers by one and then by two, which keeps CKOUT's
-edges near 100 ps into its 24 fF load at the typical corner and 140 ps at
-ss_lv_cold.
+following table. Inverter 1 is kept small because its gate and crowbar load
+ring node 2, and inverter 3 is as small as the divider's margin at
+ss_lv_cold allows (section 5).
 
 =============  =========  =========  ===========================================
 Inverter       NMOS w     PMOS w     Load
 =============  =========  =========  ===========================================
-1, node 2      0.5 um     1.0 um     fixed ring load
-2              0.5 um     1.0 um     kept small to load inverter 1 lightly
-3              1.0 um     2.0 um     20 fF, divider clock pin, 4 fF wire
-1, node 4      0.5 um     1.0 um     equal to inverter 1
-gate pair      0.5 um     1.0 um     stands in for inverter 2 on the dummy
+1, node 2      0.3 um     0.6 um     fixed ring load
+2              0.3 um     0.6 um     kept small to load inverter 1 lightly
+3              0.8 um     1.6 um     20 fF, divider clock pin, 4 fF wire
+1, node 4      0.3 um     0.6 um     equal to inverter 1
+gate pair      0.3 um     0.6 um     stands in for inverter 2 on the dummy
 =============  =========  =========  ===========================================
 
 The dummy inverter drives a pair of MOS gates equal to inverter 2's input,
@@ -99,33 +99,33 @@ The following table gives the schematic figures at the four corners.
 ====================  ======  ==========  ==========  =========
 Figure                tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 ====================  ======  ==========  ==========  =========
-duty_pct, 1.25 GHz    50.6    50.8        50.6        51.1
-swing_pct, 1.25 GHz   99.9    99.1        100.0       99.9
-rise_ps               101     141         95          98
-fall_ps               92      135         87          100
-delay_ps              163     245         162         159
-idd_1g25_ua           70.4    63.2        77.0        64.2
-duty_1g8_pct          50.8    51.1        50.9        51.5
-swing_1g8_pct         98.9    97.0        99.3        98.6
-idd_1g8_ua            101.3   88.8        110.8       92.4
-cin_n2_ff             2.986   2.836       2.909       3.080
-cin_n4_ff             2.986   2.837       2.909       3.080
+duty_pct, 1.25 GHz    50.7    51.1        50.8        51.2
+swing_pct, 1.25 GHz   99.6    97.6        99.8        99.5
+rise_ps               125     175         117         121
+fall_ps               117     173         110         127
+delay_ps              186     283         185         181
+idd_1g25_ua           61.3    54.8        67.2        55.7
+duty_1g8_pct          51.0    51.8        51.1        51.8
+swing_1g8_pct         97.2    91.8        98.1        96.6
+idd_1g8_ua            87.9    72.0        96.5        79.6
+cin_n2_ff             1.789   1.698       1.741       1.847
+cin_n4_ff             1.789   1.698       1.741       1.847
 ====================  ======  ==========  ==========  =========
 
-Each column was made by one command of the following form.
+Each column was made by one command of the following form, with CORNER in
+tt, ss_lv_cold, ss_hv_cold and ff_lv_hot.
 
 .. code-block:: sh
 
-   signoff sim bench/out.toml buffer --corner tt
-   signoff sim bench/out.toml buffer --corner ss_lv_cold
-   signoff sim bench/out.toml buffer --corner ss_hv_cold
-   signoff sim bench/out.toml buffer --corner ff_lv_hot
+   signoff sim bench/out.toml buffer --corner CORNER --out DIR
 
-The VDD current at 1.8 GHz is 101 uA at the typical corner against the 95 uA
-of the power budget (gusring architecture, section 5). The 6 uA excess adds
-about 7 uW on VDD. Inverter 3 at 0.75 um and 1.5 um would bring it to about
-96 uA, but its slower edges would cost the divider margin at ss_lv_cold
-(section 5).
+The VDD current at 1.8 GHz is 87.9 uA at the typical corner, against a
+budget of 75 uA (gusring architecture, section 13). The load alone takes
+about 52 uA. The rest is inverter 3's own drains and the crowbar current of
+all three inverters, whose inputs move with edges of 100 ps or more. The
+first cut (inverters of 0.5/1.0, 0.5/1.0 and 1.0/2.0 um) drew 101.3 uA. A
+cut with inverter 1 and 2 at 0.4/0.8 um drew 92.4 uA. Inverter 3 cannot be
+made smaller without losing the divider at ss_lv_cold.
 
 5. Divider performance
 ======================
@@ -146,7 +146,9 @@ div_ratio             2       3.75        2           2
 vddd_power_uw         99.3    65.7        144.7       123.1
 ====================  ======  ==========  ==========  =========
 
-The commands were these.
+These figures were made behind the first cut's buffer (inverters of 0.5/1.0,
+0.5/1.0 and 1.0/2.0 um) and have not been repeated behind the present one,
+except for the two runs at ss_lv_cold given below. The commands were these.
 
 .. code-block:: sh
 
@@ -168,10 +170,13 @@ ff_lv_hot   2.97 and 3.24 GHz               not run
 ==========  ==============================  ==========
 
 At ss_lv_cold the kit flip-flop cannot toggle above about 1.92 GHz behind the
-buffer, so the divider drops edges at 2.2 GHz. This is recorded in the design
+first cut's buffer, so the divider drops edges at 2.2 GHz. Behind the
+present buffer it divides by two at 1.848 GHz (``--at fscale=0.84``) and
+not at 1.914 GHz (``--at fscale=0.87``, ratio 2.4). This is recorded in the design
 failure note on the divider's toggle rate. The row startup_all at Vctrl = VDD
 in the high range will fail at ss_lv_cold unless the macro's top frequency
-there stays under about 1.9 GHz.
+there stays under about 1.85 GHz behind the present buffer. The core alone
+reaches 1.788 GHz there at its 200 uA top (vco_core, section 5).
 
 6. Top-level check
 ==================
