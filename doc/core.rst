@@ -299,3 +299,96 @@ ff_lv_hot   0.438     0.642      0.546     0.729     -0.003
 In the low range the margins are 0.126 V (tt), 0.128 V (ss_lv_cold),
 0.183 V (ss_hv_cold) and 0.062 V (ff_lv_hot). The common-source input
 still trips above the load's saturation edge at every corner.
+
+8. Bias bandwidth and decoupling
+================================
+
+Only VBP is decoupled, by a 20 um2 PMOS capacitor to VDD beside the gates of
+the inverter stages' PMOS sources (72 um each). VBL and VBN are diodes at a
+third of IIN, and a capacitor there would pull their pole under 30 MHz at
+the floor. The ring's ripple on them is left in place. It repeats every
+cycle, so it shifts the frequency by a fixed amount that the tables include.
+
+The bandwidth from IIN to the stage currents is read on a second core held
+at its DC point with IIN at the 20 uA floor, where it is lowest. Copies of a
+load (on VBL), of an inverter stage's PMOS source (on VBP) and of its NMOS
+source (on VBN) with their drains at mid-supply give the -3 dB frequencies
+in MHz in the following table. They come from the same runs as section 4.
+
+==========  =====  =====  =====  =====  =====  =====
+Corner      Load   PMOS   NMOS   Load   PMOS   NMOS
+            high   high   high   low    low    low
+==========  =====  =====  =====  =====  =====  =====
+tt          36.5   44.8   39.3   35.5   80.2   42.7
+ss_lv_cold  40.5   50.1   44.6   64.2   119.9  78.8
+ss_hv_cold  42.1   52.1   45.8   44.1   108.5  56.4
+ff_lv_hot   32.9   40.3   35.1   30.8   64.6   35.7
+==========  =====  =====  =====  =====  =====  =====
+
+Every figure is above 30 MHz, with the least margin for the loads at
+ff_lv_hot.
+
+9. Mismatch
+===========
+
+bench/core_mc.sp runs vco_core alone at 45 uA of IIN, tt, high range, the
+IIN that gives 1.25 GHz in section 5. IIN comes from a bench sink with
+2 MOhm and 4 fF beside it, and nodes 2 and 4 carry the ring bench's buffer
+load. The row core_mc_sigma of bench/core.toml holds the core's share of
+the frequency spread to 0.015. The run
+
+    signoff sim bench/core.toml core_mc --corner tt --samples 30 -j 2
+
+gave a mean of 1.28 GHz and sigma over mean of 0.0240 over 30 fixed-seed
+samples, so the row is not met. The estimate in the design failure note on
+the core's mismatch puts most of it on N0 and N1, which run at low
+overdrive in the path to the loads.
+
+10. Loop gain
+=============
+
+The loop-gain testbench (loopgain, in signoff/gusring.toml) puts a Tian
+probe between node 5 and CS1's gate. The converter of the first cut tops out
+near 55 uA and cannot drive this core, so the bench feeds iin from a sink at
+the 20 uA floor with 2 MOhm beside it, which stands for Vctrl 0.3 V. VBP
+keeps the core's own decoupling and VBL and VBN are held by 1 uF bench
+capacitors, as the design failure note on the loop-gain holds of this cut
+explains. The figures are given in the following table.
+
+==========  ==============  ===============  ==============  ===============
+Corner      Gain, high      Crossover, high  Gain, low       Crossover, low
+==========  ==============  ===============  ==============  ===============
+tt          1.21e5          82.9 MHz         1.03e5          50.5 MHz
+ss_lv_cold  1.11e5          78.4 MHz         1.24e5          44.9 MHz
+ss_hv_cold  2.12e5          69.2 MHz         1.90e5          47.0 MHz
+ff_lv_hot   7.36e4          90.8 MHz         6.56e4          52.5 MHz
+==========  ==============  ===============  ==============  ===============
+
+Each figure was made by
+
+    signoff sim signoff/gusring.toml loopgain --corner CORNER --at rng=RNG --out DIR
+
+11. Against the targets
+=======================
+
+The following targets are met in the ring-only bench: VSG of P0a at the top
+(0.670 V at ss_lv_cold against 0.68 V), the low range's top (1.517 GHz at
+ss_lv_cold and 1.568 GHz at ss_hv_cold against 1.05 GHz), both floors at
+ff_lv_hot, the R4 margin at ss_lv_cold in both ranges, the 30 MHz bias
+bandwidth, the loop gain, a stage-source area of 2 um2 or more, and an N
+branch on devices of 4 um2 at a third of IIN.
+
+The following are not met, each with a design failure note:
+
+- Power. The core draws about 434 uA at 1.8 GHz, tt, 351 uA of it beside
+  IIN, against about 200 uA.
+- The high range's top at ss_lv_cold is 1.788 GHz at 200 uA, under 1.8 GHz.
+- Core mismatch is 0.024 against a share of 0.015.
+- N0 and N1 run at low overdrive, under the 0.25 V of the gusring
+  architecture, section 13, because N1 must stay saturated under P2.
+- IIN at 1.8 GHz, tt, is about 83 uA, above the 60 to 75 uA asked.
+- The high-to-low ratio at the top falls to 1.18 at ss_lv_cold.
+
+Not run on this cut: duty at 1.25 GHz and start-up inside the macro, both of
+which need the converter's second cut, and the crossings of the gusring
+architecture, section 8.
