@@ -2,7 +2,7 @@
 * core_osc.sp - extracted core alone, start-up at the floor current
 * ==============================================================================
 .param rng    = 1
-.param ifloor = 8u
+.param ifloor = 20u
 .param tramp  = 2n
 
 .include ../spice/vco_core.sp
@@ -43,7 +43,7 @@ cckout    ckout    0        20f
 .control
 set num_threads=1
 save v(n2) v(vdd) i(vsupply)
-tran 10p 120n
+tran 10p 60n
 write run.raw v(n2) v(vdd)
 .endc
 .end

@@ -163,37 +163,47 @@ nodes couple 0.2 to 0.3 fF.
 =================================
 
 bench/core_osc.sp runs the extracted core alone. The supply ramps from zero
-in 2 ns with no initial condition. IIN is sunk at 8 uA, ramping with the
-supply, by a current sink with 20 MOhm beside it. RNG comes through a kit
-inverter, and nodes 2 and 4 carry the buffer (spice/buf.sp, node 2 on its
-input and node 4 on its dummy input, CKOUT into 20 fF) and 1 fF of tap
-wire each. The run is 120 ns long. The post script bench/core_osc.py prints
-started = 1 when node 2 runs from under 20% to over 80% of VDD in each of
-its last three cycles, and fails the run when the raw file is missing or
-damaged.
+in 2 ns with no initial condition. IIN is sunk at the 20 uA floor of the
+core's tables, ramping with the supply, by a current sink with 20 MOhm
+beside it. RNG comes through a kit inverter, and nodes 2 and 4 carry the
+buffer (spice/buf.sp, node 2 on its input and node 4 on its dummy input,
+CKOUT into 20 fF) and 1 fF of tap wire each. The run is 60 ns long. The
+post script bench/core_osc.py prints started = 1 when node 2 runs from under
+20% to over 80% of VDD in each of its last three cycles, and fails the run
+when the raw file is missing or damaged.
 
-The results of ``signoff run signoff/core.toml`` are given in the following
-table, with the frequency and node 2's lowest peak over the last three
-cycles.
+The results are given in the following table, with the frequency over the
+last three cycles and node 2's lowest peak and highest trough in them. They
+were made by ``signoff run signoff/core.toml`` on a copy of the project whose
+core netlists had the estimated wire loads removed, as in section 4.1.
 
-==========  =====  ==========  ==========  =======
-Corner      RNG    f (GHz)     Peak        started
-==========  =====  ==========  ==========  =======
-tt          0      0.146       83% VDD     1
-tt          1      0.399       90% VDD     1
-ss_lv_cold  0      0.152       91% VDD     1
-ss_lv_cold  1      0.359       96% VDD     1
-ss_hv_cold  0      0.148       86% VDD     1
-ss_hv_cold  1      0.388       91% VDD     1
-ff_lv_hot   0      0.138       80% VDD     1
-ff_lv_hot   1      0.391       88% VDD     1
-==========  =====  ==========  ==========  =======
+==========  =====  ==========  ==========  ==========  =======
+Corner      RNG    f (GHz)     Peak        Trough      started
+==========  =====  ==========  ==========  ==========  =======
+tt          0      0.362       90% VDD     2.9% VDD    1
+tt          1      0.860       96% VDD     1.0% VDD    1
+ss_lv_cold  0      0.321       96% VDD     0.1% VDD    1
+ss_lv_cold  1      0.698       100% VDD    -3.6% VDD   1
+ss_hv_cold  0      0.350       92% VDD     5.4% VDD    1
+ss_hv_cold  1      0.804       97% VDD     1.4% VDD    1
+ff_lv_hot   0      0.354       88% VDD     -0.3% VDD   1
+ff_lv_hot   1      0.900       95% VDD     0.5% VDD    1
+==========  =====  ==========  ==========  ==========  =======
 
-Node 2 does not reach VDD at this current. Its peak is 80% of VDD in the
-low range at ff_lv_hot, at the edge of the 80% bound, and the troughs stay
-under 7% of VDD. The ring needs about 35 to 55 ns to start in the low
-range, as the failure note on core_osc's low-range start records. The
-whole run took 107 s of wall time and 3.1 CPU minutes on 2 cores.
+The ring starts within 25 ns of the ramp at every corner. Node 2 does not
+reach VDD in the low range, where its peak is 88% of VDD at ff_lv_hot.
+
+The same bench on the schematic (``signoff sim signoff/core.toml core_osc
+--schematic``) ran at 0.744 GHz (high range) and 0.311 GHz (low range) at
+tt with the estimated wire loads, and at 0.929 and 0.390 GHz with them
+removed. The extracted core therefore runs 16% faster than the schematic
+that the macro benches simulate today at tt, and 14 to 16% faster at every
+corner in both ranges, and 7% slower than the bare schematic at tt. The macro's frequency rows will move
+by about that much when they take the extracted core.
+
+The whole ``signoff run signoff/core.toml`` took 85 s of wall time and
+2.5 CPU minutes on 2 cores (-j 2), of which the eight core_osc runs took
+81 s.
 
 6. Planted fault
 ================

@@ -18,5 +18,7 @@ did not fit in the last 40% of the run.
 
 Fix
 ---
-The bench runs for 120 ns, which leaves about six cycles at 0.12 GHz in
-its last 48 ns. Each run takes about 16 CPU seconds.
+The bench ran for 120 ns, which left about six cycles at 0.12 GHz in its
+last 48 ns. The second cut's tables then set the floor at 20 uA, where the
+ring starts within 25 ns at every corner in both ranges, so the bench now
+sinks 20 uA for 60 ns.
