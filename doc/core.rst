@@ -73,7 +73,7 @@ between them. Pins iin and vbp are one net, and a parent must join them
 ==========
 
 The devices of vco_core are listed in the following table with their nets
-(drain, gate, source, bulk). Sizes may still move while the ring is sized.
+(drain, gate, source, bulk), with the sizes of the tables below.
 Stage devices are listed once per stage cell, and the ring holds three
 stage_cs, two stage_csi and two dummy stage_cs at the row ends, whose input is
 held at VSS and whose load gate is held at VDD.
