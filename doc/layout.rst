@@ -75,8 +75,9 @@ N0 and N1 are split in halves between the columns of CS5 and CS3, beside
 the NMOS sources of CSI2 and CSI4, with N1 above N0 on the same gates. Each
 half is folded into rows that fit the column. With an odd finger count the
 whole pair would stand beside CSI2 and a copy with every terminal on VSS
-beside CSI4, so that both inverter stages see the same neighbour. The switch pairs and the RNG
-inverter stand at the left end, each PMOS above its NMOS.
+beside CSI4, so that both inverter stages see the same neighbour. The
+switch pairs and the RNG inverter stand at the left end, each PMOS above
+its NMOS.
 
 2.3 Bias, supplies and ties
 ---------------------------
@@ -190,16 +191,18 @@ ff_lv_hot   0      0.354       88% VDD     -0.3% VDD   1
 ff_lv_hot   1      0.900       95% VDD     0.5% VDD    1
 ==========  =====  ==========  ==========  ==========  =======
 
-The ring starts within 25 ns of the ramp at every corner. Node 2 does not
-reach VDD in the low range, where its peak is 88% of VDD at ff_lv_hot.
+The ring is running 20 ns after the ramp starts, at every corner. Node 2
+does not reach VDD in the low range, where its peak is 88% of VDD at
+ff_lv_hot.
 
 The same bench on the schematic (``signoff sim signoff/core.toml core_osc
 --schematic``) ran at 0.744 GHz (high range) and 0.311 GHz (low range) at
 tt with the estimated wire loads, and at 0.929 and 0.390 GHz with them
-removed. The extracted core therefore runs 16% faster than the schematic
-that the macro benches simulate today at tt, and 14 to 16% faster at every
-corner in both ranges, and 7% slower than the bare schematic at tt. The macro's frequency rows will move
-by about that much when they take the extracted core.
+removed. The extracted core therefore runs 16% faster at tt than the
+schematic that the macro benches simulate today, 14 to 16% faster at every
+corner in both ranges, and 7% slower than the bare schematic at tt. The
+macro's frequency rows will move by about that much when they take the
+extracted core.
 
 The whole ``signoff run signoff/core.toml`` took 85 s of wall time and
 2.5 CPU minutes on 2 cores (-j 2), of which the eight core_osc runs took
