@@ -6,7 +6,7 @@
 
 .param rng=1
 .param tramp=2n
-.param itrip=200u
+.param itrip=50u
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -23,16 +23,13 @@ rrng  rng_src  rng  10k
 * ------------------------------------------------------------------------------
 * The sink gives way below 0.1 V on iin, so the ramp never drives the pin negative.
 * The first window opens late, because VBN settles slowly at 8 uA.
-vprog  prog  0  pwl(0      0    {tramp} 16
-+                   34n    16   34.05n  20
-+                   43n    20   43.05n  28
-+                   52n    28   52.05n  40
-+                   61n    40   61.05n  55
-+                   70n    55   70.05n  70
-+                   79n    70   79.05n  85
-+                   88n    85   88.05n  110
-+                   97n    110  97.05n  150
-+                   106n   150  106.05n 200)
+vprog  prog  0  pwl(0      0    {tramp} 8
++                   34n    8    34.05n  12
++                   43.5n  12   43.55n  20
++                   50n    20   50.05n  30
++                   56.5n  30   56.55n  40
++                   63n    40   63.05n  50
++                   69.5n  50   69.55n  60)
 bsink  iin  0  i = 1e-6*v(prog)*tanh(max(v(iin), 0)/0.05)
 
 * ------------------------------------------------------------------------------
@@ -41,14 +38,14 @@ bsink  iin  0  i = 1e-6*v(prog)*tanh(max(v(iin), 0)/0.05)
 xdut  iin  rng  n2  n4  vdd  vss  vco_core
 
 * First inverter of the buffer, real on node 2 and dummy on node 4
-xbn2  b2  n2  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
-xbp2  b2  n2  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u
-xbn4  b4  n4  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
-xbp4  b4  n4  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u
+xbn2  b2  n2  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xbp2  b2  n2  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
+xbn4  b4  n4  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
+xbp4  b4  n4  vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u
 
 * Second-stage input and tap wires
-cb2  b2  0  2f
-cb4  b4  0  2f
+cb2  b2  0  3f
+cb4  b4  0  3f
 cw2  n2  0  1f
 cw4  n4  0  1f
 
@@ -61,51 +58,32 @@ vddb   vddb   0  {vdd}
 vddc   vddc   0  {vdd}
 vrngc  rngc   0  {rng*vdd}
 isnk   iinc   0  {itrip}
-xbk    iinc   rngc  iinc  vbnc  vblc  vddb  vss  bank
+xbk    iinc   rngc  iinc  vbnc  vddb  vss  bank
 
 * CS load held at a forced output, input off
-xload  vss    outf  vblc        vddc  vss  stage_cs
+xload  vss    outf  iinc        vddc  vss  stage_cs
 vforc  outf   0     0
 
 * Pull-down trip of each stage type
 vtrip  intr   0     0
 xtcsi  intr   outi  iinc  vbnc  vddc  vss  stage_csi
-xtcs   intr   outc  vblc        vddc  vss  stage_cs
-
-* ------------------------------------------------------------------------------
-* IIN to stage-current bandwidth at the floor (AC only)
-* ------------------------------------------------------------------------------
-* A second core sits at its DC point with IIN at the floor. Copies of a load and
-* of both inverter-stage sources, with their drains held at mid-supply, read
-* the stage currents. The sink is zero in the transient, so this core is idle,
-* and 10 MOhm to ground keeps its operating point defined.
-vddw   vddw   0  {vdd}
-vrngw  rngw   0  {rng*vdd}
-iinw   iinw   0  dc 0 ac 1
-rinw   iinw   0  10meg
-xbw    iinw   rngw  n2w  n4w  vddw  vss  vco_core
-xwl    dwl    xbw.vbl  vddw  vddw  sg13_lv_pmos  w=5.5u  l=0.4u  ng=2
-xwp    dwp    iinw     vddw  vddw  sg13_lv_pmos  w=72u   l=0.5u  ng=24
-xwn    dwn    xbw.vbn  vss   vss   sg13_lv_nmos  w=16u   l=0.5u  ng=8
-vwl    dwl    0  {vdd/2}
-vwp    dwp    0  {vdd/2}
-vwn    dwn    0  {vdd/2}
+xtcs   intr   outc  iinc        vddc  vss  stage_cs
 
 .control
-save v(n2) i(vdd) v(vdd) v(iin) i(vddb) i(vforc) v(outi) v(outc) i(vwl) i(vwp) i(vwn)
-tran 2p 115n
+save v(n2) i(vdd) v(vdd) v(iin) i(vddb) i(vforc) v(outi) v(outc)
+tran 2p 76n
 meas tran vsup find v(vdd) at=20n
 let vmid = 0.5*vsup
 
 * ------------------------------------------------------------------------------
 * Frequency, k and VDD current at each IIN step
 * ------------------------------------------------------------------------------
-* The first window is long, because the bias settles from the supply ramp.
-compose tstart values 22n 37n 46n 55n 64n 73n 82n 91n 100n 109n
-compose tstop  values 34n 43n 52n 61n 70n 79n 88n 97n 106n 115n
-compose level  values 16  20  28  40  55  70  85  110  150  200
+* The first two steps are long because the low range runs near 0.3 GHz there.
+compose tstart values 22n 35.5n 45n 51.5n 58n 64.5n 71n
+compose tstop  values 34n 43.5n 50n 56.5n 63n 69.5n 76n
+compose level  values 8   12    20  30    40  50    60
 let j = 0
-foreach step 016 020 028 040 055 070 085 110 150 200
+foreach step 08 12 20 30 40 50 60
   let ta = tstart[j]
   let tb = tstop[j]
   let iin_ua = level[j]
@@ -136,10 +114,10 @@ end
 set vmid_s = "$&vmid"
 set vsup_s = "$&vsup"
 
-dc isnk 10u 220u 5u
-meas dc im_bank find i(vddb) at=67u
-let inbranch_ua = -1e6*im_bank - 67
-echo "bias_branches_67_ua = $&inbranch_ua"
+dc isnk 10u 80u 5u
+meas dc im_bank find i(vddb) at=50u
+let inbranch_ua = -1e6*im_bank - 50
+echo "n_branch_50_ua = $&inbranch_ua"
 
 dc vforc 0 1.35 2m
 meas dc im_load find i(vforc) at=$vmid_s
@@ -159,27 +137,6 @@ let margin = $vsat_s - 0.1 - vm_csi
 echo "trip_csi_v = $&vm_csi"
 echo "trip_cs_v = $&vm_cs"
 echo "r4_margin_v = $&margin"
-
-* ------------------------------------------------------------------------------
-* Bandwidth at the floor
-* ------------------------------------------------------------------------------
-alter iinw dc = 20u
-ac dec 40 1e5 1e10
-let gl = abs(i(vwl))
-let gp = abs(i(vwp))
-let gn = abs(i(vwn))
-let hl = gl[0]/sqrt(2)
-let hp = gp[0]/sqrt(2)
-let hn = gn[0]/sqrt(2)
-meas ac fm_load when gl=$&hl fall=1
-meas ac fm_psrc when gp=$&hp fall=1
-meas ac fm_nsrc when gn=$&hn fall=1
-let v = fm_load/1e6
-echo "bw_load_mhz = $&v"
-let v = fm_psrc/1e6
-echo "bw_psrc_mhz = $&v"
-let v = fm_nsrc/1e6
-echo "bw_nsrc_mhz = $&v"
 .endc
 
 .end

@@ -3,10 +3,13 @@
 * ==============================================================================
 * Junction areas are left at zero so that the kit model computes them from w and ng.
 
-.subckt stage_cs in out vbl vdd vss
+.subckt stage_cs in out vbp vdd vss
+
+* Every stage source is at least 0.5 um2. The five stages' errors average out,
+* so this keeps their share of the frequency spread under 1%.
 
 * Input and load
-xmn  out  in   vss  vss  sg13_lv_nmos  w=1.9u  l=0.13u  ng=1   $ strong enough to pull under the load when cold
-xmp  out  vbl  vdd  vdd  sg13_lv_pmos  w=5.5u  l=0.4u   ng=2   $ 2.2 um2, high overdrive keeps the drain small
+xmn  out  in   vss  vss  sg13_lv_nmos  w=1.8u  l=0.13u  ng=1   $ pulls under the load at full input, light gate
+xmp  out  vbp  vdd  vdd  sg13_lv_pmos  w=3.4u  l=0.18u  ng=2   $ 2.6 times P0a, 0.61 um2 for matching
 
 .ends stage_cs

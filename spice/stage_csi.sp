@@ -8,15 +8,15 @@
 * Sources
 * Both sources are wide on purpose. Their drains sit on the internal nodes, which
 * act as charge reservoirs, so the width costs no ring-node capacitance.
-xmps  top  vbp  vdd  vdd  sg13_lv_pmos  w=72u   l=0.5u  ng=24   $ twice P0a, 36 um2
-xmns  bot  vbn  vss  vss  sg13_lv_nmos  w=16u   l=0.5u  ng=8    $ twice N0, 8 um2
+xmps  top  vbp  vdd  vdd  sg13_lv_pmos  w=20u   l=0.18u  ng=2   $ 15 times P0a, same L
+xmns  bot  vbn  vss  vss  sg13_lv_nmos  w=12u   l=0.25u  ng=4   $ 40 times N0, same L
 
 * Inverter pair
-xmpi  out  in   top  vdd  sg13_lv_pmos  w=2.0u  l=0.13u  ng=2
-xmni  out  in   bot  vss  sg13_lv_nmos  w=1.1u  l=0.18u  ng=1   $ 0.18 um carries more than 0.13 um when cold
+xmpi  out  in   top  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=2
+xmni  out  in   bot  vss  sg13_lv_nmos  w=1.0u  l=0.18u  ng=1   $ 0.18 um carries more than 0.13 um when cold
 
 * Wire loads
-xcw_top  top  vss  cparasitic  c=1f   $ 5 um inside the cell
-xcw_bot  bot  vss  cparasitic  c=1f   $ 5 um inside the cell
+xcw_top  top  vss  cparasitic  c=0.3f   $ 1.5 um inside the cell
+xcw_bot  bot  vss  cparasitic  c=0.3f   $ 1.5 um inside the cell
 
 .ends stage_csi

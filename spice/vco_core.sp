@@ -9,12 +9,11 @@
 
 * VBP is the P0a diode node, so the bank's vbp pin is tied to iin here. The
 * ring's loop is closed by giving n5 to its fb pin.
-xbank  iin  rng  iin  vbn  vbl  vdd  vss  bank
-xring  n1   n2   n3   n4   n5   n5   iin  vbn  vbl  vdd  vss  ring
+xbank  iin  rng  iin  vbn  vdd  vss  bank
+xring  n1   n2   n3   n4   n5   n5   iin  vbn  vdd  vss  ring
 
 * Bias runs from the bank to the row
 xcw_vbp  iin  vss  cparasitic  c=3f   $ 15 um
 xcw_vbn  vbn  vss  cparasitic  c=3f   $ 15 um
-xcw_vbl  vbl  vss  cparasitic  c=3f   $ 15 um
 
 .ends vco_core
