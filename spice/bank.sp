@@ -34,12 +34,4 @@ xmh_p  gate  rngb  vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
 xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=0.2u  l=0.18u  ng=1   $ 0.15 of IIN, 8 uA at the top
 xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=0.3u  l=0.25u  ng=1   $ 1/40 of each inverter stage's source
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xcw_iin   iin   vss  cparasitic  c=2f     $ 10 um across P0 and P1
-xcw_gate  gate  vss  cparasitic  c=1.5f   $ 7.5 um along P0b
-xcw_rngb  rngb  vss  cparasitic  c=1f     $ 5 um to the switches
-xcw_vbn   vbn   vss  cparasitic  c=1f     $ 5 um from P1 to N0
-
 .ends bank

@@ -15,8 +15,4 @@ xmns  bot  vbn  vss  vss  sg13_lv_nmos  w=12u   l=0.25u  ng=4   $ 40 times N0, s
 xmpi  out  in   top  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=2
 xmni  out  in   bot  vss  sg13_lv_nmos  w=1.0u  l=0.18u  ng=1   $ 0.18 um carries more than 0.13 um when cold
 
-* Wire loads
-xcw_top  top  vss  cparasitic  c=0.3f   $ 1.5 um inside the cell
-xcw_bot  bot  vss  cparasitic  c=0.3f   $ 1.5 um inside the cell
-
 .ends stage_csi

@@ -12,8 +12,4 @@
 xbank  iin  rng  iin  vbn  vdd  vss  bank
 xring  n1   n2   n3   n4   n5   n5   iin  vbn  vdd  vss  ring
 
-* Bias runs from the bank to the row
-xcw_vbp  iin  vss  cparasitic  c=3f   $ 15 um
-xcw_vbn  vbn  vss  cparasitic  c=3f   $ 15 um
-
 .ends vco_core
