@@ -2,7 +2,7 @@
 * core_osc.sp - extracted core alone, start-up at the floor current
 * ==============================================================================
 .param rng    = 1
-.param ifloor = 20u
+.param ifloor = 8u
 .param tramp  = 2n
 
 .include ../spice/vco_core.sp

@@ -29,7 +29,7 @@ SPINE        = 0.30    # gate spine width
 SPINE_OFFSET = 0.30    # spine centre outside the active
 TRACK        = 0.30    # Metal2 track
 TRACK_PITCH  = 0.90    # middle tracks, spaced to keep ring nodes apart
-BIAS_PITCH   = 0.55    # VBP to VBL track
+BIAS_PITCH   = 0.55    # VBP to the switched-gate track
 MID_MARGIN   = 0.90    # active edge to the nearest middle track
 RAIL         = 1.20    # supply rail height
 RAIL_GAP     = 0.395   # bias track centre to rail edge
@@ -62,7 +62,7 @@ ROW = ["xdum1", "xcs1", "xcs5", "xcsi2", "xcsi4", "xcs3", "xdum2"]
 
 # Middle tracks, 0 at the top; the bias tracks run above and below the row
 SLOTS = {"n1": 0, "n3": 0, "n4": 1, "n5": 2, "n2": 2,
-         "gate": 0, "rng": 1, "rngb": 2}
+         "iin": 0, "rng": 1, "rngb": 2}
 SLOT_COUNT = 3
 
 # Derived
@@ -240,6 +240,7 @@ class Mos:
         self.width, self.row_height = active.width(), active.height()
         self.height = rows * self.row_height + (rows - 1) * ROW_GAP
         self.strip_x = sorted({round(box.center().x - active.left, 4) for box in boxes(self.cell, "Metal1")})
+        self.overhang = max(max(box.top - active.top, active.bottom - box.bottom) for box in boxes(self.cell, "Metal1"))
         self.finger_x = sorted({(round(box.left - active.left, 4), round(box.right - active.left, 4))
                                 for box in boxes(self.cell, "GatPoly")})
         if len(self.strip_x) != per_row + 1 or len(self.finger_x) != per_row:
@@ -285,7 +286,7 @@ class Mos:
         """Poly bar past the active on side, widened to each x in reach. A bar that serves only the
         chosen fingers lies one space further out, and reaches them by stubs."""
         members = range(len(self.finger_x)) if chosen is None else chosen
-        lift = 0 if chosen is None else STUB
+        lift = (0 if chosen is None else STUB) + max(0.0, self.overhang - PAD + 0.13 + 0.18)
         y = self.top + PAD + lift if side == "top" else self.y - PAD - lift
         end = self.top + POLY_END if side == "top" else self.y - POLY_END
         xs = [self.x + x for n in members for x in self.finger_x[n]] + [x + sign * BAR / 2 for x in reach for sign in (-1, 1)]
@@ -356,43 +357,79 @@ def interleave(counts):
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# P0a and P0b share one active, their fingers interleaved, folded into rows
-# that keep each finger's column; P1 halves and P2 flank it, dummies at the ends
-p0a, p0b = device("bank", "xp0a"), device("bank", "xp0b")
-if (p0a.w / p0a.ng, p0a.l) != (p0b.w / p0b.ng, p0b.l):
-    raise LayoutError("P0a and P0b need equal fingers to share an active")
-rows = max(r for r in range(1, 5) if p0a.ng % r == 0 and p0b.ng % r == 0)
-pattern = interleave({"a": p0a.ng // rows, "b": p0b.ng // rows})
-mirror = Mos(p0a, ng=p0a.ng + p0b.ng, rows=rows)
-p1 = device("bank", "xp1")
-p1_halves = [Mos(p1, ng=p1.ng // 2), Mos(p1, ng=p1.ng // 2)] if p1.ng % 2 == 0 else [Mos(p1)]
-p2 = Mos(device("bank", "xp2"))
-bank_row = [("dummy", Mos(p0a, ng=1)), ("p1", p1_halves[0]), ("mirror", mirror)] \
-    + [("p1", half) for half in p1_halves[1:]] + [("p2", p2), ("dummy", Mos(p0a, ng=1))]
+BANK, RING = core_nets("xbank", "bank"), core_nets("xring", "ring")
+VBP, VBN = BANK["vbp"], BANK["vbn"]
+if (RING["vbp"], RING["vbn"]) != (VBP, VBN):
+    raise LayoutError("the ring's bias pins must take the bank's vbp and vbn nets")
+SWITCH = re.compile(r"xm[iht]_[pn]")
 
-# N0 with N1 stacked on it, in halves beside the two inverter stages, or whole
-# beside CSI2 with a shorted copy beside CSI4
-n0, n1 = device("bank", "xn0"), device("bank", "xn1")
-if n0.ng != n1.ng or n0.l != n1.l:
-    raise LayoutError("N0 and N1 need equal finger counts and one L to share their gates")
+
+def bank_nets(found):
+    """Drain, gate, source and body of a bank device, as core nets."""
+    return [BANK.get(net, net) for net in found.nets]
+
+
+def split(found):
+    """Units of a mirror device: two halves where the fingers or the width divide cleanly, else one."""
+    if found.ng % 2 == 0:
+        return [Device(found.name, found.nets, found.model, found.w / 2, found.l, found.ng // 2)] * 2
+    half = found.w / 2
+    if found.ng == 1 and half >= 0.3 and abs(half * 100 - round(half * 100)) < 1e-6:
+        return [Device(found.name, found.nets, found.model, half, found.l, 1)] * 2
+    return [found]
+
+
+bank_devices = [device("bank", name) for subckt, name in ELEMENTS if subckt == "bank"
+                and isinstance(ELEMENTS[subckt, name], Device)]
+caps = [one for one in bank_devices if bank_nets(one)[0] == bank_nets(one)[2]]
+mirror_devices = [one for one in bank_devices if "pmos" in one.model and one not in caps and not SWITCH.fullmatch(one.name)]
+branch = [one for one in bank_devices if "nmos" in one.model and one not in caps and not SWITCH.fullmatch(one.name)]
+
+# P0a, P0b and P1 in units, spread evenly along one line, a dummy at each end.
+# Every gate is taken up, to VBP or to the far track for a switched gate.
+far = sorted({bank_nets(one)[1] for one in mirror_devices} - {VBP})
+if len(far) > 1:
+    raise LayoutError(f"mirror gates on {far}, only VBP and one switched gate have tracks")
+FAR = far[0] if far else "far"
+for one in mirror_devices:
+    drain, gate, source, _ = bank_nets(one)
+    if source != "vdd" or (drain != VBN and drain not in SLOTS and drain != gate):
+        raise LayoutError(f"{one.name}: no track for its drain {drain} or source {source}")
+units = {one.name: [Mos(unit) for unit in split(one)] for one in mirror_devices}
+order = interleave({name: len(parts) for name, parts in units.items()})
+taken = {name: iter(parts) for name, parts in units.items()}
+bank_row = [(name, next(taken[name])) for name in order]
+bank_row = [("dummy", Mos(bank_row[0][1].device, ng=1))] + bank_row + [("dummy", Mos(bank_row[-1][1].device, ng=1))]
+
+# N0, whole or in halves beside the two inverter stages' NMOS sources; with an
+# odd finger count a copy on VSS stands beside CSI4 to keep both sides alike
+n0 = next((one for one in branch if bank_nets(one)[:2] == [VBN, VBN]), None)
+if n0 is None or len(branch) != 1:
+    raise LayoutError(f"the N branch holds {[one.name for one in branch]}, drawn only as one diode N0 on VBN")
 half = n0.ng // 2 if n0.ng % 2 == 0 else n0.ng
 
 
 def make_stacks(room):
-    """N0 and N1 beside the CS input device, folded into rows no wider than room."""
+    """N0 beside the CS input device, folded into rows no wider than room."""
     rows = next((r for r in range(1, half + 1) if half % r == 0 and Mos(n0, ng=half, rows=r).width <= room), half)
-    return {"xcs5": (Mos(n0, ng=half, rows=rows), Mos(n1, ng=half, rows=rows), True),
-            "xcs3": (Mos(n0, ng=half, rows=rows), Mos(n1, ng=half, rows=rows), n0.ng % 2 == 0)}
+    return {"xcs5": (Mos(n0, ng=half, rows=rows), True), "xcs3": (Mos(n0, ng=half, rows=rows), n0.ng % 2 == 0)}
 
 # Range switches and the RNG inverter
 switches = [(pair, Mos(device("bank", f"x{pair}_p")), Mos(device("bank", f"x{pair}_n"))) for pair in ("mi", "mh", "mt")]
 for pair, p, n in switches:
     if p.strip_x != n.strip_x:
         raise LayoutError(f"x{pair}_p and x{pair}_n need the same strips to meet")
+    if pair != "mi" and bank_nets(p.device)[0] != FAR:
+        raise LayoutError(f"x{pair}_p drives {bank_nets(p.device)[0]}, not the switched gate {FAR}")
 
-# Bias decoupling
-DECAP_NETS = {"xcdp": "vbp", "xcdl": "vbl", "xcdn": "vbn"}
-decaps = {name: fold(device("ring", name), DECAP_WIDTH) for name in DECAP_NETS if isinstance(ELEMENTS.get(("ring", name)), Device)}
+# Bias decoupling, PMOS on VBP and NMOS on VBN
+for one in caps:
+    drain, gate, source, body = bank_nets(one)
+    if (gate, source) not in ((VBP, "vdd"), (VBN, "vss")) or body != source:
+        raise LayoutError(f"{one.name}: decoupling on {gate} to {source} is not drawn")
+decaps = {one.name: (fold(one, DECAP_WIDTH), bank_nets(one)[1]) for one in caps}
+pmos_caps = [one for one, net in decaps.values() if net == VBP]
+nmos_caps = [one for one, net in decaps.values() if net == VBN]
 
 # Ring stages, by the core's net on each stage port. The inverter stages'
 # sources fold to the row width that gives the smallest core.
@@ -402,17 +439,16 @@ def footprint(width):
     mpi, mni = Mos(device("stage_csi", "xmpi")), Mos(device("stage_csi", "xmni"))
     mp, mn = Mos(device("stage_cs", "xmp")), Mos(device("stage_cs", "xmn"))
     stacks = make_stacks(max(mps.width, mns.width) - SPINE_ROOM - mn.width - STACK_GAP)
-    beside = max(low.width for low, _, _ in stacks.values())
+    beside = max(low.width for low, _ in stacks.values())
     pitch = max(mps.width, mns.width, SPINE_ROOM + mpi.width, SPINE_ROOM + mni.width,
                 SPINE_ROOM + mp.width, SPINE_ROOM + mn.width + STACK_GAP + beside) + COLUMN_GAP
     pmos = max([mps.height + JOIN_GAP + mpi.height, mp.height] + [one.height for _, one in bank_row]
-               + [p.height for _, p, _ in switches] + [one.height for name, one in decaps.items() if name != "xcdn"])
-    nmos = max([mni.height + JOIN_GAP + mns.height, mn.height] + [low.height + ROW_GAP + high.height for low, high, _ in stacks.values()]
-               + [n.height for _, _, n in switches] + [one.height for name, one in decaps.items() if name == "xcdn"])
+               + [p.height for _, p, _ in switches] + [one.height for one in pmos_caps])
+    nmos = max([mni.height + JOIN_GAP + mns.height, mn.height] + [low.height for low, _ in stacks.values()]
+               + [n.height for _, _, n in switches] + [one.height for one in nmos_caps])
     sides = sum(max(p.width, n.width) + 2 * SPINE_ROOM + COLUMN_GAP for _, p, n in switches) \
         + sum(one.width + UNIT_GAP for _, one in bank_row) \
-        + max(sum(one.width + UNIT_GAP for name, one in decaps.items() if name != "xcdn"),
-              sum(one.width for name, one in decaps.items() if name == "xcdn"))
+        + max(sum(one.width + UNIT_GAP for one in pmos_caps), sum(one.width + UNIT_GAP for one in nmos_caps))
     return 2 * EDGE + sides + len(ROW) * pitch, pmos + nmos + FIXED_HEIGHT
 
 
@@ -423,14 +459,13 @@ def stage_width():
     return min(widths, key=lambda width: (footprint(width)[0] * footprint(width)[1], width))
 
 
-ring_nets = core_nets("xring", "ring")
 widest = stage_width()
 sources = max(fold(device("stage_csi", name), widest).width for name in ("xmps", "xmns"))
 stacks = make_stacks(sources - SPINE_ROOM - Mos(device("stage_cs", "xmn")).width - STACK_GAP)
 stages = []
 for name in ROW:
     *nodes, kind = ELEMENTS["ring", name]
-    ports = {port: ring_nets.get(node, node) for port, node in zip(PORTS[kind], nodes)}
+    ports = {port: RING.get(node, node) for port, node in zip(PORTS[kind], nodes)}
     if kind == "stage_cs":
         parts = {"mn": Mos(device(kind, "xmn")), "mp": Mos(device(kind, "xmp"))}
     else:
@@ -445,13 +480,12 @@ check_drawn()
 # ------------------------------------------------------------------------------
 cs = next(stage for stage in stages if stage["kind"] == "stage_cs")
 csi = next(stage for stage in stages if stage["kind"] == "stage_csi")
-stack_height = max(low.height + ROW_GAP + high.height for low, high, _ in stacks.values())
-nmos_height = max([csi["mni"].height + JOIN_GAP + csi["mns"].height, cs["mn"].height, stack_height]
-                  + [n.height for _, _, n in switches]
-                  + [one.height for name, one in decaps.items() if name == "xcdn"])
+nmos_height = max([csi["mni"].height + JOIN_GAP + csi["mns"].height, cs["mn"].height]
+                  + [low.height for low, _ in stacks.values()]
+                  + [n.height for _, _, n in switches] + [one.height for one in nmos_caps])
 pmos_height = max([csi["mps"].height + JOIN_GAP + csi["mpi"].height, cs["mp"].height]
                   + [one.height for _, one in bank_row] + [p.height for _, p, _ in switches]
-                  + [one.height for name, one in decaps.items() if name != "xcdn"])
+                  + [one.height for one in pmos_caps])
 
 vss_rail = 0.0
 vbn_y = snap(vss_rail + RAIL + RAIL_GAP)
@@ -460,12 +494,12 @@ nmos_top = snap(nmos_bottom + nmos_height)
 pmos_bottom = snap(nmos_top + 2 * MID_MARGIN + (SLOT_COUNT - 1) * TRACK_PITCH)
 pmos_top = snap(pmos_bottom + pmos_height)
 vbp_y = snap(pmos_top + PAD + STUB)
-vbl_y = snap(vbp_y + BIAS_PITCH)
-vdd_rail = snap(vbl_y + RAIL_GAP)
+far_y = snap(vbp_y + BIAS_PITCH)
+vdd_rail = snap(far_y + RAIL_GAP)
 height = vdd_rail + RAIL
 slot_y = [snap(pmos_bottom - MID_MARGIN - k * TRACK_PITCH) for k in range(SLOT_COUNT)]
 vdd_in, vss_in = vdd_rail + RAIL / 2, vss_rail + RAIL / 2
-bias_y = {"vbp": vbp_y, "vbl": vbl_y, "vbn": vbn_y}
+bias_y = {"vbp": vbp_y, FAR: far_y, "vbn": vbn_y}
 
 
 def track(net):
@@ -492,15 +526,20 @@ for pair, p, n in switches:
         p.gate("bottom", p.strips(0), track("rng"), "rng")
         n.gate("top", n.strips(0), track("rng"))
     else:
-        # Sources and drains meet in the middle, drains on gate, gates by spines
-        if pair == "mh":
-            p.extend(0, vdd_in)
-            well_tie(p.strips(0)[0], p.top + TIE_RISE)
-        else:
-            p.extend(0, vbp_y, "vbp")
+        # Sources and drains meet in the middle, drains up to the switched
+        # gate's track, gates by spines
+        source = bank_nets(p.device)[2]
         p.extend(0, n.top)
         p.extend(1, n.top)
-        via(p.strips(1)[0], track("gate"), "gate")
+        if source == "vdd":
+            p.extend(0, vdd_in)
+        elif source == VBP:
+            p.extend(0, vbp_y, "vbp")
+        elif source in SLOTS:
+            via(p.strips(0)[0], track(source), source)
+        else:
+            raise LayoutError(f"x{pair}_p: no track for its source {source}")
+        p.extend(1, far_y, FAR)
         p_gate, n_gate = ("rngb", "rng") if pair == "mh" else ("rng", "rngb")
         spine([(p, "bottom")], p.right + SPINE_OFFSET, track(p_gate), p_gate)
         spine([(n, "bottom")], n.x - SPINE_OFFSET, track(n_gate), n_gate)
@@ -515,18 +554,16 @@ for tag, one in bank_row:
     if tag == "dummy":
         one.gate("top", one.strips(1))
         one.extend(1, vdd_in)
-    elif tag == "mirror":
-        a = [n for n, tag in enumerate(pattern) if tag == "a"]
-        b = [n for n, tag in enumerate(pattern) if tag == "b"]
-        one.extend(1, vbp_y, "vbp")
-        one.gate("top", one.fingers(a), vbp_y, "vbp", chosen=a)
-        one.gate("bottom", one.fingers(b), track("gate"), "gate", chosen=b)
-    elif tag == "p1":
-        one.gate("top", one.strips(1), vbp_y, "vbp")
-        one.extend(1, vbn_y, "vbn")
     else:
-        one.gate("top", one.strips(1), vbl_y, "vbl")
-        one.extend(1, one.top + PAD)
+        drain, gate, _, _ = bank_nets(one.device)
+        rail = "vbp" if gate == VBP else FAR
+        one.gate("top", one.strips(1), track(rail), rail)
+        if drain == gate:
+            one.extend(1, one.top + PAD)
+        if drain == VBN:
+            one.extend(1, vbn_y, "vbn")
+        elif drain in SLOTS:
+            one.extend(1, track(drain), drain)
     x = one.right + UNIT_GAP
 x += COLUMN_GAP - UNIT_GAP
 
@@ -535,7 +572,7 @@ x += COLUMN_GAP - UNIT_GAP
 # ------------------------------------------------------------------------------
 def column_width(stage):
     if stage["kind"] == "stage_cs":
-        beside = max(low.width for low, _, _ in stacks.values())
+        beside = max(low.width for low, _ in stacks.values())
         return max(SPINE_ROOM + stage["mp"].width, SPINE_ROOM + stage["mn"].width + STACK_GAP + beside)
     return max(stage["mps"].width, stage["mns"].width, SPINE_ROOM + stage["mpi"].width, SPINE_ROOM + stage["mni"].width)
 
@@ -554,7 +591,6 @@ for index, stage in enumerate(stages):
         mp.extend(0, vdd_in)
         mn.extend(0, vss_in)
         tie(mn.strips(0)[0], mn.y - TIE_DROP)
-        well_tie(mp.strips(0)[0], mp.top + TIE_RISE)
         if stage["dummy"]:
             # Load shorted to VDD, input device off between VDD and VSS
             mp.gate("top", mp.strips(1))
@@ -564,25 +600,17 @@ for index, stage in enumerate(stages):
             rect("Metal1", spine_x - STRIP / 2, vss_in, spine_x + STRIP / 2, slot_y[-1])
             rect("Metal1", spine_x - STRIP / 2, mn.y - TIE_DROP - 0.3, mn.strips(0)[0], mn.y - TIE_DROP + 0.3)
         else:
-            mp.gate("top", mp.strips(1), vbl_y, "vbl")
+            mp.gate("top", mp.strips(1), vbp_y, "vbp")
             join([(mp, 1), (mn, 1)], track(net_out), net_out)
             spine([(mn, "top")], spine_x, track(net_in), net_in)
         if stage["name"] in stacks:
-            # N0 on the VBN track, N1 above it on the same gates, its drain up to VBL
-            low, high, live = stacks[stage["name"]]
+            # N0 on the VBN track, gate and drain together
+            low, live = stacks[stage["name"]]
             low.at(mn.right + STACK_GAP, nmos_bottom)
-            high.at(low.x, low.top + ROW_GAP)
-            for x0, x1 in low.finger_x:
-                rect("GatPoly", low.x + x0, low.top, low.x + x1, high.y)
-            for strip in low.strips(0) + ([] if live else low.strips(1)):
-                rect("Metal1", strip - STRIP / 2, low.top, strip + STRIP / 2, high.y)
             low.extend(0, vss_in)
             if live:
                 low.gate("bottom", low.strips(1), net="vbn")
                 low.extend(1, vbn_y)
-                high.extend(1, vbl_y, "vbl")
-                if min(high.strips(1)) - STRIP < mp.right + 0.2:
-                    raise LayoutError("N1's drain riser runs into the load above it")
             else:
                 low.gate("bottom", low.strips(1))
                 low.extend(1, vss_in)
@@ -606,17 +634,17 @@ x = row_left + len(stages) * pitch - COLUMN_GAP
 # ------------------------------------------------------------------------------
 right = x
 x += COLUMN_GAP
-decap_x = x
-for name, one in decaps.items():
-    net = DECAP_NETS[name]
-    if net == "vbn":
-        one.at(decap_x, nmos_bottom)
-        one.gate("bottom", one.fingers(), net=net)
+low_x = x
+for one, net in decaps.values():
+    if net == VBN:
+        one.at(low_x, nmos_bottom)
+        one.gate("bottom", one.fingers(), net="vbn")
         one.extend(0, vss_in)
         one.extend(1, vss_in)
+        low_x = one.right + UNIT_GAP
     else:
         one.at(x, pmos_top - one.height)
-        one.gate("top", one.fingers(), track(net), net)
+        one.gate("top", one.fingers(), vbp_y, "vbp")
         one.extend(0, vdd_in)
         one.extend(1, vdd_in)
         x = one.right + UNIT_GAP
@@ -649,11 +677,14 @@ top.shapes(layer["pSD"]).insert(implant.sized(-narrowest).sized(narrowest))
 # ------------------------------------------------------------------------------
 # Port labels, in the subcircuit's order
 # ------------------------------------------------------------------------------
-where = {"iin": (2, min(track_x["vbp"]), vbp_y), "rng": (2, min(track_x["rng"]), track("rng")),
-         "n2": (2, min(track_x["n2"]), track("n2")), "n4": (2, min(track_x["n4"]), track("n4")),
-         "vdd": (1, EDGE, vdd_in), "vss": (1, EDGE, vss_in)}
 for port in PORTS["vco_core"]:
-    label(port, *where[port])
+    if port in ("vdd", "vss"):
+        label(port, 1, EDGE, vdd_in if port == "vdd" else vss_in)
+        continue
+    name = port if port in track_x else {VBP: "vbp", VBN: "vbn"}.get(port)
+    if name not in track_x:
+        raise LayoutError(f"port {port} has no track to be labelled on")
+    label(port, 2, min(track_x[name]), track(name))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.cleanup()
