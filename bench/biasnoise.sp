@@ -36,9 +36,9 @@ rrange     rng_src   rng      10k
 * ------------------------------------------------------------------------------
 * Converter into the bank, high range
 * ------------------------------------------------------------------------------
-xvtoi      vctrl     iref     iin      vdd  0  vtoi
-vmeter_iin vbp       iin      0
-xbank      vbp       rng      vbp      vbn  vbl  vdd  0  bank
+xvtoi      vctrl     iref     iin      vbp  vdd  0  vtoi
+vmeter_iin drain     iin      0
+xbank      drain     rng      vbp      vbn  vdd  0  bank
 
 * ------------------------------------------------------------------------------
 * Stage copies at mid-rail
@@ -47,7 +47,7 @@ xbank      vbp       rng      vbp      vbn  vbl  vdd  0  bank
 * inverter stage carries only its PMOS source current with its input low, and
 * only its NMOS source current with its input high.
 vmid       mid       0        {vdd/2}
-xload      0         load     vbl           vdd  0  stage_cs
+xload      0         load     vbp           vdd  0  stage_cs
 vmeter_l   load      mid      0
 xpsource   0         psource  vbp      vbn  vdd  0  stage_csi
 vmeter_p   psource   mid      0
@@ -76,8 +76,8 @@ vcarrier   carrier   0        {f0}
 save all
 
 * Device shares, named as in the netlists
-set labels  = ( mp1 mn4 mp2 mpa mpb mnd mno mn2 mn3 mn1 mnr mnt r1 rr p0a p1 n0 n1 p2 )
-set devices = ( n.xvtoi.xmp1.nsg13_lv_pmos n.xvtoi.xmn4.nsg13_lv_nmos n.xvtoi.xmp2.nsg13_lv_pmos n.xvtoi.xmpa.nsg13_lv_pmos n.xvtoi.xmpb.nsg13_lv_pmos n.xvtoi.xmnd.nsg13_lv_nmos n.xvtoi.xmno.nsg13_lv_nmos n.xvtoi.xmn2.nsg13_lv_nmos n.xvtoi.xmn3.nsg13_lv_nmos n.xvtoi.xmn1.nsg13_lv_nmos n.xvtoi.xmnr.nsg13_lv_nmos n.xvtoi.xmnt.nsg13_lv_nmos n.xvtoi.xr1.nr1 n.xvtoi.xrr.nr1 n.xbank.xp0a.nsg13_lv_pmos n.xbank.xp1.nsg13_lv_pmos n.xbank.xn0.nsg13_lv_nmos n.xbank.xn1.nsg13_lv_nmos n.xbank.xp2.nsg13_lv_pmos )
+set labels  = ( mn2 mn3 mnt mn4 mp1 mp2 rp1 rp2 rref mn1 r1 mnr p0a rs1 rs2 p1 n0 )
+set devices = ( n.xvtoi.xmn2.nsg13_lv_nmos n.xvtoi.xmn3.nsg13_lv_nmos n.xvtoi.xmnt.nsg13_lv_nmos n.xvtoi.xmn4.nsg13_lv_nmos n.xvtoi.xmp1.nsg13_lv_pmos n.xvtoi.xmp2.nsg13_lv_pmos n.xvtoi.xrp1.nr1 n.xvtoi.xrp2.nr1 n.xvtoi.xrref.nr1 n.xvtoi.xmn1.nsg13_lv_nmos n.xvtoi.xr1.nr1 n.xvtoi.xmnr.nsg13_lv_nmos n.xbank.xp0a.nsg13_lv_pmos n.xbank.xrs1.nr1 n.xbank.xrs2.nr1 n.xbank.xp1.nsg13_lv_pmos n.xbank.xn0.nsg13_lv_nmos )
 
 * ------------------------------------------------------------------------------
 * Operating point

@@ -6,7 +6,8 @@
 
 .param rng=1
 .param tramp=2n
-.param iin_mc=45u
+.param iin_mc=27.5u
+.param ifloor=10u
 
 * ------------------------------------------------------------------------------
 * Supplies and range
@@ -19,16 +20,20 @@ rrng  rng_src  rng  10k
 * ------------------------------------------------------------------------------
 * IIN sink
 * ------------------------------------------------------------------------------
-* The sink's own output resistance and the 20 um wire from the converter are
-* put beside it. IIN is the ring bench's figure for 1.25 GHz at tt.
-iiin  iin  0    pwl(0 0 {tramp} {iin_mc})
+* The sinks' own output resistance and the 20 um wires from the converter are
+* put beside them. IIN is the ring bench's figure for 1.25 GHz at tt, of which
+* the floor is sunk from VBP as the converter does.
+iiin  iin  0    pwl(0 0 {tramp} {iin_mc - ifloor})
 riin  iin  0    2meg
 ciin  iin  0    4f
+ivbp  vbp  0    pwl(0 0 {tramp} {ifloor})
+rvbp  vbp  0    20meg
+cvbp  vbp  0    4f
 
 * ------------------------------------------------------------------------------
 * Core and buffer input loads
 * ------------------------------------------------------------------------------
-xdut  iin  rng  n2  n4  vdd  vss  vco_core
+xdut  iin  vbp  rng  n2  n4  vdd  vss  vco_core
 
 xbn2  b2  n2  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
 xbp2  b2  n2  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u

@@ -33,7 +33,7 @@ xrange    rng      rng_in   vdd 0 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * Core, with the buffer on node 2 and its dummy on node 4
 * ------------------------------------------------------------------------------
-xdut      iin      rng      n2  n4  vdd  0  vco_core
+xdut      iin      vbp      rng      n2  n4  vdd  0  vco_core
 xload     n2       n4       ckout    vdd  0  buf
 cwire2    n2       0        1f
 cwire4    n4       0        1f

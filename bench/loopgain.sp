@@ -32,12 +32,12 @@ xrange     rng       rng_in vdd 0 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * Converter, core with the probe, buffer
 * ------------------------------------------------------------------------------
-xvtoi      vctrl iref iin vdd 0                  vtoi
-xbank      iin rng iin vbn vdd 0                 bank
-xring      n1 n2 n3 n4 x y iin vbn vdd 0         ring
+xvtoi      vctrl iref iin vbp vdd 0              vtoi
+xbank      iin rng vbp vbn vdd 0                 bank
+xring      n1 n2 n3 n4 x y vbp vbn vdd 0         ring
 xbuf       n2 n4 ckout vdd 0                     buf
 cckout     ckout 0 20f
-chold_vbp  iin   vdd    1u
+chold_vbp  vbp   vdd    1u
 chold_vbn  vbn   0      1u
 
 * ------------------------------------------------------------------------------

@@ -6,7 +6,8 @@
 
 .param rng=1
 .param tramp=2n
-.param itrip=50u
+.param itrip=75u
+.param ifloor=10u
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -19,23 +20,24 @@ brng  rng_src  0    v = {rng}*v(vdd)
 rrng  rng_src  rng  10k
 
 * ------------------------------------------------------------------------------
-* IIN program in uA, sunk from pin iin
+* IIN program in uA, the floor sunk from pin vbp and the rest from pin iin
 * ------------------------------------------------------------------------------
-* The sink gives way below 0.1 V on iin, so the ramp never drives the pin negative.
-* The first window opens late, because VBN settles slowly at 8 uA.
-vprog  prog  0  pwl(0      0    {tramp} 8
-+                   34n    8    34.05n  12
-+                   43.5n  12   43.55n  20
-+                   50n    20   50.05n  30
-+                   56.5n  30   56.55n  40
-+                   63n    40   63.05n  50
-+                   69.5n  50   69.55n  60)
-bsink  iin  0  i = 1e-6*v(prog)*tanh(max(v(iin), 0)/0.05)
+* The sinks give way below 0.1 V, so the ramp never drives a pin negative.
+* The first window opens late, because VBN settles slowly at the lowest step.
+vprog  prog  0  pwl(0      0    {tramp} 12
++                   34n    12   34.05n  18
++                   43.5n  18   43.55n  30
++                   50n    30   50.05n  45
++                   56.5n  45   56.55n  60
++                   63n    60   63.05n  75
++                   69.5n  75   69.55n  90)
+bsink  iin  0  i = (1e-6*v(prog) - {ifloor})*tanh(max(v(iin), 0)/0.05)
+bfloor vbp  0  i = {ifloor}*min(v(prog)/12, 1)*tanh(max(v(vbp), 0)/0.05)
 
 * ------------------------------------------------------------------------------
 * Core and buffer input loads
 * ------------------------------------------------------------------------------
-xdut  iin  rng  n2  n4  vdd  vss  vco_core
+xdut  iin  vbp  rng  n2  n4  vdd  vss  vco_core
 
 * First inverter of the buffer, real on node 2 and dummy on node 4
 xbn2  b2  n2  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u
@@ -57,20 +59,21 @@ cw4  n4  0  1f
 vddb   vddb   0  {vdd}
 vddc   vddc   0  {vdd}
 vrngc  rngc   0  {rng*vdd}
-isnk   iinc   0  {itrip}
-xbk    iinc   rngc  iinc  vbnc  vddb  vss  bank
+isnk   iinc   0  {itrip - ifloor}
+ifl    vbpc   0  {ifloor}
+xbk    iinc   rngc  vbpc  vbnc  vddb  vss  bank
 
 * CS load held at a forced output, input off
-xload  vss    outf  iinc        vddc  vss  stage_cs
+xload  vss    outf  vbpc        vddc  vss  stage_cs
 vforc  outf   0     0
 
 * Pull-down trip of each stage type
 vtrip  intr   0     0
-xtcsi  intr   outi  iinc  vbnc  vddc  vss  stage_csi
-xtcs   intr   outc  iinc        vddc  vss  stage_cs
+xtcsi  intr   outi  vbpc  vbnc  vddc  vss  stage_csi
+xtcs   intr   outc  vbpc        vddc  vss  stage_cs
 
 .control
-save v(n2) i(vdd) v(vdd) v(iin) i(vddb) i(vforc) v(outi) v(outc)
+save v(n2) i(vdd) v(vdd) v(iin) v(vbp) i(vddb) i(vforc) v(outi) v(outc)
 tran 2p 76n
 meas tran vsup find v(vdd) at=20n
 let vmid = 0.5*vsup
@@ -81,9 +84,9 @@ let vmid = 0.5*vsup
 * The first two steps are long because the low range runs near 0.3 GHz there.
 compose tstart values 22n 35.5n 45n 51.5n 58n 64.5n 71n
 compose tstop  values 34n 43.5n 50n 56.5n 63n 69.5n 76n
-compose level  values 8   12    20  30    40  50    60
+compose level  values 12  18    30  45    60  75    90
 let j = 0
-foreach step 08 12 20 30 40 50 60
+foreach step 12 18 30 45 60 75 90
   let ta = tstart[j]
   let tb = tstop[j]
   let iin_ua = level[j]
@@ -92,17 +95,20 @@ foreach step 08 12 20 30 40 50 60
   meas tran tm_last  when v(n2)=$&vmid rise=last from=$&ta to=$&tb
   meas tran im_vdd   avg  i(vdd)                 from=$&ta to=$&tb
   meas tran vm_iin   avg  v(iin)                 from=$&ta to=$&tb
+  meas tran vm_vbp   avg  v(vbp)            from=$&ta to=$&tb
   let periods = nint((tm_last - tm_first)/(tm_next - tm_first))
   let f_ghz = 1e-9*periods/(tm_last - tm_first)
   let k = f_ghz/iin_ua
   let idd_ua = -1e6*im_vdd
   let ibranch_ua = idd_ua - iin_ua
-  let vsg_v = vsup - vm_iin
+  let vsg_v = vsup - vm_vbp
+  let shift_v = vm_iin - vm_vbp
   echo "f_{$step}_ghz = $&f_ghz"
   echo "k_{$step}_ghz_ua = $&k"
   echo "idd_{$step}_ua = $&idd_ua"
   echo "ibranch_{$step}_ua = $&ibranch_ua"
   echo "vsg_p0_{$step}_v = $&vsg_v"
+  echo "shift_{$step}_v = $&shift_v"
   let j = j + 1
 end
 
@@ -114,10 +120,10 @@ end
 set vmid_s = "$&vmid"
 set vsup_s = "$&vsup"
 
-dc isnk 10u 80u 5u
-meas dc im_bank find i(vddb) at=50u
-let inbranch_ua = -1e6*im_bank - 50
-echo "n_branch_50_ua = $&inbranch_ua"
+dc isnk 5u 110u 5u
+meas dc im_bank find i(vddb) at=65u
+let inbranch_ua = -1e6*im_bank - 75
+echo "n_branch_75_ua = $&inbranch_ua"
 
 dc vforc 0 1.35 2m
 meas dc im_load find i(vforc) at=$vmid_s

@@ -4,6 +4,7 @@
 .param vctrl = 0.5
 
 .include ../spice/vtoi.sp
+.include ../spice/bank.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -12,22 +13,20 @@ vsupply   vdd       0        {vdd}
 iref      vdd       iref     10u
 vcontrol  vctrl     0        {vctrl}
 
-* ------------------------------------------------------------------------------
-* Load
-* ------------------------------------------------------------------------------
-* P0a diode of the bank, copied
-xload     load_in   load_in  vdd      vdd  sg13_lv_pmos w=1.3u l=0.18u ng=1
-vsense    load_in   iin      0
+vrange    rng       0        {vdd}
 
 * ------------------------------------------------------------------------------
-* Converter
+* Converter into the bank, high range
 * ------------------------------------------------------------------------------
-xdut      vctrl     iref     iin      vdd      0  vtoi
+xdut      vctrl     iref     iin_in   vbp_in   vdd  0  vtoi
+vsense    iin       iin_in   0
+vfloor    vbp       vbp_in   0
+xbank     iin       rng      vbp      vbn      vdd  0  bank
 
 .control
-save i(vsense) v(xdut.vref)
+save i(vsense) i(vfloor) v(xdut.vref)
 op
-let iin_ua = i(vsense) * 1e6
+let iin_ua = (i(vsense) + i(vfloor)) * 1e6
 let vref_v = v(xdut.vref)
 echo "iin_ua = $&iin_ua"
 echo "vref_v = $&vref_v"

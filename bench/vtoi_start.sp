@@ -3,9 +3,11 @@
 * ==============================================================================
 .param vctrl = 0.55
 .param tramp = 2n
+.param rng   = 1
 .csparam ramp_end = {tramp}
 
 .include ../spice/vtoi.sp
+.include ../spice/bank.sp
 
 * ------------------------------------------------------------------------------
 * Supply and reference, ramped together
@@ -14,6 +16,7 @@ vsupply   vdd_src   0        pwl(0 0 {tramp} {vdd})
 rsupply   vdd_src   vdd      0.5
 csupply   vdd       0        10p
 vconv     vdd       vdd_conv 0
+vrange    rng       0        pwl(0 0 {tramp} {rng*vdd})
 
 * Reference output resistance of 20 MOhm
 ireference vdd      iref     pwl(0 0 {tramp} 10u)
@@ -28,25 +31,22 @@ rcontrol  vctrl_src vctrl    1k
 ccontrol  vctrl     0        1p
 
 * ------------------------------------------------------------------------------
-* Load: stand-in for the P0a diode
+* Converter into the bank
 * ------------------------------------------------------------------------------
-* 0.88 V at 50 uA at ss, 1.08 V, -40 C
-xload     load_in   load_in  vdd      vdd  sg13_lv_pmos w=1.5u l=0.25u ng=1
-xcw_load  load_in   0        cparasitic c=3f
-vsense    load_in   iin      0
-
-* ------------------------------------------------------------------------------
-* Converter
-* ------------------------------------------------------------------------------
-xdut      vctrl     iref     iin      vdd_conv 0  vtoi
+* The ring's gates on VBP and VBN are left out. They add about 0.2 pF to VBP.
+xdut      vctrl     iref     iin_in   vbp_in   vdd_conv 0  vtoi
+vsense    iin       iin_in   0
+vfloor    vbp       vbp_in   0
+xbank     iin       rng      vbp      vbn      vdd      0  bank
+cgates    vbp       vdd      0.2p
 
 .option method=gear reltol=1e-4
 .control
-save i(vsense)
+save i(vsense) i(vfloor)
 tran 10p 100n 0 20p
 
 * Final value: mean over the last 10 ns
-let iin_ua = i(vsense) * 1e6
+let iin_ua = (i(vsense) + i(vfloor)) * 1e6
 meas tran iin_final_ua avg iin_ua from=90n to=100n
 meas tran iin_60n_ua find iin_ua at=60n
 let drift_pct = 100 * (iin_final_ua - iin_60n_ua) / iin_final_ua

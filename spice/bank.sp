@@ -2,27 +2,33 @@
 * bank.sp - switched PMOS bias bank for the ring
 * ==============================================================================
 * Junction areas are left at zero so that the kit model computes them from w and ng.
-* Pins iin and vbp are one net, the P0a diode. A subcircuit cannot join two pins,
-* so the parent ties them together. The input branch is complete on iin alone, so
-* the bank still loads a converter correctly with vbp left open.
 
 .subckt bank iin rng vbp vbn vdd vss
 
 * ------------------------------------------------------------------------------
-* Input diode and range switch
+* Input diode and level shift
 * ------------------------------------------------------------------------------
-* P0a is small and runs at high overdrive, so the stages get a large mirror
-* gain. Every PMOS mirror has L = 0.18 um, so the ratios hold at every corner.
-xp0a  iin  iin   vdd  vdd  sg13_lv_pmos  w=1.3u  l=0.18u  ng=1   $ VSG 0.86 V at the 50 uA top, slow and cold
-xp0b  iin  gate  vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.18u  ng=1   $ 1.23 of P0a, the ring is sublinear in current
+* P0a's gate (VBP) is taken from its drain (IIN) through RS, which carries the
+* converter's floor current, sunk from VBP. IIN then sits about 0.22 V above
+* VBP, which is the converter's input headroom. CS bypasses RS, so the diode
+* keeps a single pole and does not ring.
+xp0a  iin   vbp   vdd  vdd  sg13_lv_pmos  w=3.6u  l=0.3u  ng=2   $ 1.08 um2 for matching, L close to the loads' for tracking
+xrs1  iin   rmid  vss  rppd  w=0.5u  l=25u  b=0                 $ 26 kOhm in all
+xrs2  rmid  vbp   vss  rppd  w=0.5u  l=25u  b=0
+xcs   iin   vbp   cap_cmim  w=12u  l=12u                        $ about 0.2 pF, several times the IIN node's own
+
+* ------------------------------------------------------------------------------
+* Range switch
+* ------------------------------------------------------------------------------
+xp0b  iin  gate  vdd  vdd  sg13_lv_pmos  w=4u    l=0.3u  ng=2   $ 1.11 of P0a, the ring is sublinear in current
 
 * RNG inverter
 xmi_n  rngb  rng  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 xmi_p  rngb  rng  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * P0b gate to VBP in the low range
-xmt_n  gate  rngb  iin  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ small, the gate node carries no current
-xmt_p  gate  rng   iin  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
+xmt_n  gate  rngb  vbp  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ small, the gate node carries no current
+xmt_p  gate  rng   vbp  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
 
 * P0b gate to VDD in the high range
 xmh_n  gate  rng   vdd  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
@@ -31,7 +37,7 @@ xmh_p  gate  rngb  vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 * N branch
 * ------------------------------------------------------------------------------
-xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=0.2u  l=0.18u  ng=1   $ 0.15 of IIN, 8 uA at the top
-xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=0.3u  l=0.25u  ng=1   $ 1/40 of each inverter stage's source
+xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=2u    l=1u  ng=1   $ about 0.2 of P0a's current, 2 um2
+xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=1.6u  l=2u  ng=1   $ 3.2 um2, VBN as in the first cut
 
 .ends bank

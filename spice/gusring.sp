@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xvtoi    vctrl  iref   iin    vdd    vss               vtoi
-xcore    iin    rng    n2     n4     vdd    vss        vco_core
+xvtoi    vctrl  iref   iin    vbp    vdd    vss        vtoi
+xcore    iin    vbp    rng    n2     n4     vdd    vss vco_core
 xbuf     n2     n4     ckout  vdd    vss               buf
 xdiv     ckout  rstb   ckdiv2 vddd   vss               ckdiv2
 
