@@ -5,6 +5,8 @@
 
 .include ../spice/vtoi.sp
 .include ../spice/bank.sp
+.include ../spice/stage_cs.sp
+.include ../spice/stage_csi.sp
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and range
@@ -13,7 +15,7 @@ vsupply   vdd       0        {vdd}
 vconv     vdd       vdd_conv 0
 vbank     vdd       vdd_bank 0
 iref      vdd       iref     10u
-vctrl     vctrl     0        0
+vctrl     vctrl     0        dc 0 ac 1
 vrange    rng       0        {rng*vdd}
 
 * ------------------------------------------------------------------------------
@@ -24,8 +26,21 @@ vsense    iin       iin_in   0
 vfloor    vbp       vbp_in   0
 xbank     iin       rng      vbp      vbn     vdd_bank  0  bank
 
+* ------------------------------------------------------------------------------
+* Ring gates on VBP and VBN, as stage copies at mid-rail
+* ------------------------------------------------------------------------------
+* The first load copy's current is the stage current that the bandwidth is
+* taken on. Each inverter copy has its input low or high, as in the ring.
+vmid      mid       0        {vdd/2}
+xcs1      0         load1    vbp           vdd  0  stage_cs
+vmeter    load1     mid      0
+xcs3      0         mid      vbp           vdd  0  stage_cs
+xcs5      0         mid      vbp           vdd  0  stage_cs
+xcsi2     0         mid      vbp      vbn  vdd  0  stage_csi
+xcsi4     vdd       mid      vbp      vbn  vdd  0  stage_csi
+
 .control
-save v(vdd) i(vconv) i(vbank) i(vsense) i(vfloor) v(iin) v(vbp) v(xdut.source1) v(xdut.tail) v(xdut.vref)
+save v(vdd) i(vconv) i(vbank) i(vsense) i(vfloor) i(vmeter) v(iin) v(vbp) v(xdut.source1) v(xdut.tail) v(xdut.vref)
 op
 let supply = v(vdd)
 set vmax = "$&supply"
@@ -78,6 +93,33 @@ alter vctrl dc = 0
 op
 let p0a_floor_margin_v = v(vdd) - v(iin) - @n.xbank.xp0a.nsg13_lv_pmos[vdss]
 echo "p0a_floor_margin_v = $&p0a_floor_margin_v"
+
+* ------------------------------------------------------------------------------
+* Bandwidth from VCTRL to IIN and to the load copy
+* ------------------------------------------------------------------------------
+* Each -3 dB point is taken against the response at 100 kHz. The peak of the
+* load copy's response over its 100 kHz value shows the P0a diode's damping.
+foreach level 0.30 0.40 0.50 0.60 0.70 0.80
+  alter vctrl dc = $level
+  ac dec 40 1e5 1e11
+  let h_iin = abs(i(vsense) + i(vfloor))
+  let h_load = abs(i(vmeter))
+  let edge_iin = h_iin[0]/sqrt(2)
+  let edge_load = h_load[0]/sqrt(2)
+  let peak_load = vecmax(h_load)/h_load[0]
+  let gm_iin = 1e6*h_iin[0]
+  let gm_load = 1e6*h_load[0]
+  meas ac bw_iin when h_iin = edge_iin fall=1
+  meas ac bw_load when h_load = edge_load fall=1
+  let bw_iin_mhz = bw_iin/1e6
+  let bw_load_mhz = bw_load/1e6
+  echo "gm_iin_{$level}_ua_v = $&gm_iin"
+  echo "gm_load_{$level}_ua_v = $&gm_load"
+  echo "bw_iin_{$level}_mhz = $&bw_iin_mhz"
+  echo "bw_load_{$level}_mhz = $&bw_load_mhz"
+  echo "peak_load_{$level} = $&peak_load"
+  destroy
+end
 .endc
 
 .end

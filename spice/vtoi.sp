@@ -9,11 +9,11 @@
 * ------------------------------------------------------------------------------
 * Reference mirror
 * ------------------------------------------------------------------------------
-* NMOS unit w=1u l=4u, 2.5 uA
-xmn2      iref      iref   vss      vss  sg13_lv_nmos w=4u   l=4u   ng=4   ; IREF diode, 4 units, 16 um2
-xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=4u   l=4u   ng=4   ; floor 10 uA, sunk from VBP
-xmnt      tail      iref   vss      vss  sg13_lv_nmos w=22u  l=4u   ng=22  ; tail bounds the top, 22 units
-xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=8u   l=4u   ng=8   ; 20 uA into the PMOS mirror
+* NMOS unit w=0.5u l=2u, 2.5 uA
+xmn2      iref      iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; IREF diode, 4 units, 4 um2
+xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; floor 10 uA, sunk from VBP
+xmnt      tail      iref   vss      vss  sg13_lv_nmos w=11u  l=2u   ng=22  ; tail bounds the top, 22 units
+xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=4u   l=2u   ng=8   ; 20 uA into the PMOS mirror
 
 * ------------------------------------------------------------------------------
 * Start-up kick
@@ -22,9 +22,9 @@ xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=8u   l=4u   ng=8   ; 20 
 * which otherwise takes tens of ns from 10 uA. MS (four mirror units)
 * discharges KICK once IREF is up. A slow supply ramp gives no kick and needs
 * none.
-xck       vdd       kick   cap_cmim w=6.5u l=6.5u                          ; about 60 fF
+xck       vdd       kick   cap_cmim w=10u l=10u                            ; about 140 fF
 xmk       vdd       kick   iref     vss  sg13_lv_nmos w=4u   l=0.13u ng=1  ; tens of uA while KICK is high
-xms       kick      iref   vss      vss  sg13_lv_nmos w=4u   l=4u   ng=4
+xms       kick      iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4
 
 * ------------------------------------------------------------------------------
 * Turn-on reference
