@@ -2,7 +2,8 @@
 * core_osc.sp - extracted core alone, start-up at the floor current
 * ==============================================================================
 .param rng    = 1
-.param ifloor = 8u
+.param iinmin = 10u
+.param ifloor = 10u
 .param tramp  = 2n
 
 .include ../spice/vco_core.sp
@@ -16,13 +17,17 @@ rsupply   vdd_src  vdd      0.5
 csupply   vdd      0        10p
 
 * ------------------------------------------------------------------------------
-* Floor current sunk from iin, ramped with the supply
+* Floor current, ramped with the supply
 * ------------------------------------------------------------------------------
-* The sink gives way below 50 mV on iin, so the ramp never pulls the pin
-* negative. Its output resistance is put at 20 MOhm beside it.
-bsink     iin      0        i = {ifloor} * min(max(v(vdd), 0) / {vdd}, 1) * tanh(max(v(iin), 0) / 0.05)
+* As in the converter, the fixed floor is sunk from vbp and the rest of IIN
+* from iin. Each sink gives way below 50 mV, so the ramp never pulls a pin
+* negative, and has 20 MOhm beside it.
+bsink     iin      0        i = {iinmin - ifloor} * min(max(v(vdd), 0) / {vdd}, 1) * tanh(max(v(iin), 0) / 0.05)
 rsink     iin      0        20meg
 csink     iin      0        0.2p
+bfloor    vbp      0        i = {ifloor} * min(max(v(vdd), 0) / {vdd}, 1) * tanh(max(v(vbp), 0) / 0.05)
+rfloor    vbp      0        20meg
+cfloor    vbp      0        0.2p
 
 * ------------------------------------------------------------------------------
 * Range select through a kit inverter

@@ -10,8 +10,8 @@ import klayout.lay as lay
 
 GDS = "build/gds/vco_core.gds"
 PNG = "doc/vco_core_layout.png"
-WIDTH = 1400
-SHOWN = {1, 5, 6, 8, 10, 19, 31}   # Activ GatPoly Cont Metal1 Metal2 Via1 NWell
+WIDTH = 1000
+SHOWN = {1, 5, 6, 8, 10, 19, 31, 36, 128}   # Activ GatPoly Cont Metal1 Metal2 Via1 NWell MIM PolyRes
 
 view = lay.LayoutView()
 view.load_layout(GDS, True)

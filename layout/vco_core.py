@@ -14,6 +14,7 @@ import klayout.db as db
 ROOT = os.getcwd()
 OUTPUT = os.path.join(ROOT, "build", "gds", "vco_core.gds")
 NETLISTS = ["vco_core.sp", "bank.sp", "ring.sp", "stage_cs.sp", "stage_csi.sp"]
+PASSIVES = ("rppd", "cap_cmim")
 
 # ------------------------------------------------------------------------------
 # Placement rules (um)
@@ -50,11 +51,18 @@ PSD_MARGIN   = 0.30    # pSD past the PMOS actives
 LANDING      = 0.36    # Metal1 under a via on a gate pad, across
 LANDING_ROOM = 0.465   # pad centre to the nearest strip for a landing across
 LANDING_RUN  = 0.45    # or else along the wire
+RES_CLEAR    = 0.60    # NWell edge to a resistor or its wire
+RES_GAP      = 0.60    # between resistor frames
+RES_FLOOR    = 0.05    # frame over the VSS rail, so the contact bar keeps the wide-line space
+HOP          = 0.42    # Metal3 and Metal4 square on a via stack, for the area rule
+STACK_PAD    = 0.82    # half of the TopMetal1 pad on a via stack
+PLATE_CLEAR  = 0.30    # via stack Metal5 to the MIM's bottom plate
+PLATE_RISE   = 0.45    # bottom plate past the VBP track
 
 LAYERS = {
     "Activ":  (1, 0),  "GatPoly": (5, 0),  "Cont":   (6, 0),
     "Metal1": (8, 0),  "Metal2":  (10, 0), "NWell":  (31, 0),
-    "pSD":    (14, 0), "M1pin":  (8, 2),  "M2pin":   (10, 2), "M1text": (8, 25), "M2text": (10, 25),
+    "pSD":    (14, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "M1pin":  (8, 2),  "M2pin":   (10, 2), "M1text": (8, 25), "M2text": (10, 25),
 }
 
 # Ring row, left to right, by instance in ring.sp
@@ -82,9 +90,9 @@ def snap(value):
 # Netlists
 # ------------------------------------------------------------------------------
 class Device:
-    def __init__(self, name, nets, model, w, l, ng):
+    def __init__(self, name, nets, model, w, l, ng, bends=0):
         self.name, self.nets, self.model = name, nets, model
-        self.w, self.l, self.ng = w, l, ng
+        self.w, self.l, self.ng, self.bends = w, l, ng, bends
 
 
 def microns(text):
@@ -111,14 +119,15 @@ def read_netlists():
             elif words[0] == ".ends":
                 subckt = None
             elif subckt and words[0].startswith("x"):
-                models = [word for word in words if word.startswith("sg13_lv_")]
+                models = [word for word in words if word.startswith("sg13_lv_") or word in PASSIVES]
                 if models:
                     at = words.index(models[0])
                     values = dict(word.split("=") for word in words[at + 1:])
                     if values.get("m", "1") != "1":
                         raise LayoutError(f"{name}: {words[0]} has m={values['m']}, which the layout does not repeat")
                     elements[subckt, words[0]] = Device(words[0], words[1:at], models[0], microns(values["w"]),
-                                                        microns(values["l"]), int(values.get("ng", "1")))
+                                                        microns(values["l"]), int(values.get("ng", "1")),
+                                                        int(values.get("b", "0")))
                 else:
                     elements[subckt, words[0]] = words[1:]
     return elements, ports
@@ -381,9 +390,38 @@ def split(found):
 
 bank_devices = [device("bank", name) for subckt, name in ELEMENTS if subckt == "bank"
                 and isinstance(ELEMENTS[subckt, name], Device)]
-caps = [one for one in bank_devices if bank_nets(one)[0] == bank_nets(one)[2]]
-mirror_devices = [one for one in bank_devices if "pmos" in one.model and one not in caps and not SWITCH.fullmatch(one.name)]
-branch = [one for one in bank_devices if "nmos" in one.model and one not in caps and not SWITCH.fullmatch(one.name)]
+transistors = [one for one in bank_devices if one.model.startswith("sg13_lv_")]
+caps = [one for one in transistors if bank_nets(one)[0] == bank_nets(one)[2]]
+mirror_devices = [one for one in transistors if "pmos" in one.model and one not in caps and not SWITCH.fullmatch(one.name)]
+branch = [one for one in transistors if "nmos" in one.model and one not in caps and not SWITCH.fullmatch(one.name)]
+IIN = BANK["iin"]
+
+
+def resistor_chain():
+    """The rppd resistors from IIN to VBP, in series order."""
+    resistors = [one for one in bank_devices if one.model == "rppd"]
+    order, net = [], IIN
+    while resistors and net != VBP:
+        one = next((r for r in resistors if net in bank_nets(r)[:2]), None)
+        if one is None:
+            break
+        resistors.remove(one)
+        order.append(one)
+        ends = bank_nets(one)[:2]
+        net = ends[1] if ends[0] == net else ends[0]
+    if resistors or (order and net != VBP):
+        raise LayoutError("the rppd resistors do not form one chain from IIN to VBP")
+    for one in order:
+        if one.bends or bank_nets(one)[2] != "vss":
+            raise LayoutError(f"{one.name}: only straight rppd on the substrate is drawn")
+    return order
+
+
+chain = resistor_chain()
+mims = [one for one in bank_devices if one.model == "cap_cmim"]
+for one in mims:
+    if set(bank_nets(one)) != {IIN, VBP}:
+        raise LayoutError(f"{one.name}: a MIM capacitor is drawn only between IIN and VBP")
 
 # P0a, P0b and P1 in units, spread evenly along one line, a dummy at each end.
 # Every gate is taken up, to VBP or to the far track for a switched gate.
@@ -406,13 +444,14 @@ bank_row = [("dummy", Mos(bank_row[0][1].device, ng=1))] + bank_row + [("dummy",
 n0 = next((one for one in branch if bank_nets(one)[:2] == [VBN, VBN]), None)
 if n0 is None or len(branch) != 1:
     raise LayoutError(f"the N branch holds {[one.name for one in branch]}, drawn only as one diode N0 on VBN")
-half = n0.ng // 2 if n0.ng % 2 == 0 else n0.ng
+n0_units = split(n0)
 
 
 def make_stacks(room):
     """N0 beside the CS input device, folded into rows no wider than room."""
-    rows = next((r for r in range(1, half + 1) if half % r == 0 and Mos(n0, ng=half, rows=r).width <= room), half)
-    return {"xcs5": (Mos(n0, ng=half, rows=rows), True), "xcs3": (Mos(n0, ng=half, rows=rows), n0.ng % 2 == 0)}
+    unit = n0_units[0]
+    rows = next((r for r in range(1, unit.ng + 1) if unit.ng % r == 0 and Mos(unit, rows=r).width <= room), unit.ng)
+    return {"xcs5": (Mos(unit, rows=rows), True), "xcs3": (Mos(unit, rows=rows), len(n0_units) == 2)}
 
 # Range switches and the RNG inverter
 switches = [(pair, Mos(device("bank", f"x{pair}_p")), Mos(device("bank", f"x{pair}_n"))) for pair in ("mi", "mh", "mt")]
@@ -492,6 +531,13 @@ vbn_y = snap(vss_rail + RAIL + RAIL_GAP)
 nmos_bottom = snap(vbn_y + PAD)
 nmos_top = snap(nmos_bottom + nmos_height)
 pmos_bottom = snap(nmos_top + 2 * MID_MARGIN + (SLOT_COUNT - 1) * TRACK_PITCH)
+
+# Upright resistors may need a taller PMOS half, with their top contact on the
+# VBP track and their frame above the VSS rail
+for one in chain:
+    cell = pcell("rppd", w=f"{one.w:.3f}u", l=f"{one.l:.3f}u", b="0")
+    reach = max(box.center().y for box in boxes(cell, "Metal1")) - cell.dbbox().bottom
+    pmos_height = max(pmos_height, snap(vss_rail + RAIL + RES_FLOOR + reach - PAD - STUB - pmos_bottom))
 pmos_top = snap(pmos_bottom + pmos_height)
 vbp_y = snap(pmos_top + PAD + STUB)
 far_y = snap(vbp_y + BIAS_PITCH)
@@ -544,6 +590,50 @@ for pair, p, n in switches:
         spine([(p, "bottom")], p.right + SPINE_OFFSET, track(p_gate), p_gate)
         spine([(n, "bottom")], n.x - SPINE_OFFSET, track(n_gate), n_gate)
     x = max(p.right, n.right) + (SPINE_OFFSET + SPINE / 2 if spines else 0) + COLUMN_GAP
+
+# ------------------------------------------------------------------------------
+# Level-shift resistors
+# ------------------------------------------------------------------------------
+# A column cut out of the NWell, each rppd upright with its top contact on the
+# VBP track's height. The chain starts at IIN on the first resistor's top and
+# turns at alternate ends; IIN drops beside the column to its middle track.
+cut_left = x
+drop_x = x + RES_CLEAR
+x = drop_x + STRIP / 2 + RES_GAP
+heads = []
+for one in chain:
+    cell = pcell("rppd", w=f"{one.w:.3f}u", l=f"{one.l:.3f}u", b="0")
+    frame = cell.dbbox()
+    low, high = sorted(boxes(cell, "Metal1"), key=lambda box: box.bottom)
+    dx, dy = snap(x - frame.left), snap(vbp_y - high.center().y)
+    if frame.bottom + dy < vss_rail + RAIL + RES_FLOOR:
+        raise LayoutError(f"{one.name} is too long for the core's height: frame from {frame.bottom + dy:.2f} um, VBP at {vbp_y:.2f} um")
+    place(cell, dx, dy)
+    heads.append((db.DPoint(dx + low.center().x, dy + low.center().y), db.DPoint(dx + high.center().x, dy + high.center().y)))
+    x = dx + frame.right + RES_GAP
+for index in range(len(chain) - 1):
+    end = 0 if index % 2 == 0 else 1
+    a, b = heads[index][end], heads[index + 1][end]
+    rect("Metal1", a.x, a.y - JOIN / 2, b.x, b.y + JOIN / 2)
+if chain:
+    start = heads[0][1]
+    rect("Metal1", drop_x - STRIP / 2, start.y - JOIN / 2, start.x, start.y + JOIN / 2)
+    rect("Metal1", drop_x - STRIP / 2, track("iin"), drop_x + STRIP / 2, start.y)
+    via(drop_x, track("iin"), "iin")
+    last = heads[-1][1 if len(chain) % 2 == 0 else 0]
+    if len(chain) % 2:
+        rise_x = x - RES_GAP + RES_CLEAR
+        rect("Metal1", last.x, last.y - JOIN / 2, rise_x + STRIP / 2, last.y + JOIN / 2)
+        rect("Metal1", rise_x - STRIP / 2, last.y, rise_x + STRIP / 2, vbp_y)
+        via(rise_x, vbp_y, "vbp")
+        x = rise_x + STRIP / 2 + RES_GAP
+    else:
+        via(last.x, vbp_y, "vbp")
+    x += RES_CLEAR - RES_GAP
+cut_right = x if chain else None
+x += COLUMN_GAP if chain else 0
+if not chain and IIN != VBP:
+    raise LayoutError("IIN and VBP are apart, with no resistor between them")
 
 # ------------------------------------------------------------------------------
 # Mirror array
@@ -652,6 +742,36 @@ for one, net in decaps.values():
 x = right + EDGE
 
 # ------------------------------------------------------------------------------
+# Capacitor across the resistors
+# ------------------------------------------------------------------------------
+# The MIM lies over the column and the mirror array. Its bottom plate takes a
+# via stack from its net's track, and its top plate a TopMetal1 lead to a stack
+# on the other track, left of the plate.
+for one in mims:
+    plus, minus = ["iin" if net == IIN else "vbp" for net in bank_nets(one)[:2]]
+    cell = pcell("cmim", w=f"{one.w:.3f}u", l=f"{one.l:.3f}u")
+    plate, lid = boxes(cell, "Metal5")[0], boxes(cell, "TopMetal1")[0]
+    stack_x = snap(cut_left - RES_CLEAR)
+    dx = snap(stack_x + STACK_PAD + PLATE_CLEAR - plate.left)
+    dy = snap(vbp_y + PLATE_RISE - plate.top)
+    place(cell, dx, dy)
+    plate, lid = plate.moved(dx, dy), lid.moved(dx, dy)
+    if not plate.bottom + PLATE_RISE < track(minus):
+        raise LayoutError(f"{one.name}: the bottom plate does not reach the {minus} track")
+    lower = pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=1)
+    upper = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
+    place(lower, plate.center().x, track(minus))
+    place(upper, stack_x, track(plus))
+    for metal in ("Metal3", "Metal4"):
+        for at_x, at_y in ((plate.center().x, track(minus)), (stack_x, track(plus))):
+            rect(metal, at_x - HOP / 2, at_y - HOP / 2, at_x + HOP / 2, at_y + HOP / 2)
+    track_x.setdefault(minus, []).append(plate.center().x)
+    track_x.setdefault(plus, []).append(stack_x)
+    lead_y = min(max(track(plus), lid.bottom + STACK_PAD), lid.top - STACK_PAD)
+    rect("TopMetal1", stack_x - STACK_PAD, track(plus) - STACK_PAD, stack_x + STACK_PAD, lead_y + STACK_PAD)
+    rect("TopMetal1", stack_x - STACK_PAD, lead_y - STACK_PAD, lid.left + STACK_PAD, lead_y + STACK_PAD)
+
+# ------------------------------------------------------------------------------
 # Tracks, rails, ties and well
 # ------------------------------------------------------------------------------
 for net, xs in track_x.items():
@@ -663,12 +783,18 @@ rect("Metal1", 0, vdd_rail, x, vdd_rail + RAIL)
 ntap = pcell("ntap1", w="1u", l="0.78u")
 ptap = pcell("ptap1", w="0.78u", l="0.78u")
 count = int((x - 2 * EDGE) // TAP_PITCH) + 1
+cut = db.DBox(cut_left, vss_rail, cut_right, height + WELL_MARGIN) if chain else db.DBox()
 for n in range(count):
     at = EDGE + n * (x - 2 * EDGE - 1.0) / max(count - 1, 1)
-    place(ntap, at, vdd_in - 0.39)
-    place(ptap, at + 0.11, vss_in - 0.39)
-rect("NWell", 0, pmos_bottom - WELL_MARGIN, x, height + WELL_MARGIN)
+    if not chain or at + 1.0 + WELL_MARGIN < cut.left or at - WELL_MARGIN > cut.right:
+        place(ntap, at, vdd_in - 0.39)
+        place(ptap, at + 0.11, vss_in - 0.39)
+well = db.Region(db.DBox(0, pmos_bottom - WELL_MARGIN, x, height + WELL_MARGIN).to_itype(layout.dbu))
 implant = db.Region(db.DBox(0, pmos_bottom - PSD_MARGIN, x, pmos_top + PSD_MARGIN).to_itype(layout.dbu))
+if chain:
+    well -= db.Region(cut.to_itype(layout.dbu))
+    implant -= db.Region(cut.to_itype(layout.dbu))
+top.shapes(layer["NWell"]).insert(well)
 for box in well_ties:
     implant -= db.Region(box.enlarged(PSD_CLEAR, PSD_CLEAR).to_itype(layout.dbu))
 narrowest = int(round(PSD_WIDTH / layout.dbu / 2))
