@@ -363,6 +363,14 @@ def interleave(counts):
     return [tag for _, tag in sorted(spread, key=lambda item: (item[0], -counts[item[1]]))]
 
 
+def centroid(counts):
+    """Even counts in a mirrored order, the first device in the middle: p1 b a a b p1."""
+    if any(count % 2 for count in counts.values()):
+        return interleave(counts)
+    half = interleave({tag: count // 2 for tag, count in counts.items()})
+    return half[::-1] + half
+
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
@@ -423,7 +431,7 @@ for one in mims:
     if set(bank_nets(one)) != {IIN, VBP}:
         raise LayoutError(f"{one.name}: a MIM capacitor is drawn only between IIN and VBP")
 
-# P0a, P0b and P1 in units, spread evenly along one line, a dummy at each end.
+# P0a, P0b and P1 in units about a common centre, a dummy at each end.
 # Every gate is taken up, to VBP or to the far track for a switched gate.
 far = sorted({bank_nets(one)[1] for one in mirror_devices} - {VBP})
 if len(far) > 1:
@@ -434,7 +442,7 @@ for one in mirror_devices:
     if source != "vdd" or (drain != VBN and drain not in SLOTS and drain != gate):
         raise LayoutError(f"{one.name}: no track for its drain {drain} or source {source}")
 units = {one.name: [Mos(unit) for unit in split(one)] for one in mirror_devices}
-order = interleave({name: len(parts) for name, parts in units.items()})
+order = centroid({name: len(parts) for name, parts in units.items()})
 taken = {name: iter(parts) for name, parts in units.items()}
 bank_row = [(name, next(taken[name])) for name in order]
 bank_row = [("dummy", Mos(bank_row[0][1].device, ng=1))] + bank_row + [("dummy", Mos(bank_row[-1][1].device, ng=1))]
@@ -472,6 +480,17 @@ nmos_caps = [one for one, net in decaps.values() if net == VBN]
 
 # Ring stages, by the core's net on each stage port. The inverter stages'
 # sources fold to the row width that gives the smallest core.
+def resistor_frame(one):
+    """The rppd PCell, its frame, and the height from the frame's bottom to its top contact."""
+    cell = pcell("rppd", w=f"{one.w:.3f}u", l=f"{one.l:.3f}u", b="0")
+    return cell, cell.dbbox(), max(box.center().y for box in boxes(cell, "Metal1")) - cell.dbbox().bottom
+
+
+frames = [resistor_frame(one) for one in chain]
+column = sum(frame.width() + RES_GAP for _, frame, _ in frames) + 2 * RES_CLEAR + COLUMN_GAP if chain else 0
+upright = RAIL + RES_FLOOR + max((reach for _, _, reach in frames), default=0) + BIAS_PITCH + RAIL_GAP + RAIL
+
+
 def footprint(width):
     """Estimated core width and height, with the inverter stages' sources folded within width."""
     mps, mns = fold(device("stage_csi", "xmps"), width), fold(device("stage_csi", "xmns"), width)
@@ -486,9 +505,9 @@ def footprint(width):
     nmos = max([mni.height + JOIN_GAP + mns.height, mn.height] + [low.height for low, _ in stacks.values()]
                + [n.height for _, _, n in switches] + [one.height for one in nmos_caps])
     sides = sum(max(p.width, n.width) + 2 * SPINE_ROOM + COLUMN_GAP for _, p, n in switches) \
-        + sum(one.width + UNIT_GAP for _, one in bank_row) \
+        + sum(one.width + UNIT_GAP for _, one in bank_row) + column \
         + max(sum(one.width + UNIT_GAP for one in pmos_caps), sum(one.width + UNIT_GAP for one in nmos_caps))
-    return 2 * EDGE + sides + len(ROW) * pitch, pmos + nmos + FIXED_HEIGHT
+    return 2 * EDGE + sides + len(ROW) * pitch, max(pmos + nmos + FIXED_HEIGHT, upright)
 
 
 def stage_width():
@@ -534,9 +553,7 @@ pmos_bottom = snap(nmos_top + 2 * MID_MARGIN + (SLOT_COUNT - 1) * TRACK_PITCH)
 
 # Upright resistors may need a taller PMOS half, with their top contact on the
 # VBP track and their frame above the VSS rail
-for one in chain:
-    cell = pcell("rppd", w=f"{one.w:.3f}u", l=f"{one.l:.3f}u", b="0")
-    reach = max(box.center().y for box in boxes(cell, "Metal1")) - cell.dbbox().bottom
+for _, _, reach in frames:
     pmos_height = max(pmos_height, snap(vss_rail + RAIL + RES_FLOOR + reach - PAD - STUB - pmos_bottom))
 pmos_top = snap(pmos_bottom + pmos_height)
 vbp_y = snap(pmos_top + PAD + STUB)
@@ -601,9 +618,7 @@ cut_left = x
 drop_x = x + RES_CLEAR
 x = drop_x + STRIP / 2 + RES_GAP
 heads = []
-for one in chain:
-    cell = pcell("rppd", w=f"{one.w:.3f}u", l=f"{one.l:.3f}u", b="0")
-    frame = cell.dbbox()
+for one, (cell, frame, _) in zip(chain, frames):
     low, high = sorted(boxes(cell, "Metal1"), key=lambda box: box.bottom)
     dx, dy = snap(x - frame.left), snap(vbp_y - high.center().y)
     if frame.bottom + dy < vss_rail + RAIL + RES_FLOOR:
