@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 * NMOS unit w=0.5u l=2u, 2.5 uA
 xmn2      iref      iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; IREF diode, 4 units, 4 um2
-xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; floor 10 uA, sunk from VBP
+xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=2.12u l=2u   ng=4   ; floor 10.6 uA, sunk from VBP, trimmed by width
 xmnt      tail      iref   vss      vss  sg13_lv_nmos w=11u  l=2u   ng=22  ; tail bounds the top, 22 units
 xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=4u   l=2u   ng=8   ; 20 uA into the PMOS mirror
 
@@ -34,7 +34,7 @@ xrp1      vdd       sp1    vss      rppd w=0.5u l=20u b=0                  ; 10.
 xmp1      pgate     pgate  sp1      vdd  sg13_lv_pmos w=8u   l=1u   ng=2   ; 20 uA diode
 xrp2      vdd       sp2    vss      rppd w=0.5u l=20u b=0
 xmp2      vref      pgate  sp2      vdd  sg13_lv_pmos w=8u   l=1u   ng=2   ; 20 uA into RREF
-xrref     vref      vss    vss      rppd w=0.5u l=36u b=0                  ; sets the turn-on
+xrref     vref      vss    vss      rppd w=0.5u l=35u b=0                  ; sets the turn-on
 
 * ------------------------------------------------------------------------------
 * Degenerated pair
@@ -42,7 +42,7 @@ xrref     vref      vss    vss      rppd w=0.5u l=36u b=0                  ; set
 * MNR is wide, so the tail node follows VREF. MN1 sinks IIN from the bank's
 * P0a drain and takes the whole tail at the top.
 xmn1      iin       vctrl  source1  vss  sg13_lv_nmos w=8u   l=0.5u ng=2   ; 4 um2, short and narrow for headroom
-xr1       source1   tail   vss      rppd w=1u   l=7u  b=0                  ; sets the slope
+xr1       source1   tail   vss      rppd w=1u   l=3.5u b=0                 ; sets the slope
 xmnr      vdd       vref   tail     vss  sg13_lv_nmos w=64u  l=0.5u ng=16  ; wide for a sharp top
 
 * ------------------------------------------------------------------------------
