@@ -469,12 +469,14 @@ for pair, p, n in switches:
     if pair != "mi" and bank_nets(p.device)[0] != FAR:
         raise LayoutError(f"x{pair}_p drives {bank_nets(p.device)[0]}, not the switched gate {FAR}")
 
-# Bias decoupling, PMOS on VBP and NMOS on VBN
+# Bias decoupling, PMOS on VBP and NMOS on VBN beside the row, PMOS on IIN at
+# the end of the mirror array with its gate taken down to the IIN track
 for one in caps:
     drain, gate, source, body = bank_nets(one)
-    if (gate, source) not in ((VBP, "vdd"), (VBN, "vss")) or body != source:
+    if (gate, source) not in ((VBP, "vdd"), (VBN, "vss"), (IIN, "vdd")) or body != source:
         raise LayoutError(f"{one.name}: decoupling on {gate} to {source} is not drawn")
-decaps = {one.name: (fold(one, DECAP_WIDTH), bank_nets(one)[1]) for one in caps}
+bank_row += [("cap", fold(one, DECAP_WIDTH)) for one in caps if bank_nets(one)[1] == IIN]
+decaps = {one.name: (fold(one, DECAP_WIDTH), bank_nets(one)[1]) for one in caps if bank_nets(one)[1] != IIN}
 pmos_caps = [one for one, net in decaps.values() if net == VBP]
 nmos_caps = [one for one, net in decaps.values() if net == VBN]
 
@@ -659,6 +661,9 @@ for tag, one in bank_row:
     if tag == "dummy":
         one.gate("top", one.strips(1))
         one.extend(1, vdd_in)
+    elif tag == "cap":
+        one.extend(1, vdd_in)
+        one.gate("bottom", one.strips(0), track("iin"), "iin")
     else:
         drain, gate, _, _ = bank_nets(one.device)
         rail = "vbp" if gate == VBP else FAR
