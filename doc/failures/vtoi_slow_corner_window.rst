@@ -21,9 +21,15 @@ approached slowly.
 
 Fix
 ---
-R1 is shorter (l=3.5 um, slope up from 150 to about 175 uA/V), VREF is
-10 mV lower and the floor was widened to 10.6 uA, which puts IIN at 0.8 V
-closer to the top at that corner. The margin left on either side is a few
-tenths of a percent on the schematic, and the extracted core, about 7%
-slower, will need its own tail count. A sharper top (a tail cascode or a
-clamp that takes MNR's last current) is the next step.
+R1 is shorter (l=3.5 um, slope up from 150 to about 175 uA/V) and VREF is
+10 mV lower, which brings IIN at 0.8 V 0.2 uA closer to the top. A floor
+widened to 10.6 uA then reached 1.8 GHz but put the top at VDD at
+1.8638 GHz, where the divider divided by 2.28 instead of 2:
+
+    signoff sim signoff/gusring.toml startup --corner ss_lv_cold,tt --at vctrl=vdd --at rng=1 --out DIR
+
+The floor is back at 10 uA, which keeps the divider working at VDD and
+leaves the high range a few MHz short of 1.8 GHz at 0.8 V at this corner on
+the schematic. The extracted core, about 7% slower, will need its own tail
+count. A sharper top, a tail cascode or a clamp that takes MNR's last
+current, is the next step and is not built.
