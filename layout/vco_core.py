@@ -480,8 +480,7 @@ decaps = {one.name: (fold(one, DECAP_WIDTH), bank_nets(one)[1]) for one in caps 
 pmos_caps = [one for one, net in decaps.values() if net == VBP]
 nmos_caps = [one for one, net in decaps.values() if net == VBN]
 
-# Ring stages, by the core's net on each stage port. The inverter stages'
-# sources fold to the row width that gives the smallest core.
+# Level-shift resistors, upright
 def resistor_frame(one):
     """The rppd PCell, its frame, and the height from the frame's bottom to its top contact."""
     cell = pcell("rppd", w=f"{one.w:.3f}u", l=f"{one.l:.3f}u", b="0")
@@ -493,6 +492,8 @@ column = sum(frame.width() + RES_GAP for _, frame, _ in frames) + 2 * RES_CLEAR 
 upright = RAIL + RES_FLOOR + max((reach for _, _, reach in frames), default=0) + BIAS_PITCH + RAIL_GAP + RAIL
 
 
+# Ring stages, by the core's net on each stage port. The inverter stages'
+# sources fold to the row width that gives the smallest core.
 def footprint(width):
     """Estimated core width and height, with the inverter stages' sources folded within width."""
     mps, mns = fold(device("stage_csi", "xmps"), width), fold(device("stage_csi", "xmns"), width)
