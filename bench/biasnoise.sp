@@ -1,16 +1,16 @@
 * ==============================================================================
 * biasnoise.sp - bias-path FM noise on copies of the stage currents
 * ==============================================================================
-.param vctrl   = 0.5035
+.param vctrl   = 0.4581
 .param f0      = 1.25e9
 
 * Partial sensitivities d ln f / d ln I of the ring to the common-source loads'
-* current and to the inverter stages' PMOS and NMOS source currents. They come
-* from a ring run of the first cut at 19.3 uA, tt, high range (converter
-* datasheet, section 8.2) and must be refreshed with the core.
-.param alpha_l = 0.609
-.param alpha_p = 0.036
-.param alpha_n = 0.045
+* current and to the inverter stages' PMOS and NMOS source currents. Their sum,
+* 0.83, is the ring testbench's slope between 18 and 30 uA at tt in the high
+* range. The split is the first cut's (converter datasheet, section 6.2).
+.param alpha_l = 0.733
+.param alpha_p = 0.043
+.param alpha_n = 0.054
 
 .include ../spice/vtoi.sp
 .include ../spice/bank.sp

@@ -2,8 +2,10 @@
 * mc.sp - frequency mismatch sample at the typical 1.25 GHz Vctrl
 * ==============================================================================
 * vctrl is the Vctrl that the tune bench finds for 1.25 GHz in the high range at
-* the typical corner, held fixed for every sample.
-.param vctrl = 0.5035
+* the typical corner, held fixed for every sample. It comes from
+*   signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.25e9 --at rng=1
+* on the bias path's second cut (0.45808 V, 1.2499 GHz).
+.param vctrl = 0.4581
 .param rng   = 1
 
 .include stimulus.inc
