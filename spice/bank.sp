@@ -20,7 +20,7 @@ xcs   iin   vbp   cap_cmim  w=12u  l=12u                        $ about 0.2 pF, 
 * ------------------------------------------------------------------------------
 * Range switch
 * ------------------------------------------------------------------------------
-xp0b  iin  gate  vdd  vdd  sg13_lv_pmos  w=4u    l=0.3u  ng=2   $ 1.11 of P0a, the ring is sublinear in current
+xp0b  iin  gate  vdd  vdd  sg13_lv_pmos  w=2.6u  l=0.13u ng=2   $ short, so its higher threshold leaves it less of the floor
 
 * RNG inverter
 xmi_n  rngb  rng  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
