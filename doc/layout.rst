@@ -29,7 +29,7 @@ needs only ``make layout`` and the sign-off run.
 The layout is shown in doc/vco_core_layout.png, written by
 ``klayout -zz -r layout/picture.py`` with KLAYOUT_PATH set to the kit's
 KLayout folder. The figures below were made against spice/bank.sp of commit
-36bf61d (bias path second cut, first device list).
+8894cbf (bias path second cut, P0b at 2.6/0.13 um).
 
 2. Floorplan
 ============
@@ -69,7 +69,7 @@ VDD, as in the netlist.
 --------
 
 P0a, P0b and P1 are split into two units each (P0a 1.8/0.3 um, P0b
-2.0/0.3 um, P1 1.0/1.0 um) and placed about a common centre in the order
+1.3/0.13 um, P1 1.0/1.0 um) and placed about a common centre in the order
 P1 P0b P0a P0a P0b P1, with a dummy unit at each end whose gate, source and
 drain are on VDD. Each unit takes its gate up to its track (VBP, or the
 switched gate for P0b) and its drain down, to the IIN track for P0a and P0b
@@ -124,8 +124,8 @@ vss     Metal1   bottom rail
 3. Area
 =======
 
-The core is 59.73 by 29.29 um. signoff's bounding box, with the NWell's
-margin, is 1773 um2 against the 2,500 um2 target (vco_core.area_um2 of
+The core is 59.39 by 29.29 um. signoff's bounding box, with the NWell's
+margin, is 1763 um2 against the 2,500 um2 target (vco_core.area_um2 of
 ``signoff run signoff/core.toml``). The height is set by the 25 um
 resistors and the width mostly by the stage pitch, which N0's 2 um length
 widens from 3.3 to 4.9 um.
@@ -146,7 +146,7 @@ measured again by a script of the project's own.
 4.2 Extraction
 --------------
 
-Magic extracts 81.6 fF of wiring capacitance in all (vco_core.wiring_fF).
+Magic extracts 81.3 fF of wiring capacitance in all (vco_core.wiring_fF).
 The share of the ring and bias nodes is given in the following table,
 summed over every capacitor on the node in the extracted netlist (to ground
 and to other nets).
@@ -159,8 +159,8 @@ n2     2.25 fF
 n3     2.46 fF
 n4     2.79 fF
 n5     1.93 fF
-iin    10.3 fF
-vbp    25.3 fF
+iin    10.2 fF
+vbp    25.2 fF
 vbn    12.2 fF
 =====  =========
 
@@ -188,23 +188,23 @@ lowest peak and highest trough in them.
 ==========  =====  ==========  ==========  ==========  =======
 Corner      RNG    f (GHz)     Peak        Trough      started
 ==========  =====  ==========  ==========  ==========  =======
-tt          0      0.255       100% VDD    -2.4% VDD   1
+tt          0      0.291       100% VDD    -2.3% VDD   1
 tt          1      0.524       101% VDD    -2.4% VDD   1
-ss_lv_cold  0      0.195       101% VDD    -3.7% VDD   1
+ss_lv_cold  0      0.292       101% VDD    -4.0% VDD   1
 ss_lv_cold  1      0.410       101% VDD    -4.3% VDD   1
-ss_hv_cold  0      0.186       100% VDD    -2.8% VDD   1
-ss_hv_cold  1      0.413       101% VDD    -2.7% VDD   1
-ff_lv_hot   0      0.326       100% VDD    -1.8% VDD   1
+ss_hv_cold  0      0.289       101% VDD    -2.7% VDD   1
+ss_hv_cold  1      0.412       101% VDD    -2.7% VDD   1
+ff_lv_hot   0      0.305       100% VDD    -1.8% VDD   1
 ff_lv_hot   1      0.635       101% VDD    -1.9% VDD   1
 ==========  =====  ==========  ==========  ==========  =======
 
 The same bench on the schematic (``signoff sim signoff/core.toml core_osc
---schematic``) ran at 0.561 GHz (high range) and 0.275 GHz (low range) at
-tt. The extracted core runs 7% slower at tt, and 6 to 7% slower at the
-other corners in the high range.
+--schematic``) ran at 0.561 GHz (high range) and 0.313 GHz (low range) at
+tt. The extracted core runs 6 to 7% slower than the schematic at every
+corner in both ranges.
 
-The whole ``signoff run signoff/core.toml -j 2`` took 56 s of wall time and
-1.6 CPU minutes.
+The whole ``signoff run signoff/core.toml -j 2`` took 58 s of wall time and
+1.7 CPU minutes.
 
 6. Planted fault
 ================
