@@ -78,8 +78,11 @@ the project exercises the finding today.
        CS5's rise and the period by about 9%.
      - serious
      - Row order 1, 5, 2, 4, 3; schematic wire loads from the placed lengths.
-     - Schematic wire loads in the core. The extracted sweep and tune are not
-       built yet (the core is not drawn).
+     - Schematic wire loads in the core. The core is drawn in that order
+       (layout/vco_core.py, make layout), and signoff/core.toml passes DRC,
+       LVS and the core_osc bench on the extracted core (signoff run
+       signoff/core.toml, SIGNOFF PASS, area 1763 um2). Sweep and tune on
+       the extracted core are pending.
    * - R8
      - Node 4's duty error a_CSI - a_CS/2 is not zero.
      - minor
@@ -192,14 +195,20 @@ note of its own in doc/failures/.
      - VREF and the converter's mirrors near weak inversion spread IIN by
        20% sigma at the operating point.
      - serious
-     - Not fixed yet.
-     - mc (mc_sigma, pending); the converter's own mismatch bench.
+     - The converter's second cut (V-to-I note), with VREF from 20 uA
+       through a PMOS mirror on 0.2 V of rppd degeneration and no fold.
+     - mc on the schematic (mc_sigma 0.0235 over 30 samples at tt, Vctrl
+       0.4581 V, against 0.03), and the converter's own mismatch bench
+       (vtoi_mc).
    * - F4
      - The converter's exponential turn-on and slow fold put the peak Kvco
        near turn-on above 8 GHz/V at tt and the slow corners.
      - serious
-     - Not fixed yet.
-     - sweep at four corners (kvco rows, pending).
+     - The converter's second cut (V-to-I note), a degenerated pair with no
+       fold whose turn-on follows VREF and whose top is bounded by the tail.
+     - sweep at four corners on the schematic. The peak Kvco is 6.23 GHz/V
+       in the high range (ss_hv_cold, 6.01 at tt) and 3.59 GHz/V in the
+       low range (ss_hv_cold), against 8.
    * - F5
      - The bias nodes VBP and VBN follow the ring and close a second loop
        through every stage.
@@ -207,3 +216,216 @@ note of its own in doc/failures/.
      - The loop-gain bench holds them with bench capacitors, so its figure
        is the ring's own loop; the coupling itself is left open.
      - loopgain at four corners (loop_gain).
+
+4. Findings of the first cut's review
+-------------------------------------
+
+The first cut's review raised the cases in the following table, of which C1
+to C6 were measured on the first cut and C7 to C10 are arithmetic on its
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A noise run at 1 MHz (tt, high range, Vctrl 0.5035 V), with the
+       converter sinking IIN from the bank's own P0a through a 0 V meter,
+       gave 48.8 pA/rtHz on 19.3 uA. With alpha about 0.7 the FM relation
+       gives about -56 dBc/Hz at 1 MHz for the bias path alone, against the
+       specification's -80 dBc/Hz in all. MP1, MN4 and MP2 (the VREF chain)
+       give about two thirds of it, followed by MPA, MPB and MN2.
+     - fatal
+     - The second cut has no fold and an unfiltered VREF of 20 uA on 0.2 V
+       of degeneration. Its bias path is still expected to miss the
+       -82 dBc/Hz of C10 (V-to-I note, section 8).
+     - biasnoise (bench/vtoi.toml) for the bias path. pn_1m is not covered
+       yet, because it is judged by the model, which is not built.
+   * - C2
+     - The transfer is S-shaped. The turn-on spreads from 0.37 to 0.48 V
+       and the pair saturates at 0.73 to 0.76 V, so less than half of the
+       control window tunes. 1.25 GHz at tt sits on the Kvco peak
+       (9.2 GHz/V at 0.50 V), and that slope multiplies the converter's
+       mismatch and noise.
+     - serious
+     - A degenerated pair (R1 0.9 kOhm) whose turn-on follows VREF and whose
+       top is bounded by the tail. V_on lies at 0.303 to 0.391 V over the
+       four corners and the peak slope at 167 to 187 uA/V.
+     - vtoi (bench/vtoi.toml) at four corners, and sweep at four corners on
+       the schematic (hi_kvco_max 6.23 GHz/V, lo_kvco_max 3.59 GHz/V).
+   * - C3
+     - Small branches carry gain. The fold copies at most 4 uA into IIN at
+       a gain of 11, and VREF is built from 2 to 5 uA in weak inversion.
+       The relative noise and mismatch of a branch survive every mirror
+       after it.
+     - serious
+     - No fold. MN1 sinks IIN straight from the drain of the P0a diode.
+       VREF is built from 20 uA through mirror units of 2.5 uA at l=2 um
+       and a PMOS mirror with 0.2 V of source degeneration.
+     - vtoi and vtoi_mc (bench/vtoi.toml).
+   * - C4
+     - VBP and VBN ripple by 33 and 28 mV peak to peak in the macro at
+       1.25 GHz, tt. The loop-gain bench holds both with 1 uF bench
+       capacitors. They must be decoupled in the core or the ripple shown
+       harmless, and the loop-gain bench should use the core's own bias
+       network where it can.
+     - serious
+     - Open. No decoupling capacitor was added on VBP or VBN in the second
+       cut (CS only bypasses RS). The loop-gain bench still holds VBP and
+       VBN with bench capacitors, because its Tian probe needs the feedback
+       wire, which the drawn core does not bring out.
+     - loopgain at four corners on the schematic (loop_gain at least
+       16633, with the bias nodes held). No run measures the ripple of the
+       second cut or shows it harmless, so that part is not covered yet.
+   * - C5
+     - bench/mc.sp held the tune result (0.5035 V) as a constant. It must
+       be refreshed with every change that moves the 1.25 GHz point, and
+       the bench must name the run that gave it.
+     - minor
+     - bench/mc.sp runs at Vctrl 0.4581 V, which tune found for 1.25 GHz
+       at tt in the high range on the schematic, and its header names the
+       tune command. The value must be found again when the macro benches
+       move to the extracted core.
+     - mc (signoff/gusring.toml), with mc_sigma 0.0235 at that point.
+   * - C6
+     - P0a (0.23 um2) sets every stage current, so its threshold mismatch
+       alone is worth about 2% of frequency. It needs its own share of the
+       mismatch budget.
+     - serious
+     - P0a is 3.6/0.3 um, ng=2 (1.08 um2), which halves its threshold
+       sigma.
+     - core_mc (bench/core.toml) counts P0a in the core's share, and mc on
+       the schematic gives mc_sigma 0.0235. P0a's own share is not run
+       apart.
+   * - C7
+     - The bank's N branch, P1 (0.036 um2) and N0 (0.075 um2) at about
+       3 uA, is copied 40 times into the NMOS sources of both inverter
+       stages. Threshold sigmas of 11.6 and 14.2 mV give about 20 to 25% of
+       current sigma, common to two of the ring's ten edges, which is about
+       3% of frequency sigma on its own. The N branch must run at a larger
+       share of IIN on devices of 1 um2 or more.
+     - serious
+     - P1 is 2/1 um (2 um2) at about 0.2 of P0a's current, and N0 is
+       1.6/2 um (3.2 um2).
+     - core_mc (bench/core.toml), and mc on the schematic (mc_sigma
+       0.0235).
+   * - C8
+     - The meter between the converter and the bank reads only the
+       converter's noise, because P0a, P1 and N0 put their noise on VBP and
+       VBN and not through the meter. The bias path's FM must be measured
+       on a copy of a stage's load current, or as the noise of VBP and VBN
+       through the stages' gm, so that the bank is counted.
+     - serious
+     - bench/biasnoise.sp sums the noise of three stage copies (a CS load
+       copy and two inverter copies), each weighted by its alpha over its
+       DC current.
+     - biasnoise (bench/vtoi.toml). The split of alpha between the three
+       copies is the first cut's and has not been run again (V-to-I note,
+       section 8).
+   * - C9
+     - A turn-on reference of about 0.45 V from a current through rppd
+       needs hundreds of microamps to be quiet enough unfiltered. Filtered
+       at 5 to 10 uA it needs 16 to 24 pF and takes 6 to 9 us to settle,
+       and a macro bench of 100 ns then starts with VREF near 40 mV (the
+       high range would read about 2.3 GHz at Vctrl 0.3 V). A filtered
+       reference needs a fast precharge at power-up, and its mirrors about
+       ten times the area (or 0.45 V of overdrive) to keep V_on within
+       about 3 mV sigma.
+     - serious
+     - VREF stays unfiltered at 20 uA in the second cut and needs no
+       precharge. Its noise is then expected to make the bias path miss
+       the -82 dBc/Hz of C10.
+     - biasnoise (bench/vtoi.toml). A filtered VREF is not built.
+   * - C10
+     - A bias path at -84 dBc/Hz would need about 2.5 to 3 times the first
+       cut's IIN and leave no power for the ring. The budget is therefore
+       -82 dBc/Hz for the bias path and -88 dBc/Hz for the ring (gusring
+       architecture, section 13), and ring and buffer give back about
+       70 uA at 1.8 GHz.
+     - serious
+     - Budget split as stated. The second cut's bias path is expected to
+       miss -82 dBc/Hz, and the phase-noise row is judged by the model.
+     - biasnoise (bench/vtoi.toml), and tune at 1.8 GHz on the schematic
+       (power_1g8 492.3 uW at tt). pn_1m is not covered yet, because the
+       model is not built.
+
+5. Findings of the converter plan's review
+------------------------------------------
+
+The plan of the converter's second cut, which then filtered VREF below
+1 MHz and precharged it at power-up, was worked through at its worst
+corners by reading and arithmetic, which raised the cases in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The planned precharge boosts were fed from the very nodes that they
+       were to speed up, so they could not precharge them.
+     - fatal
+     - Withdrawn with the filter. The second cut has an unfiltered VREF and
+       no precharge.
+     - None needed while VREF is unfiltered. A filtered VREF must show its
+       precharge again.
+   * - V2
+     - The precharge pulse vanished for supply ramps slower than about
+       0.5 us, which left the filtered VREF to settle over microseconds.
+     - serious
+     - Withdrawn with the filter, as V1.
+     - None needed while VREF is unfiltered. A filtered VREF must settle
+       for every ramp rate.
+   * - V3
+     - The plan's device table gave branch currents that did not add up
+       between rows.
+     - minor
+     - Corrected in the device table of the V-to-I note, section 2.
+     - None needed.
+   * - V4
+     - The plan took alpha (d ln f / d ln IIN) as 0.70, where the ring
+       table gives 0.653.
+     - minor
+     - Used in the trim.
+     - sweep at four corners on the schematic (coverage rows).
+       hi_covers_top is missed at ss_lv_cold (1.7955 GHz against 1.8).
+   * - V5
+     - The range ratio should be about 1.7, not the plan's figure.
+     - minor
+     - Used in the trim. The range ratio is set by P0b (2.6/0.13 um,
+       ng=2).
+     - sweep at four corners on the schematic, in both ranges.
+   * - V6
+     - The plan's bandwidth was taken with a stand-in P0a. With the real
+       P0a diode and its level shift it must be shown again.
+     - serious
+     - Shown again with the real P0a, RS and CS. The load copy's -3 dB
+       point is at least 118 MHz from Vctrl 0.3 to 0.7 V at the four
+       corners (MN1 is off at 0.3 V at ss_hv_cold).
+     - vtoi (bench/vtoi.toml), V-to-I note, section 5.
+   * - V7
+     - P0a's headroom at ff_lv_hot at the floor current was not shown.
+     - serious
+     - Shown. At ff_lv_hot on the floor P0a sits on its VDSAT in the high
+       range (-1 mV) and 35 mV inside it in the low range, where it carries
+       5 uA in weak inversion and raises the mirror gain slightly.
+     - vtoi (bench/vtoi.toml), V-to-I note, section 4. The sweep's figure
+       at 0.3 V includes the effect.
+   * - V8
+     - The rppd mismatch coefficient (about 1.5 %um) makes short rppd
+       references spread, and rhigh was considered.
+     - serious
+     - rppd is kept, with long references (RREF 0.5/35 um, RP1 and RP2
+       0.5/20 um). R1 (1/3.5 um) is the shortest.
+     - vtoi_mc (bench/vtoi.toml), and mc on the schematic (mc_sigma
+       0.0235). rhigh is not run.
