@@ -12,8 +12,8 @@
 * NMOS unit w=0.5u l=2u, 2.5 uA
 xmn2      iref      iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; IREF diode, 4 units, 4 um2
 xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; floor 10 uA, sunk from VBP
-xmnt      tail      iref   vss      vss  sg13_lv_nmos w=11u  l=2u   ng=22  ; tail bounds the top, 22 units
-xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=4u   l=2u   ng=8   ; 20 uA into the PMOS mirror
+xmnt      tail      iref   vss      vss  sg13_lv_nmos w=12u  l=2u   ng=24  ; tail bounds the top, 24 units
+xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; 10 uA into the PMOS mirror
 
 * ------------------------------------------------------------------------------
 * Start-up kick
@@ -30,10 +30,10 @@ xms       kick      iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4
 * Turn-on reference
 * ------------------------------------------------------------------------------
 * Source resistors take 0.2 V, which cuts the mirror's noise and offset.
-xrp1      vdd       sp1    vss      rppd w=0.5u l=20u b=0                  ; 10.5 kOhm
-xmp1      pgate     pgate  sp1      vdd  sg13_lv_pmos w=8u   l=1u   ng=2   ; 20 uA diode
+xrp1      vdd       sp1    vss      rppd w=0.5u l=40u b=0                  ; 21 kOhm
+xmp1      pgate     pgate  sp1      vdd  sg13_lv_pmos w=4u   l=1u   ng=1   ; 10 uA diode, half of MP2
 xrp2      vdd       sp2    vss      rppd w=0.5u l=20u b=0
-xmp2      vref      pgate  sp2      vdd  sg13_lv_pmos w=8u   l=1u   ng=2   ; 20 uA into RREF
+xmp2      vref      pgate  sp2      vdd  sg13_lv_pmos w=8u   l=1u   ng=2   ; 20 uA into RREF, twice MP1
 xrref     vref      vss    vss      rppd w=0.5u l=35u b=0                  ; sets the turn-on
 
 * ------------------------------------------------------------------------------
