@@ -29,7 +29,8 @@ needs only ``make layout`` and the sign-off run.
 The layout is shown in doc/vco_core_layout.png, written by
 ``klayout -zz -r layout/picture.py`` with KLAYOUT_PATH set to the kit's
 KLayout folder. The figures below were made against spice/bank.sp of commit
-8894cbf (bias path second cut, P0b at 2.6/0.13 um).
+8894cbf (bias path second cut, P0b at 2.6/0.13 um), with the ring row at a
+pitch of 3.18 um and N0 under the common-source input devices.
 
 2. Floorplan
 ============
@@ -38,32 +39,38 @@ KLayout folder. The figures below were made against spice/bank.sp of commit
 -------------
 
 The stages sit in the order 1, 5, 2, 4, 3 with a dummy stage_cs at each end,
-at a pitch of 4.94 um and in one orientation. The columns are listed in the
+at a pitch of 3.18 um and in one orientation. The columns are listed in the
 following table.
 
-========  ========  =======  ========  ==============================
-Column    Stage     Input    Output    Beside it
-========  ========  =======  ========  ==============================
+========  ========  =======  ========  =================================
+Column    Stage     Input    Output    Also in the column
+========  ========  =======  ========  =================================
 0         xdum1     VSS      VDD       row end
 1         CS1       n5       n1
-2         CS5       n4       n5        one half of N0
+2         CS5       n4       n5        one half of N0, under the input
 3         CSI2      n1       n2
 4         CSI4      n3       n4
 5         CS3       n2       n3        the other half of N0
 6         xdum2     VSS      VDD       row end
-========  ========  =======  ========  ==============================
+========  ========  =======  ========  =================================
 
 No ring wire spans more than two pitches. Each column has a poly spine on
 its left that carries the input from a Metal2 track to the gates, and a
 Metal1 bar that joins the output drains on the output's track. The three
 ring tracks are 0.9 um apart, so that neighbouring ring nodes couple little.
-In an inverter stage the PMOS source MPS lies at the top of the PMOS half and
-the NMOS source MNS at the bottom of the NMOS half, each folded into rows of
-equal fingers, and the script chooses the fold that gives the smallest core
-(MPS in one row, MNS in two). In a common-source stage the load sits at the
-bottom of the PMOS half and the input device at the top of the NMOS half.
-The dummy stages hold their input at VSS and their load gate and drain at
-VDD, as in the netlist.
+They are drawn at the minimum Metal2 width of 0.2 um, and the outer ones lie
+0.35 um from the actives, over the gate bars, so that the Metal1 drains and
+the poly spines that cross the channel are as short as the rules allow. A
+closer track pitch was tried and saved less on the drops than it added in
+coupling between the tracks, and a Metal1 riser in place of the poly spine
+coupled each stage's input to its own output. In an inverter stage MPS sits
+directly above MPI and the NMOS source MNS at the bottom of the NMOS half,
+each folded into rows of equal fingers, and the script chooses the fold that
+gives the smallest core (MPS in one row, MNS in two). This keeps the source
+node between MPS and MPI short, however much height the resistors add to the
+PMOS half. In a common-source stage the load sits at the bottom of the PMOS
+half and the input device at the top of the NMOS half. The dummy stages hold
+their input at VSS and their load gate and drain at VDD, as in the netlist.
 
 2.2 Bank
 --------
@@ -74,9 +81,10 @@ P1 P0b P0a P0a P0b P1, with a dummy unit at each end whose gate, source and
 drain are on VDD. Each unit takes its gate up to its track (VBP, or the
 switched gate for P0b) and its drain down, to the IIN track for P0a and P0b
 and to the VBN track for P1. N0 is split into two halves of 0.8/2.0 um,
-placed beside the input devices of CS5 and CS3 and so beside the NMOS
-sources of CSI2 and CSI4. The switch pairs and the RNG inverter stand at the
-left end, each PMOS above its NMOS.
+placed at the foot of the CS5 and CS3 columns, under their input devices,
+and so beside the NMOS sources of CSI2 and CSI4 and at their height. The
+switch pairs and the RNG inverter stand at the left end, each PMOS above
+its NMOS.
 
 The two rppd resistors (0.5 by 25 um each) stand upright in a column between
 the switches and the mirror array. The column is cut out of the NWell, so
@@ -124,11 +132,11 @@ vss     Metal1   bottom rail
 3. Area
 =======
 
-The core is 59.39 by 29.29 um. signoff's bounding box, with the NWell's
-margin, is 1763 um2 against the 2,500 um2 target (vco_core.area_um2 of
+The core is 47.07 by 29.29 um. signoff's bounding box, with the NWell's
+margin, is 1397 um2 against the 2,500 um2 target (vco_core.area_um2 of
 ``signoff run signoff/core.toml``). The height is set by the 25 um
-resistors and the width mostly by the stage pitch, which N0's 2 um length
-widens from 3.3 to 4.9 um.
+resistors and the width mostly by the stage pitch. The pitch is set by the
+2.68 um active of an N0 half, the widest device in any column.
 
 4. Verification
 ===============
@@ -137,7 +145,7 @@ widens from 3.3 to 4.9 um.
 ---------------
 
 ``signoff run signoff/core.toml --only drc,lvs`` finds no violation in the
-kit's KLayout deck, antenna and density rules aside, and matches 34 devices
+kit's KLayout deck, antenna and density rules aside, and matches 31 devices
 and 7 ports after parallel units are merged and the shorted dummies
 dropped. LU.b and the spacing rules beside wide Metal1 and Metal2 lines are
 judged by the kit's KLayout deck inside signoff's drc check, and are not
@@ -146,23 +154,32 @@ measured again by a script of the project's own.
 4.2 Extraction
 --------------
 
-Magic extracts 81.3 fF of wiring capacitance in all (vco_core.wiring_fF).
-The share of the ring and bias nodes is given in the following table,
-summed over every capacitor on the node in the extracted netlist (to ground
-and to other nets).
+Magic extracts 77.9 fF of wiring capacitance in all (vco_core.wiring_fF of
+``signoff run signoff/core.toml``). The share of the ring, inverter source
+and bias nodes is given in the following table, summed over every capacitor
+on the node in the netlist of ``signoff extract signoff/core.toml vco_core``
+(to ground and to other nets).
 
-=====  =========
-Node   Extracted
-=====  =========
-n1     2.91 fF
-n2     2.25 fF
-n3     2.46 fF
-n4     2.79 fF
-n5     1.93 fF
-iin    10.2 fF
-vbp    25.2 fF
-vbn    12.2 fF
-=====  =========
+============  =========  ==============
+Node          Extracted  Largest part
+============  =========  ==============
+n1            2.27 fF    0.87 fF to VSS
+n2            1.68 fF    0.62 fF to VSS
+n3            2.06 fF    0.89 fF to VSS
+n4            2.07 fF    0.67 fF to VSS
+n5            1.59 fF    0.79 fF to VSS
+CSI2 top      2.63 fF    2.03 fF to VDD
+CSI4 top      2.64 fF    2.03 fF to VDD
+CSI2 bottom   1.44 fF    1.04 fF to VSS
+CSI4 bottom   1.42 fF    1.06 fF to VSS
+iin           10.4 fF    4.24 fF to VDD
+vbp           25.9 fF    15.5 fF to VDD
+vbn           11.3 fF    7.97 fF to VSS
+============  =========  ==============
+
+Most of the capacitance on the inverter stages' source nodes lies between
+the PCells' own Metal1 strips across the gates of MPS and MNS, which the
+wiring does not change.
 
 The MIM capacitor's own 0.2 pF between IIN and VBP is a device and is not
 counted here.
@@ -188,23 +205,23 @@ lowest peak and highest trough in them.
 ==========  =====  ==========  ==========  ==========  =======
 Corner      RNG    f (GHz)     Peak        Trough      started
 ==========  =====  ==========  ==========  ==========  =======
-tt          0      0.291       100% VDD    -2.3% VDD   1
-tt          1      0.524       101% VDD    -2.4% VDD   1
-ss_lv_cold  0      0.292       101% VDD    -4.0% VDD   1
-ss_lv_cold  1      0.410       101% VDD    -4.3% VDD   1
-ss_hv_cold  0      0.289       101% VDD    -2.7% VDD   1
-ss_hv_cold  1      0.412       101% VDD    -2.7% VDD   1
-ff_lv_hot   0      0.305       100% VDD    -1.8% VDD   1
-ff_lv_hot   1      0.635       101% VDD    -1.9% VDD   1
+tt          0      0.309       100% VDD    -2.4% VDD   1
+tt          1      0.555       101% VDD    -2.5% VDD   1
+ss_lv_cold  0      0.311       101% VDD    -4.1% VDD   1
+ss_lv_cold  1      0.435       101% VDD    -4.5% VDD   1
+ss_hv_cold  0      0.307       100% VDD    -2.8% VDD   1
+ss_hv_cold  1      0.438       101% VDD    -2.8% VDD   1
+ff_lv_hot   0      0.323       100% VDD    -1.9% VDD   1
+ff_lv_hot   1      0.671       101% VDD    -2.0% VDD   1
 ==========  =====  ==========  ==========  ==========  =======
 
 The same bench on the schematic (``signoff sim signoff/core.toml core_osc
---schematic``) ran at 0.561 GHz (high range) and 0.313 GHz (low range) at
-tt. The extracted core runs 6 to 7% slower than the schematic at every
-corner in both ranges.
+--schematic -j 2``) ran at 0.561 GHz (high range) and 0.313 GHz (low range)
+at tt. The extracted core runs within 2% of the schematic at every corner
+in both ranges.
 
-The whole ``signoff run signoff/core.toml -j 2`` took 58 s of wall time and
-1.7 CPU minutes.
+The whole ``signoff run signoff/core.toml -j 2`` took 41 s of wall time and
+1.2 CPU minutes.
 
 6. Planted fault
 ================
@@ -213,5 +230,5 @@ tests/faults/core_p0b_gate.patch takes the gates of both P0b units from the
 VBP track instead of the switched gate's track, a slip on one line of the
 mirror array that leaves RNG without effect. It is applied to a copy of the
 project and built with ``make layout``, and signoff's lvs check fails on it
-(13 PMOS devices in the schematic against 12 in the layout, and the switched
-gate unmatched), as the [[fault]] entry in signoff/core.toml requires.
+(VBP gains a PMOS gate in the layout, and the switched gate is left
+unmatched), as the [[fault]] entry in signoff/core.toml requires.

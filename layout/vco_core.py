@@ -29,9 +29,10 @@ JOIN_GAP     = 0.66    # active to active across a join bar
 SPINE        = 0.30    # gate spine width
 SPINE_OFFSET = 0.30    # spine centre outside the active
 TRACK        = 0.30    # Metal2 track
+RING_TRACK   = 0.20    # ring node track, at the minimum width
 TRACK_PITCH  = 0.90    # middle tracks, spaced to keep ring nodes apart
 BIAS_PITCH   = 0.55    # VBP to the switched-gate track
-MID_MARGIN   = 0.90    # active edge to the nearest middle track
+MID_MARGIN   = 0.35    # active edge to the nearest middle track, over the gate bars
 RAIL         = 1.20    # supply rail height
 RAIL_GAP     = 0.395   # bias track centre to rail edge
 WELL_MARGIN  = 0.40    # NWell past the PMOS actives
@@ -40,10 +41,11 @@ STUB         = 0.18    # a bar for some fingers only lies this much further out
 ROW_GAP      = 0.50    # between the rows of a folded transistor
 UNIT_GAP     = 0.40    # active to active inside the bank array
 COLUMN_GAP   = 0.50    # between columns
-STACK_GAP    = 0.50    # CS input device to the N0 and N1 stack beside it
+STACK_GAP    = 0.50    # N0 under a CS input device to that device's substrate tie
 DECAP_WIDTH  = 6.2     # decoupling folds into rows no wider
 TAP_PITCH    = 4.0
 TIE_DROP     = 1.0     # substrate tie centre under an input device
+TIE_HALF     = 0.39    # half of a ptap1
 TIE_RISE     = 1.2     # well tie centre over a load, past its nBuLay spacing
 PSD_CLEAR    = 0.31    # pSD kept off a well tie's active
 PSD_WIDTH    = 0.31    # narrower pSD left between ties is dropped
@@ -211,7 +213,7 @@ def contact(x, y, wide=False):
 
 def tie(x, y):
     """Substrate tie centred on a VSS strip, for the latch-up distance."""
-    place(pcell("ptap1", w="0.78u", l="0.78u"), x - 0.39, y - 0.39)
+    place(pcell("ptap1", w="0.78u", l="0.78u"), x - TIE_HALF, y - TIE_HALF)
 
 
 well_ties = []
@@ -223,9 +225,9 @@ def well_tie(x, y):
     well_ties.append(db.DBox(x - 0.5, y - 0.39, x + 0.5, y + 0.39))
 
 
-def label(name, metal, x, y):
+def label(name, metal, x, y, size=0.30):
     pin, text = ("M1pin", "M1text") if metal == 1 else ("M2pin", "M2text")
-    rect(pin, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(pin, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     for purpose in (pin, text):
         top.shapes(layer[purpose]).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
 
@@ -376,6 +378,7 @@ def centroid(counts):
 # ------------------------------------------------------------------------------
 BANK, RING = core_nets("xbank", "bank"), core_nets("xring", "ring")
 VBP, VBN = BANK["vbp"], BANK["vbn"]
+RING_NODES = set(RING.values()) - {VBP, VBN, "vdd", "vss"}
 if (RING["vbp"], RING["vbn"]) != (VBP, VBN):
     raise LayoutError("the ring's bias pins must take the bank's vbp and vbn nets")
 SWITCH = re.compile(r"xm[iht]_[pn]")
@@ -447,8 +450,9 @@ taken = {name: iter(parts) for name, parts in units.items()}
 bank_row = [(name, next(taken[name])) for name in order]
 bank_row = [("dummy", Mos(bank_row[0][1].device, ng=1))] + bank_row + [("dummy", Mos(bank_row[-1][1].device, ng=1))]
 
-# N0, whole or in halves beside the two inverter stages' NMOS sources; with an
-# odd finger count a copy on VSS stands beside CSI4 to keep both sides alike
+# N0, whole or in halves under the CS5 and CS3 input devices and so beside the
+# inverter stages' NMOS sources; with an odd finger count a copy on VSS stands
+# under CS3 to keep both sides alike
 n0 = next((one for one in branch if bank_nets(one)[:2] == [VBN, VBN]), None)
 if n0 is None or len(branch) != 1:
     raise LayoutError(f"the N branch holds {[one.name for one in branch]}, drawn only as one diode N0 on VBN")
@@ -456,7 +460,7 @@ n0_units = split(n0)
 
 
 def make_stacks(room):
-    """N0 beside the CS input device, folded into rows no wider than room."""
+    """N0 at the foot of a CS column, folded into rows no wider than room."""
     unit = n0_units[0]
     rows = next((r for r in range(1, unit.ng + 1) if unit.ng % r == 0 and Mos(unit, rows=r).width <= room), unit.ng)
     return {"xcs5": (Mos(unit, rows=rows), True), "xcs3": (Mos(unit, rows=rows), len(n0_units) == 2)}
@@ -499,13 +503,14 @@ def footprint(width):
     mps, mns = fold(device("stage_csi", "xmps"), width), fold(device("stage_csi", "xmns"), width)
     mpi, mni = Mos(device("stage_csi", "xmpi")), Mos(device("stage_csi", "xmni"))
     mp, mn = Mos(device("stage_cs", "xmp")), Mos(device("stage_cs", "xmn"))
-    stacks = make_stacks(max(mps.width, mns.width) - SPINE_ROOM - mn.width - STACK_GAP)
-    beside = max(low.width for low, _ in stacks.values())
+    stacks = make_stacks(max(mps.width, mns.width, SPINE_ROOM + mn.width))
+    under = max(low.width for low, _ in stacks.values())
     pitch = max(mps.width, mns.width, SPINE_ROOM + mpi.width, SPINE_ROOM + mni.width,
-                SPINE_ROOM + mp.width, SPINE_ROOM + mn.width + STACK_GAP + beside) + COLUMN_GAP
+                SPINE_ROOM + mp.width, SPINE_ROOM + mn.width, under) + COLUMN_GAP
     pmos = max([mps.height + JOIN_GAP + mpi.height, mp.height] + [one.height for _, one in bank_row]
                + [p.height for _, p, _ in switches] + [one.height for one in pmos_caps])
-    nmos = max([mni.height + JOIN_GAP + mns.height, mn.height] + [low.height for low, _ in stacks.values()]
+    nmos = max([mni.height + JOIN_GAP + mns.height, mn.height]
+               + [mn.height + TIE_DROP + TIE_HALF + STACK_GAP + low.height for low, _ in stacks.values()]
                + [n.height for _, _, n in switches] + [one.height for one in nmos_caps])
     sides = sum(max(p.width, n.width) + 2 * SPINE_ROOM + COLUMN_GAP for _, p, n in switches) \
         + sum(one.width + UNIT_GAP for _, one in bank_row) + column \
@@ -522,7 +527,7 @@ def stage_width():
 
 widest = stage_width()
 sources = max(fold(device("stage_csi", name), widest).width for name in ("xmps", "xmns"))
-stacks = make_stacks(sources - SPINE_ROOM - Mos(device("stage_cs", "xmn")).width - STACK_GAP)
+stacks = make_stacks(max(sources, SPINE_ROOM + Mos(device("stage_cs", "xmn")).width))
 stages = []
 for name in ROW:
     *nodes, kind = ELEMENTS["ring", name]
@@ -542,7 +547,7 @@ check_drawn()
 cs = next(stage for stage in stages if stage["kind"] == "stage_cs")
 csi = next(stage for stage in stages if stage["kind"] == "stage_csi")
 nmos_height = max([csi["mni"].height + JOIN_GAP + csi["mns"].height, cs["mn"].height]
-                  + [low.height for low, _ in stacks.values()]
+                  + [cs["mn"].height + TIE_DROP + TIE_HALF + STACK_GAP + low.height for low, _ in stacks.values()]
                   + [n.height for _, _, n in switches] + [one.height for one in nmos_caps])
 pmos_height = max([csi["mps"].height + JOIN_GAP + csi["mpi"].height, cs["mp"].height]
                   + [one.height for _, one in bank_row] + [p.height for _, p, _ in switches]
@@ -683,8 +688,8 @@ x += COLUMN_GAP - UNIT_GAP
 # ------------------------------------------------------------------------------
 def column_width(stage):
     if stage["kind"] == "stage_cs":
-        beside = max(low.width for low, _ in stacks.values())
-        return max(SPINE_ROOM + stage["mp"].width, SPINE_ROOM + stage["mn"].width + STACK_GAP + beside)
+        under = max(low.width for low, _ in stacks.values())
+        return max(SPINE_ROOM + stage["mp"].width, SPINE_ROOM + stage["mn"].width, under)
     return max(stage["mps"].width, stage["mns"].width, SPINE_ROOM + stage["mpi"].width, SPINE_ROOM + stage["mni"].width)
 
 
@@ -717,7 +722,7 @@ for index, stage in enumerate(stages):
         if stage["name"] in stacks:
             # N0 on the VBN track, gate and drain together
             low, live = stacks[stage["name"]]
-            low.at(mn.right + STACK_GAP, nmos_bottom)
+            low.at(column, nmos_bottom)
             low.extend(0, vss_in)
             if live:
                 low.gate("bottom", low.strips(1), net="vbn")
@@ -726,8 +731,10 @@ for index, stage in enumerate(stages):
                 low.gate("bottom", low.strips(1))
                 low.extend(1, vss_in)
     else:
-        mps = stage["mps"].at(column, pmos_top - stage["mps"].height)
+        # MPS sits on MPI, so that the top node's strip is not carried through
+        # the rest of the PMOS half, which the resistors make taller
         mpi = stage["mpi"].at(inner, pmos_bottom)
+        mps = stage["mps"].at(column, mpi.top + JOIN_GAP)
         mni = stage["mni"].at(inner, nmos_top - stage["mni"].height)
         mns = stage["mns"].at(column, nmos_bottom)
         mps.extend(0, vdd_in)
@@ -795,9 +802,13 @@ for one in mims:
 # ------------------------------------------------------------------------------
 # Tracks, rails, ties and well
 # ------------------------------------------------------------------------------
+def track_width(net):
+    return RING_TRACK if net in RING_NODES else TRACK
+
+
 for net, xs in track_x.items():
-    y = track(net)
-    rect("Metal2", min(xs) - TRACK / 2, y - TRACK / 2, max(xs) + TRACK / 2, y + TRACK / 2)
+    y, half = track(net), track_width(net) / 2
+    rect("Metal2", min(xs) - half, y - half, max(xs) + half, y + half)
 
 rect("Metal1", 0, vss_rail, x, vss_rail + RAIL)
 rect("Metal1", 0, vdd_rail, x, vdd_rail + RAIL)
@@ -831,7 +842,7 @@ for port in PORTS["vco_core"]:
     name = port if port in track_x else {VBP: "vbp", VBN: "vbn"}.get(port)
     if name not in track_x:
         raise LayoutError(f"port {port} has no track to be labelled on")
-    label(port, 2, min(track_x[name]), track(name))
+    label(port, 2, min(track_x[name]), track(name), track_width(name))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.cleanup()
