@@ -54,7 +54,7 @@ XCORNERS := ss_lv_hot,ff_hv_hot,ff_lv_cold,tt_lv,tt_hv,ss_lv_cold_bcs,ss_hv_cold
 XRUNS    := vtoi:vtoi: ring:ring:rng=0,1 buffer:buffer: divider:divider:ftop=1.8e9 \
             sweep:sweep:rng=0,1
 
-crossings: $(DEPS)
+crossings: $(DEPS) layout
 	@mkdir -p build/crossings; status=0; \
 	for run in $(XRUNS); do \
 	    name=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; at=$${rest#*:}; \

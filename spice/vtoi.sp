@@ -12,7 +12,7 @@
 * NMOS unit w=0.5u l=2u, 2.5 uA
 xmn2      iref      iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; IREF diode, 4 units, 4 um2
 xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; floor 10 uA, sunk from VBP
-xmnt      tail      iref   vss      vss  sg13_lv_nmos w=12u  l=2u   ng=24  ; tail bounds the top, 24 units
+xmnt      tail      iref   vss      vss  sg13_lv_nmos w=11u  l=2u   ng=22  ; tail bounds the top, 22 units
 xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; 10 uA into the PMOS mirror
 
 * ------------------------------------------------------------------------------
