@@ -9,8 +9,9 @@ vco_core is drawn as one row of devices between a VDD rail on top and a VSS
 rail at the bottom. PMOS devices fill the upper half, NMOS devices the lower
 half, and the ring's wiring runs in a channel between them. From left to
 right the row holds the range switches and the RNG inverter, the column of
-level-shift resistors, the mirror array of the bank and the seven stage
-columns. The MIM capacitor of the bank lies over the resistor column and the
+level-shift resistors, the mirror array of the bank, the seven stage
+columns and the bias decoupling (a PMOS capacitor on VBP above an NMOS
+capacitor on VBN) at the right end. The MIM capacitor of the bank lies over the resistor column and the
 mirror array. The drawing is made by ``make layout``, which runs
 layout/vco_core.py in KLayout and writes build/gds/vco_core.gds. The GDS is
 not committed.
@@ -132,9 +133,10 @@ vss     Metal1   bottom rail
 3. Area
 =======
 
-The core is 47.07 by 29.29 um. signoff's bounding box, with the NWell's
-margin, is 1397 um2 against the 2,500 um2 target (vco_core.area_um2 of
-``signoff run signoff/core.toml``). The height is set by the 25 um
+The core is 53.39 by 29.29 um with the bias decoupling. signoff's bounding
+box, with the NWell's margin, is 1585 um2 against the 2,500 um2 target
+(vco_core.area_um2 of ``signoff run signoff/core.toml``). Without the
+decoupling it was 1397 um2, and the figures of section 4 were taken then. The height is set by the 25 um
 resistors and the width mostly by the stage pitch. The pitch is set by the
 2.68 um active of an N0 half, the widest device in any column.
 

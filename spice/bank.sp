@@ -40,4 +40,13 @@ xmh_p  gate  rngb  vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
 xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=2u    l=1u  ng=1   $ about 0.2 of P0a's current, 2 um2
 xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=1.6u  l=2u  ng=1   $ 3.2 um2, VBN as in the first cut
 
+* ------------------------------------------------------------------------------
+* Bias decoupling
+* ------------------------------------------------------------------------------
+* The ring's edges kick VBP and VBN through the sources' gate-drain capacitance
+* by about 30 mV. l=1 um keeps the channel's own resistance small at the ring's
+* frequency.
+xcp  vdd  vbp  vdd  vdd  sg13_lv_pmos  w=20u   l=1u  ng=4   $ about 0.2 pF, near VBP's own
+xcn  vss  vbn  vss  vss  sg13_lv_nmos  w=10u   l=1u  ng=2   $ about 0.1 pF, near VBN's own
+
 .ends bank
