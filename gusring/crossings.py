@@ -5,7 +5,9 @@
 
 Reads what `signoff sim` printed for each bench and corner and writes one
 table a bench, a column a run. A run that printed an error is kept as a
-column of its own with the error in place of figures.
+column of its own with the error in place of figures. Where signoff shortened
+a long line, the row not_shown counts the figures that it left out; they
+stay in the run's own log.
 """
 
 import re
@@ -13,6 +15,7 @@ import sys
 from collections import OrderedDict
 
 RESULT = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<run>[A-Za-z_]\w*(?: [\w.]+=[^\s:]+)*): (?P<body>.*)$")
+MORE = re.compile(r"^(?P<last>.*) and (?P<count>\d+) more$")
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>[-+0-9.eE]+(?:\.\.[-+0-9.eE]+)?|nan|inf)$")
 
 
@@ -31,12 +34,18 @@ def parse(lines):
         bench, run, body = match["bench"], match["run"], match["body"]
         items = body.split(", ")
         figures = OrderedDict()
+        # signoff shortens a long line, and the figures it left out are counted
+        more = MORE.match(items[-1])
+        if more:
+            items[-1] = more["last"]
         for item in items:
             figure = FIGURE.match(item.strip())
             if not figure:
                 figures = None
                 break
             figures[figure["name"]] = figure["value"]
+        if figures is not None and more:
+            figures["not_shown"] = more["count"]
         tables.setdefault(bench, OrderedDict())[run] = figures if figures is not None else body
     if not tables:
         raise CrossingsError("no bench result was found")

@@ -44,3 +44,10 @@ def test_no_result_fails():
 def test_a_garbled_figure_fails():
     with pytest.raises(crossings.CrossingsError):
         crossings.short("1.2x")
+
+
+def test_a_shortened_line_keeps_its_figures_and_counts_the_rest():
+    line = "ring tt_lv rng=1.0: vsup=1.08, f_12_ghz=0.62, shift_12_v=0.25 and 16 more\n"
+    figures = crossings.parse([line])["ring"]["tt_lv rng=1.0"]
+    assert figures["shift_12_v"] == "0.25"
+    assert figures["not_shown"] == "16"
