@@ -9,6 +9,8 @@ keeps the ring running below the pair's turn-on, and a bank of PMOS mirrors
 biases a five-stage ring of common-source stages (1, 3, 5) and current-starved
 inverters (2, 4). RNG switches the bank's ratio. A tapered inverter chain
 drives CKOUT, and a kit flip-flop on its own supply VDDD divides it by two.
+The core (ring and bank) is drawn by a script, and every macro bench
+simulates its extracted netlist.
 
 ```
  VCTRL  IREF            RNG
@@ -85,7 +87,11 @@ swing, duty and power, and writes `build/sim_tt_hi.png`. Every figure it
 prints is taken at 1.25 GHz, including the power that signoff then holds to
 the 1.8 GHz rows. `make sweep RANGE=lo`
 gives frequency and Kvco against Vctrl at every corner as CSV and PNG in
-`build/`. `make mc` runs the fixed-seed mismatch samples. Continuous
+`build/`. `make mc` runs the fixed-seed mismatch samples. `make layout` draws the
+core into build/gds/vco_core.gds (never committed), `make pex` extracts it
+and signs it off alone, and `make crossings` runs the block benches and the
+macro sweep at the crossings of bench/crossings.toml and writes their tables
+to build/crossings/crossings.rst. Continuous
 integration runs `bash .ci/run`, which installs what it uses and calls
 `make check`.
 
@@ -98,9 +104,18 @@ requirements.txt and are installed by the Makefile.
 |------|----------|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
+| KLayout with its Python module | draws the core (make layout) and its picture |
+| Magic and Netgen | extraction and LVS inside signoff |
 | IHP SG13G2 kit in PDK_ROOT | device models and the standard cells |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurement, search, plots, tests |
 | GNU make | targets |
+
+`signoff run signoff/core.toml` judges the drawn core: DRC in the kit's
+KLayout deck, LVS and extraction with Magic and Netgen, the core_osc bench
+on the extracted netlist and the planted layout fault. The latch-up rule
+LU.b and the wide-metal spacing rules are judged by the kit's KLayout deck
+inside signoff's drc and are not measured again by a script of the
+project's own, because the project writes no check that signoff makes.
 
 `signoff run signoff/gusring.toml` runs every bench at every corner and holds
 each figure to the specification. Its last line decides: SIGNOFF OPEN means
@@ -123,6 +138,7 @@ current falls as VDD rises. They are given in the following table.
 | Folder | Contents |
 |--------|----------|
 | spice/ | one hand-written subcircuit a file |
+| layout/ | the core's drawing script and its picture script |
 | bench/ | macro benches (ngspice decks) and block benches with their configurations |
 | gusring/ | raw-file reader, measurements, Vctrl search, post scripts, plots |
 | tests/ | pytest, with cases/ (inputs the tests write) and faults/ (planted bugs) |
