@@ -36,8 +36,8 @@ Inside ``gusring`` the blocks are connected as listed below.
 ==========  ===================================  =========================
 Instance    Connection                           Cell
 ==========  ===================================  =========================
-xvtoi       vctrl iref iin vdd vss               vtoi
-xcore       iin rng n2 n4 vdd vss                vco_core
+xvtoi       vctrl iref iin vbp vdd vss           vtoi
+xcore       iin vbp rng n2 n4 vdd vss            vco_core
 xbuf        n2 n4 ckout vdd vss                  buf
 xdiv        ckout rstb ckdiv2 vddd vss           ckdiv2
 ==========  ===================================  =========================
@@ -112,12 +112,11 @@ cin_n2_ff             1.789   1.698       1.741       1.847
 cin_n4_ff             1.789   1.698       1.741       1.847
 ====================  ======  ==========  ==========  =========
 
-Each column was made by one command of the following form, with CORNER in
-tt, ss_lv_cold, ss_hv_cold and ff_lv_hot.
+The table was made by the following command.
 
 .. code-block:: sh
 
-   signoff sim bench/out.toml buffer --corner CORNER --out DIR
+   signoff sim bench/out.toml buffer --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot -j 2 --out DIR
 
 The VDD current at 1.8 GHz is 87.9 uA at the typical corner, against a
 budget of 75 uA (gusring architecture, section 13). The load alone takes
@@ -125,68 +124,116 @@ about 52 uA. The rest is inverter 3's own drains and the crowbar current of
 all three inverters, whose inputs move with edges of 100 ps or more. The
 first cut (inverters of 0.5/1.0, 0.5/1.0 and 1.0/2.0 um) drew 101.3 uA. A
 cut with inverter 1 and 2 at 0.4/0.8 um drew 92.4 uA. Inverter 3 cannot be
-made smaller without losing the divider at ss_lv_cold.
+made smaller without losing the divider at ss_lv_cold (section 5).
+
+In the macro, behind the extracted core, the buffer draws 94.4 uA from VDD
+at 1.8 GHz at tt, from the following command.
+
+.. code-block:: sh
+
+   signoff sim bench/macro.toml split --corner tt --out DIR
 
 5. Divider performance
 ======================
 
-The divider testbench drives the buffer at the highest clock that the macro is
-expected to make with Vctrl at VDD, with 0.2-period edges through 3 kOhm. The
-clock is chosen in the deck from the corner's temperature, at 2.2 GHz for both
-cold corners, 2.7 GHz at ff_lv_hot and 1.8 GHz at tt. RSTB is released through
-a kit inverter 2 ns after the supply ramp, and CKDIV2 drives 5 fF. ``div_ratio`` counts CKOUT rising
-edges across ten CKDIV2 periods, and the VDDD power is averaged over the same
-window. The following table gives the figures.
+The divider testbench drives the buffer with 0.2-period edges through
+3 kOhm. RSTB is released through a kit inverter 2 ns after the supply ramp,
+and CKDIV2 drives 5 fF. ``div_ratio`` counts CKOUT rising edges across ten
+CKDIV2 periods, and the VDDD power is averaged over the same window. The
+clock is given by the deck's parameter ``ftop``. Without it the deck picks
+2.2 GHz at the cold corners, 2.7 GHz at ff_lv_hot and 1.8 GHz at tt, the
+clocks that the first frequency plan put at VCTRL = VDD. The figures behind
+the present buffer are given in the following table.
 
-====================  ======  ==========  ==========  =========
-Figure                tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
-====================  ======  ==========  ==========  =========
-fclk_ghz              1.8     2.2         2.2         2.7
-div_ratio             2       3.75        2           2
-vddd_power_uw         99.3    65.7        144.7       123.1
-====================  ======  ==========  ==========  =========
+=========================  ======  ==========  ==========  =========
+Figure                     tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
+=========================  ======  ==========  ==========  =========
+div_ratio at 1.8 GHz       2       2           2           2
+vddd_power_uw at 1.8 GHz   99.1    79.1        118.6       82.7
+fclk_ghz without ftop      1.8     2.2         2.2         2.7
+div_ratio                  2       5           2           2
+vddd_power_uw              99.1    61.0        144.3       123.2
+=========================  ======  ==========  ==========  =========
 
-These figures were made behind the first cut's buffer (inverters of 0.5/1.0,
-0.5/1.0 and 1.0/2.0 um) and have not been repeated behind the present one,
-except for the two runs at ss_lv_cold given below. The commands were these.
+The rows at 1.8 GHz and those without ``ftop`` were made by the following
+two commands.
 
 .. code-block:: sh
 
-   signoff sim bench/out.toml divider --corner tt
-   signoff sim bench/out.toml divider --corner ss_lv_cold
-   signoff sim bench/out.toml divider --corner ss_hv_cold
-   signoff sim bench/out.toml divider --corner ff_lv_hot
+   signoff sim bench/out.toml divider --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --at ftop=1.8e9 -j 2 --out DIR
+   signoff sim bench/out.toml divider --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot -j 2 --out DIR
 
-The deck's parameter ``fscale`` multiplies the chosen clock. Runs with
-``--at fscale=X`` gave the margins in the following table.
+At ss_lv_cold the kit flip-flop cannot toggle much above 1.85 GHz behind
+the present buffer. It divides by two at 1.85 GHz and not at 1.9 GHz
+(ratio 2.2), from the following command.
 
-==========  ==============================  ==========
-Corner      Divides by two at               Fails at
-==========  ==============================  ==========
-tt          2.52 and 2.7 GHz                3.6 GHz
-ss_lv_cold  1.848, 1.892 and 1.914 GHz      1.936 GHz
-ss_hv_cold  2.42 and 2.64 GHz               not run
-ff_lv_hot   2.97 and 3.24 GHz               not run
-==========  ==============================  ==========
+.. code-block:: sh
 
-At ss_lv_cold the kit flip-flop cannot toggle above about 1.92 GHz behind the
-first cut's buffer, so the divider drops edges at 2.2 GHz. Behind the
-present buffer it divides by two at 1.848 GHz (``--at fscale=0.84``) and
-not at 1.914 GHz (``--at fscale=0.87``, ratio 2.4). This is recorded in the design
-failure note on the divider's toggle rate. The row startup_all at Vctrl = VDD
-in the high range will fail at ss_lv_cold unless the macro's top frequency
-there stays under about 1.85 GHz behind the present buffer. The core alone
-reaches 1.788 GHz there at its 200 uA top (vco_core, section 5).
+   signoff sim bench/out.toml divider --corner ss_lv_cold --at ftop=1.85e9,1.9e9 -j 2 --out DIR
+
+This is recorded in the design failure note on the divider's toggle rate.
+The macro's clock at VCTRL = VDD at ss_lv_cold is therefore held below
+1.85 GHz by the converter's top current (converter and bias bank note,
+section 2.1), and the 2.2 GHz clock of the first plan no longer applies
+there.
 
 6. Top-level check
 ==================
 
-A start-up of the whole macro at the typical corner was run from a scratch
-configuration outside the project, with the project's stimulus and the
-vtoi and vco_core netlists as they stood while still being written. The ring
-ran at 0.12 GHz with Vctrl at 0.55 V and at 0.13 GHz with Vctrl at VDD, on
-about 45 uA from VDD, so the bias path was not yet delivering its current.
-CKOUT swung from -0.02 V to 1.22 V and CKDIV2 toggled. Node 2 had edges of
-about 2 ns at that current, so the CKOUT duty of 70% says nothing about the
-operating band. No figure in this datasheet comes from that run, and the
-macro benches have not been run on the finished blocks.
+The buffer and the divider are simulated inside the macro, behind the
+converter and the extracted core, in every macro bench of the sign-off
+(``signoff run signoff/gusring.toml``). Its row startup_all requires CKDIV2
+to divide by two at VCTRL 0.3 V and VDD in both ranges at every corner, and
+hi_swing and duty_1g25 judge CKOUT at 1.25 GHz. Their results are recorded
+with the macro's sign-off results and are not repeated here.
+
+7. Crossings
+============
+
+The buffer and divider testbenches were run at the crossings of the
+specification's ranges by ``make crossings`` (configuration
+bench/crossings.toml), on the schematic. The crossings are ss at 1.08 V and
+85 C (ss_lv_hot), ff at 1.32 V and 85 C (ff_hv_hot), ff at 1.08 V and
+-40 C (ff_lv_cold), tt at 1.08 and 1.32 V (tt_lv, tt_hv), and the passives
+swapped against the transistor corner (ss_lv_cold_bcs, ss_hv_cold_bcs,
+ff_lv_hot_wcs). VDDD equals VDD at each. The buffer's figures at 1.25 GHz
+are given in the following table, with duty and swing in percent, edges
+and delay in ps and the VDD current in uA.
+
+==============  =====  =====  =====  =====  =====  =====
+Crossing        Duty   Swing  Rise   Fall   Delay  IDD
+==============  =====  =====  =====  =====  =====  =====
+ss_lv_hot       50.8   96.7   190    183    280    54.4
+ff_hv_hot       51.0   100.0  93     95     134    69.5
+ff_lv_cold      51.2   99.8   113    116    183    55.3
+tt_lv           50.9   98.9   150    143    226    55.0
+tt_hv           50.7   99.9   109    100    159    67.7
+ss_lv_cold_bcs  51.1   97.7   174    172    278    54.0
+ss_hv_cold_bcs  50.8   99.8   116    109    182    66.3
+ff_lv_hot_wcs   51.2   99.5   122    128    184    56.4
+==============  =====  =====  =====  =====  =====  =====
+
+The figures at 1.8 GHz are given in the following table, in the same
+units, with the divider clocked at 1.8 GHz (``ftop``) and its VDDD power
+in uW.
+
+==============  ======  ======  ======  =========  ==========
+Crossing        Duty    Swing   IDD     div_ratio  VDDD power
+==============  ======  ======  ======  =========  ==========
+ss_lv_hot       51.1    89.4    70.7    2          78.6
+ff_hv_hot       51.4    99.1    100.0   2          128.2
+ff_lv_cold      51.8    97.8    79.4    2          80.9
+tt_lv           51.2    95.2    77.2    2          79.4
+tt_hv           50.9    98.6    97.3    2          121.3
+ss_lv_cold_bcs  51.8    92.3    71.4    2          78.1
+ss_hv_cold_bcs  51.1    98.2    95.2    2          117.2
+ff_lv_hot_wcs   51.8    96.6    80.7    2          83.6
+==============  ======  ======  ======  =========  ==========
+
+Every crossing meets the specification's duty limits of 40 to 60% at
+1.25 GHz, and the divider divides by two at 1.8 GHz at each. The swing at
+1.25 GHz is at least 96.7%, above the specification's 90% (a row set at
+the typical corner). At 1.8 GHz the swing falls to 89.4% at ss_lv_hot,
+which no row of the specification judges. At 1.8 GHz the buffer draws
+70.7 to 100.0 uA, the most at ff_hv_hot, against the budget of 75 uA
+(section 4).
