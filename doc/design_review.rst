@@ -78,11 +78,11 @@ the project exercises the finding today.
        CS5's rise and the period by about 9%.
      - serious
      - Row order 1, 5, 2, 4, 3; schematic wire loads from the placed lengths.
-     - Schematic wire loads in the core. The core is drawn in that order
-       (layout/vco_core.py, make layout), and signoff/core.toml passes DRC,
-       LVS and the core_osc bench on the extracted core (signoff run
-       signoff/core.toml, SIGNOFF PASS, area 1763 um2). Sweep and tune on
-       the extracted core are pending.
+     - The core is drawn in that order (layout/vco_core.py, make layout),
+       signoff/core.toml passes DRC, LVS and the core_osc bench on the
+       extracted core (signoff run signoff/core.toml, SIGNOFF PASS, area
+       1585 um2), and every macro bench of signoff/gusring.toml simulates
+       the extracted core.
    * - R8
      - Node 4's duty error a_CSI - a_CS/2 is not zero.
      - minor
@@ -178,37 +178,43 @@ note of its own in doc/failures/.
        ss_lv_cold, so the high range's top there must lie between 1.8 and
        1.92 GHz.
      - serious
-     - The converter's top current is an IREF ratio set so that the top at
-       ss_lv_cold is 1.80 GHz; the ring is slower per microamp there than
-       at ss_hv_cold.
-     - startup at Vctrl = VDD (startup_all); sweep at ss_lv_cold
-       (hi_covers_top).
+     - The converter's top current is an IREF ratio. The lighter buffer of
+       the second cut lowered the divider's limit to about 1.85 GHz, and the
+       top keeps rising by 3% from 0.8 V to VDD, so the tail is trimmed to
+       1.811 GHz at VDD and the high range reaches 1.760 GHz at 0.8 V
+       there, short of 1.8 GHz (pending, with three attempts).
+     - startup at Vctrl = VDD (startup_all, met everywhere); sweep at
+       ss_lv_cold (hi_covers_top, missed).
    * - F2
      - The ring of the plan could not reach 1.8 GHz at ss_lv_cold with
        VSG(P0a) held to 0.72 V, nor the power budget at tt.
      - serious
      - A small P0a at up to 0.86 V of VSG with a large mirror gain, and a
-       low-headroom converter output; power stays over its limit.
-     - Ring-only bench at four corners; tune at 1.8 GHz (power_1g8,
-       pending).
+       low-headroom converter output. The second cut's bias path, a lighter
+       buffer, a VREF mirror of ratio 2 and a drawn core with short ring
+       wires bring the power to 485.6 uW.
+     - Ring-only bench at four corners; tune at 1.8 GHz on the extracted
+       core (power_1g8, met).
    * - F3
      - VREF and the converter's mirrors near weak inversion spread IIN by
        20% sigma at the operating point.
      - serious
      - The converter's second cut (V-to-I note), with VREF from 20 uA
        through a PMOS mirror on 0.2 V of rppd degeneration and no fold.
-     - mc on the schematic (mc_sigma 0.0235 over 30 samples at tt, Vctrl
-       0.4581 V, against 0.03), and the converter's own mismatch bench
-       (vtoi_mc).
+     - mc on the extracted core (mc_sigma 0.0270 over 30 samples at tt,
+       Vctrl 0.4587 V, against 0.03; 0.0266 with every block from its
+       schematic), and the converter's own mismatch bench (vtoi_mc, 2.93%
+       of IIN at 0.5 V).
    * - F4
      - The converter's exponential turn-on and slow fold put the peak Kvco
        near turn-on above 8 GHz/V at tt and the slow corners.
      - serious
      - The converter's second cut (V-to-I note), a degenerated pair with no
        fold whose turn-on follows VREF and whose top is bounded by the tail.
-     - sweep at four corners on the schematic. The peak Kvco is 6.23 GHz/V
-       in the high range (ss_hv_cold, 6.01 at tt) and 3.59 GHz/V in the
-       low range (ss_hv_cold), against 8.
+     - sweep at four corners on the extracted core. The peak Kvco is
+       6.04 GHz/V in the high range (ss_hv_cold, 5.92 at tt) and
+       3.57 GHz/V in the low range (ss_hv_cold), against 8, and at most
+       7.23 GHz/V at the crossings (ff_lv_cold, make crossings).
    * - F5
      - The bias nodes VBP and VBN follow the ring and close a second loop
        through every stage.
@@ -257,7 +263,8 @@ netlists.
        top is bounded by the tail. V_on lies at 0.303 to 0.391 V over the
        four corners and the peak slope at 167 to 187 uA/V.
      - vtoi (bench/vtoi.toml) at four corners, and sweep at four corners on
-       the schematic (hi_kvco_max 6.23 GHz/V, lo_kvco_max 3.59 GHz/V).
+       the extracted core (hi_kvco_max 6.04 GHz/V, lo_kvco_max
+       3.57 GHz/V).
    * - C3
      - Small branches carry gain. The fold copies at most 4 uA into IIN at
        a gain of 11, and VREF is built from 2 to 5 uA in weak inversion.
@@ -275,23 +282,26 @@ netlists.
        harmless, and the loop-gain bench should use the core's own bias
        network where it can.
      - serious
-     - Open. No decoupling capacitor was added on VBP or VBN in the second
-       cut (CS only bypasses RS). The loop-gain bench still holds VBP and
-       VBN with bench capacitors, because its Tian probe needs the feedback
-       wire, which the drawn core does not bring out.
-     - loopgain at four corners on the schematic (loop_gain at least
-       16633, with the bias nodes held). No run measures the ripple of the
-       second cut or shows it harmless, so that part is not covered yet.
+     - MOS decoupling in the bank, about 0.2 pF on VBP (CP) and 0.1 pF on
+       VBN (CN), drawn at the core's right end. On the extracted core at
+       1.25 GHz, tt, the ripple fell from 29 and 21 mV to 13 and 9 mV, and
+       the load-copy bandwidth stays at 42 MHz or more at every corner and
+       crossing. The loop-gain bench still holds VBP and VBN with bench
+       capacitors, because its Tian probe needs the feedback wire, which
+       the drawn core does not bring out, so that part stays open.
+     - ripple (bench/macro.toml, tt); vtoi bandwidth at four corners and
+       the crossings; loopgain at four corners (loop_gain at least 16645,
+       with the bias nodes held).
    * - C5
      - bench/mc.sp held the tune result (0.5035 V) as a constant. It must
        be refreshed with every change that moves the 1.25 GHz point, and
        the bench must name the run that gave it.
      - minor
-     - bench/mc.sp runs at Vctrl 0.4581 V, which tune found for 1.25 GHz
-       at tt in the high range on the schematic, and its header names the
-       tune command. The value must be found again when the macro benches
-       move to the extracted core.
-     - mc (signoff/gusring.toml), with mc_sigma 0.0235 at that point.
+     - bench/mc.sp, bench/biasnoise.sp and bench/ripple.sp run at Vctrl
+       0.4587 V, which tune found for 1.25 GHz at tt in the high range on
+       the extracted core with the bias decoupling, and their headers name
+       the tune command.
+     - mc (signoff/gusring.toml), with mc_sigma 0.0270 at that point.
    * - C6
      - P0a (0.23 um2) sets every stage current, so its threshold mismatch
        alone is worth about 2% of frequency. It needs its own share of the
@@ -299,9 +309,8 @@ netlists.
      - serious
      - P0a is 3.6/0.3 um, ng=2 (1.08 um2), which halves its threshold
        sigma.
-     - core_mc (bench/core.toml) counts P0a in the core's share, and mc on
-       the schematic gives mc_sigma 0.0235. P0a's own share is not run
-       apart.
+     - core_mc (bench/core.toml) counts P0a in the core's share (2.19%),
+       and mc gives mc_sigma 0.0270. P0a's own share is not run apart.
    * - C7
      - The bank's N branch, P1 (0.036 um2) and N0 (0.075 um2) at about
        3 uA, is copied 40 times into the NMOS sources of both inverter
@@ -312,8 +321,8 @@ netlists.
      - serious
      - P1 is 2/1 um (2 um2) at about 0.2 of P0a's current, and N0 is
        1.6/2 um (3.2 um2).
-     - core_mc (bench/core.toml), and mc on the schematic (mc_sigma
-       0.0235).
+     - core_mc (bench/core.toml, 2.19%), and mc on the extracted core
+       (mc_sigma 0.0270).
    * - C8
      - The meter between the converter and the bank reads only the
        converter's noise, because P0a, P1 and N0 put their noise on VBP and
@@ -350,9 +359,9 @@ netlists.
      - serious
      - Budget split as stated. The second cut's bias path is expected to
        miss -82 dBc/Hz, and the phase-noise row is judged by the model.
-     - biasnoise (bench/vtoi.toml), and tune at 1.8 GHz on the schematic
-       (power_1g8 492.3 uW at tt). pn_1m is not covered yet, because the
-       model is not built.
+     - biasnoise (bench/vtoi.toml, -71.6 dBc/Hz from the bias path at tt),
+       and tune at 1.8 GHz on the extracted core (power_1g8 485.6 uW at
+       tt). pn_1m is not covered yet, because the model is not built.
 
 5. Findings of the converter plan's review
 ------------------------------------------
@@ -397,14 +406,14 @@ following table.
        table gives 0.653.
      - minor
      - Used in the trim.
-     - sweep at four corners on the schematic (coverage rows).
-       hi_covers_top is missed at ss_lv_cold (1.7955 GHz against 1.8).
+     - sweep at four corners on the extracted core (coverage rows).
+       hi_covers_top is missed at ss_lv_cold (1.760 GHz against 1.8).
    * - V5
      - The range ratio should be about 1.7, not the plan's figure.
      - minor
      - Used in the trim. The range ratio is set by P0b (2.6/0.13 um,
        ng=2).
-     - sweep at four corners on the schematic, in both ranges.
+     - sweep at four corners on the extracted core, in both ranges.
    * - V6
      - The plan's bandwidth was taken with a stand-in P0a. With the real
        P0a diode and its level shift it must be shown again.
@@ -426,6 +435,6 @@ following table.
        references spread, and rhigh was considered.
      - serious
      - rppd is kept, with long references (RREF 0.5/35 um, RP1 and RP2
-       0.5/20 um). R1 (1/3.5 um) is the shortest.
-     - vtoi_mc (bench/vtoi.toml), and mc on the schematic (mc_sigma
-       0.0235). rhigh is not run.
+       0.5/20 and 0.5/40 um). R1 (1/3.5 um) is the shortest.
+     - vtoi_mc (bench/vtoi.toml, 2.93% of IIN at 0.5 V), and mc on the
+       extracted core (mc_sigma 0.0270). rhigh is not run.

@@ -1,6 +1,6 @@
-==============================================
+=================================================
 vtoi - V-to-I converter and bias bank, second cut
-==============================================
+=================================================
 
 1. Design
 =========
@@ -31,10 +31,11 @@ and ran away in the low range (failure note on the level-shift current
 copied from VBN). Sinking the floor from VBP costs no current and closes no
 loop, but it needs one pin more on each block.
 
-VREF is unfiltered and there is no precharge in this cut. The reference
-branch runs at 20 uA, twice IREF, through a PMOS mirror with 0.2 V of
-source degeneration on rppd. That choice and its cost in FM are in
-section 8.
+VREF is unfiltered and there is no precharge in this cut. RREF carries
+20 uA, twice IREF, from a PMOS mirror of ratio 2 with 0.2 V of source
+degeneration on rppd, whose diode MP1 runs at 10 uA. That choice and its
+cost in FM are in section 8. The bank holds MOS decoupling on VBP and VBN
+(section 5).
 
 1.1 Pins
 --------
@@ -65,8 +66,8 @@ from iin and the core runs there with no shift.
 ==========
 
 Every MOS is sg13_lv. The devices are listed in the following table, with
-their currents at tt in the high range at 1.25 GHz (VCTRL 0.458 V, IIN
-about 27 uA).
+their currents at tt in the high range at 1.25 GHz (VCTRL 0.4587 V, IIN
+about 27 uA with the floor).
 
 ==========  ================================  ====================  ========  =======
 Device      Role                              W / L (um)            Gate um2  I (uA)
@@ -74,9 +75,11 @@ Device      Role                              W / L (um)            Gate um2  I 
 MN2         IREF diode, 4 units               2 / 2, ng=4           4         10
 MN3         floor, 4 units                    2 / 2, ng=4           4         10
 MNT         tail, 22 units                    11 / 2, ng=22         22        55
-MN4         into the PMOS mirror, 8 units     4 / 2, ng=8           8         20
-MP1, MP2    VREF mirror, 0.2 V on RP1, RP2    8 / 1, ng=2 each      8 each    20
-RP1, RP2    source resistors, rppd            0.5 / 20, 10.5 kOhm             20
+MN4         into the PMOS mirror, 4 units     2 / 2, ng=4           4         10
+MP1         VREF mirror diode                 4 / 1, ng=1           4         10
+RP1         MP1 source, rppd                  0.5 / 40, 21 kOhm               10
+MP2         VREF mirror output                8 / 1, ng=2           8         20
+RP2         MP2 source, rppd                  0.5 / 20, 10.5 kOhm             20
 RREF        VREF, rppd                        0.5 / 35, 18.5 kOhm             20
 MN1         input, sinks IIN from P0a         8 / 0.5, ng=2         4         17
 R1          slope, rppd                       1 / 3.5, 0.9 kOhm               17
@@ -89,6 +92,8 @@ RS          level shift, rppd, 2 segments     0.5 / 25 each, 26k              10
 CS          RS bypass, cap_cmim               12 / 12, 0.2 pF
 P1          N branch, about 0.2 of P0a        2 / 1                 2
 N0          VBN diode                         1.6 / 2               3.2
+CP          VBP decoupling, PMOS              20 / 1, ng=4          20
+CN          VBN decoupling, NMOS              10 / 1, ng=2          10
 ==========  ================================  ====================  ========  =======
 
 The mirror units are w=0.5 um, l=2 um, a quarter of the area first planned,
@@ -102,9 +107,12 @@ P0b is short on purpose. Its higher threshold leaves it little of the
 floor in weak inversion, so the low range keeps about 0.3 GHz on the floor
 at the slow corners, and near the top it takes a share close to its width
 (failure note on the low range's floor). N0 and P1 are long and at least
-1 um2 (design review, C7). Their ratio to
-the inverter stages' sources (l=0.25 um) moves with corner as well, but
-the ring follows the NMOS sources with an alpha of only about 0.05.
+1 um2 (design review, C7). Their ratio to the inverter stages' sources
+(l=0.25 um) moves with corner as well, but the ring follows the NMOS
+sources with an alpha of only about 0.05.
+
+MP1 runs at half of MP2's current, which saves 10 uA of supply current at
+every frequency and costs about 0.8 dB of bias-path FM (section 8).
 
 2.1 Trim counts
 ---------------
@@ -123,37 +131,42 @@ Shift                        RS length                                2 x 25 um
 Range ratio                  P0b width, l=0.13 um                     2.6 um
 ===========================  =======================================  =============
 
+The tail count is set on the macro at ss_lv_cold with the extracted core.
+There the clock at VCTRL = VDD must stay below the divider's limit of about
+1.85 GHz, and 22 units give 1.811 GHz at VDD and 1.760 GHz at 0.8 V
+(section 11).
+
 3. Transfer
 ===========
 
 The DC transfer was run with the converter sinking IIN from the real bank,
 the floor into vbp, and the ring's stages as copies on VBP and VBN, with
-the following command for each corner and range.
+the following command.
 
-    signoff sim bench/vtoi.toml vtoi --corner CORNER --at rng=R --out DIR
+    signoff sim bench/vtoi.toml vtoi --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --at rng=0,1 --out DIR
 
 IIN counts the floor. V_on and v_95 are the VCTRL at which IIN has risen 5%
 and 95% of the way from VCTRL = 0 to VCTRL = VDD. The high range is given in
-the following table. The low range is within 1 uA and 40 mV of it at every
-corner.
+the following table. In the low range V_on is within 2 mV and IIN within
+1 uA of these figures, and v_95 is 12 to 37 mV higher.
 
 ======================  ======  ==========  ==========  =========
 Figure                  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 ======================  ======  ==========  ==========  =========
-VREF (V)                0.350   0.354       0.380       0.320
+VREF (V)                0.349   0.352       0.379       0.319
 Floor (uA)              10.4    9.9         10.4        10.4
-V_on (V)                0.345   0.376       0.391       0.303
-IIN at 0.3 V (uA)       11.3    10.1        10.5        13.0
+V_on (V)                0.344   0.375       0.390       0.302
+IIN at 0.3 V (uA)       11.3    10.1        10.5        13.1
 IIN at 0.8 V (uA)       62.5    59.9        60.7        64.0
 IIN at VDD, top (uA)    66.1    63.1        66.4        65.9
-v_95 (V)                0.864   0.836       1.02        0.750
+v_95 (V)                0.864   0.836       1.024       0.750
 Peak slope (uA/V)       179     172         187         167
 ======================  ======  ==========  ==========  =========
 
 V_on moves by 88 mV over the corners, 60 mV of it from VREF (rppd and the
 mirror) and the rest from MN1 against MNR. The top is the tail plus the
-floor and moves by 5%. IIN still rises by 3 to 6 uA from 0.8 V to VDD
-(section 10).
+floor and moves by 5%. IIN still rises by 2 to 6 uA from 0.8 V to VDD,
+because the tail node sits near MNT's VDSAT at 0.8 V (section 11).
 
 4. Headroom
 ===========
@@ -167,48 +180,53 @@ Margin                          tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 ==============================  ======  ==========  ==========  =========
 Shift, iin less VBP, high       0.256   0.263       0.280       0.232
 MN1 at 0.8 V, high range        0.197   0.141       0.391       0.028
-MN1 at 0.8 V, low range         0.315   0.248       0.498       0.153
+MN1 at 0.8 V, low range         0.323   0.234       0.484       0.179
 P0a at the top, high range      0.174   0.246       0.230       0.110
-P0a at the top, low range       0.128   0.204       0.190       0.059
+P0a at the top, low range       0.125   0.210       0.195       0.048
 P0a at the floor, high range    0.076   0.159       0.148       -0.001
-P0a at the floor, low range     0.046   0.134       0.122       -0.035
+P0a at the floor, low range     0.051   0.147       0.135       -0.038
 ==============================  ======  ==========  ==========  =========
 
 MN1 keeps 141 mV at ss, 1.08 V, -40 C, against 50 mV. At ff_lv_hot in the
 high range it keeps 28 mV. At that corner MN1's threshold and P0a's VSG
 fall together, so more shift would help MN1 but would push P0a at the floor
 further in. P0a at the floor at ff_lv_hot sits on its VDSAT in the high
-range and 35 mV inside it in the low range, where it carries 5 uA in weak
+range and 38 mV inside it in the low range, where it carries 5 uA in weak
 inversion. The effect is a small rise of the mirror gain on the floor, which
 the sweep's figure at 0.3 V includes.
 
-5. Bandwidth
-============
+5. Bandwidth and decoupling
+===========================
 
-The same runs take an AC response from VCTRL to IIN and to the current of
-one CS load copy on VBP, with the other four stages' gates on VBP and VBN.
-The -3 dB points of the load copy are given in MHz in the following table,
-high range.
+The same runs take an AC response from VCTRL to the current of one CS load
+copy on VBP, with the other four stages' gates on VBP and VBN. The -3 dB
+points are given in MHz in the following table.
 
-=========  ======  ==========  ==========  =========
-VCTRL (V)  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
-=========  ======  ==========  ==========  =========
-0.30       124     163         (off)       118
-0.40       153     162         155         150
-0.50       210     247         229         195
-0.60       325     432         383         279
-0.70       2,730   1,880       2,150       2,470
-=========  ======  ==========  ==========  =========
+=========  =====  ======  ==========  ==========  =========
+VCTRL (V)  Range  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
+=========  =====  ======  ==========  ==========  =========
+0.40       high   59      64          61          55
+0.50       high   81      97          90          72
+0.60       high   124     156         147         103
+0.40       low    89      100         88          80
+0.50       low    131     156         143         111
+0.60       low    208     263         245         169
+=========  =====  ======  ==========  ==========  =========
 
-The low range is faster (155 to 865 MHz). At 0.3 V at ss_hv_cold, and at
-0.8 V everywhere, the response at 100 kHz is on the floor or the top
-plateau (2 to 22 uA/V against about 200 in the band) and has no -3 dB point
-of its own. The response from VCTRL to IIN has no -3 dB point below
-100 GHz, because IIN is MN1's drain current and P0a is not in its path.
-The load copy shows no peaking over its 100 kHz value between 0.4 and
-0.6 V, where the pair has gain, so the P0a diode is damped by CS. The
-bandwidth leaves room for about three times VBP's capacitance, but no
-decoupling was added in this cut (section 10).
+On the floor and top plateaus the response has no -3 dB point of its own,
+and the bench stops short of them. The response from VCTRL to IIN has none
+below 100 GHz, because IIN is MN1's drain current and P0a is not in its
+path. The load copy shows no peaking over its 100 kHz value, so the P0a
+diode is damped by CS.
+
+The ring's edges kick VBP and VBN through the sources' gate-drain
+capacitance. In the macro at 1.25 GHz at tt, with the extracted core, the
+ripple was 29 mV peak to peak on VBP and 21 mV on VBN without decoupling.
+CP and CN, about 0.2 and 0.1 pF, bring it to 13 and 9 mV and halve the
+bandwidth above, which stays above the 30 MHz target at every corner. The
+ripple was taken with the following command.
+
+    signoff sim bench/macro.toml ripple --corner tt --out DIR
 
 6. Start-up
 ===========
@@ -217,58 +235,205 @@ bench/vtoi_start.sp ramps VDD and IREF from 0 in 2 ns with no initial
 condition and sinks IIN into the real bank with 0.2 pF on VBP for the
 ring's gates. The settling time is the last time IIN leaves a 2% band
 around its value at 90 to 100 ns, less the ramp. The runs were made with
-the following command.
+the following command, and the settling times in ns are given in the
+following table.
 
     signoff sim bench/vtoi.toml vtoi_start --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --at vctrl=0.3,0.55,0.8 --out DIR
 
-The results are in section 9.
+=========  ======  ==========  ==========  =========
+VCTRL (V)  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
+=========  ======  ==========  ==========  =========
+0.30       15.2    20.1        25.4        26.2
+0.55       24.6    24.4        22.3        26.9
+0.80       22.8    28.5        17.7        28.4
+=========  ======  ==========  ==========  =========
+
+IIN settles within 29 ns everywhere, inside the macro's 60 ns, and its
+value at 60 ns is within 0.05% of the final one.
 
 7. Mismatch
 ===========
 
-The converter's and the core's shares are run apart. bench/vtoi_mc.sp
-takes IIN at VCTRL 0.5 V into the real bank, and bench/core_mc.sp the
-frequency of the core on a bench current of 27.5 uA (17.5 uA into iin and
-10 uA into vbp), the ring table's figure for 1.25 GHz at tt. The results
-are in section 9.
+The converter's and the core's shares are run apart, each with 30 fixed
+seeds at tt. bench/vtoi_mc.sp takes IIN at VCTRL 0.5 V into the real bank,
+and bench/core_mc.sp the frequency of the schematic core on a bench current
+of 27.5 uA (17.5 uA into iin and 10 uA into vbp). The results are given in
+the following table.
+
+==================================  ===========  =======================
+Figure                              Sigma/mean   Own bench limit
+==================================  ===========  =======================
+IIN at 0.5 V (vtoi_mc)              2.93%        1.5%
+Core frequency (core_mc)            2.19%        1.5%
+Macro frequency at 0.4587 V (mc)    see below    3% (specification)
+==================================  ===========  =======================
+
+    signoff sim bench/vtoi.toml vtoi_mc --corner tt --samples 30 --out DIR
+    signoff sim bench/core.toml core_mc --corner tt --samples 30 --out DIR
+
+VREF's sigma is 8.6 mV, which at the pair's slope of about 180 uA/V is
+worth 1.5 uA, most of IIN's 1 uA sigma on 34 uA. Both block figures miss the
+project's own block limits of 1.5%. The macro's row is given in section 10.
 
 8. Bias-path FM
 ===============
 
 bench/biasnoise.sp holds the converter sinking IIN from the bank's own P0a
 drain through a 0 V meter and the floor from VBP, with RNG high. IREF is a
-bench source with 20 MOhm and 0.2 pF beside it, and VCTRL (0.4581 V, the
-second cut's 1.25 GHz point) comes through 1 kOhm and 1 pF. Three stage
-copies at mid-rail give the stage currents: a CS stage with its input low
-(its load on VBP) and two inverter stages with their inputs low and high.
-The FM output is the sum of the three senses, each weighted by its alpha
-over its DC current, so the correlation between them is kept (design
-review, C8). The copies' own devices, the 1 kOhm control resistor and the
-bench reference's 20 MOhm are left out of every figure.
+bench source with 20 MOhm and 0.2 pF beside it, and VCTRL (0.4587 V, the
+1.25 GHz point) comes through 1 kOhm and 1 pF. Three stage copies at
+mid-rail give the stage currents: a CS stage with its input low (its load
+on VBP) and two inverter stages with their inputs low and high. The FM
+output is the sum of the three senses, each weighted by its alpha over its
+DC current, so the correlation between them is kept (design review, C8).
+The copies' own devices, the 1 kOhm control resistor and the bench
+reference's 20 MOhm are left out of every figure.
 
 The alphas sum to 0.83, the ring testbench's slope of ln f against ln IIN
 between 18 and 30 uA at tt in the high range. They are split as in the
 first cut's ring run (0.733 loads, 0.043 and 0.054 sources), in which the
 three banks were stepped one at a time. That split was not run again on
-this cut. The results are in section 9.
+this cut. The run was made with the following command.
 
-The noise of an unfiltered VREF is set by the current and the voltage spent
-on it. A copy of current I through a device or resistor that spends V
-carries a relative noise of about sqrt(4kT / (I V)) a device, and VREF
-passes to the input one for one, so VREF's noise is about
-VREF sqrt(4kT (n + 1) / (I V)) with n mirror devices. At 20 uA with 0.2 V
-of degeneration that is 30 to 35 nV/rtHz at the input, and -82 dBc/Hz would
+    signoff sim bench/vtoi.toml biasnoise --corner tt --out DIR
+
+The bias path gives -71.6 dBc/Hz at 1 MHz from 1.25 GHz. The largest
+shares are given in the following table, each as the FM of that device
+alone.
+
+========  ===============  ==========================
+Device    FM (dBc/Hz)      Branch
+========  ===============  ==========================
+P0a       -76.0            IIN diode
+MN4       -77.6            VREF chain, 10 uA
+MP1       -83.3            VREF chain, 10 uA
+RP1       -83.6            VREF chain
+MN2       -83.9            IREF diode
+RREF      -84.4            VREF
+MP2       -85.4            VREF chain, 20 uA
+RP2       -85.8            VREF chain
+========  ===============  ==========================
+
+P0a's share is flicker noise, about 14 dB above its thermal noise at
+1 MHz, because the device is 1.08 um2. The VREF chain together gives about
+-75 dBc/Hz. The noise of an unfiltered VREF is set by the current and the
+voltage spent on it. A copy of current I through a device or resistor that
+spends V carries a relative noise of about sqrt(4kT / (I V)) a device, and
+VREF passes to the input one for one, so VREF's noise is about
+VREF sqrt(4kT (n + 1) / (I V)) with n mirror devices. -82 dBc/Hz would
 need about 100 uA in the branch. A VREF filtered well below 1 MHz is the
 next step. It must settle after power-up within the macro's 60 ns and for
 every ramp rate, which the planned precharge did not (design review of the
 plan, V1 and V2).
 
-9. Results
-==========
+9. Crossings
+============
 
-TABLES
+The converter's DC bench and the macro sweep were run at the crossings of
+the supply and temperature ranges, and with each process corner's passives
+swapped, by ``make crossings`` (configuration bench/crossings.toml, the
+sweep on the extracted core). The converter's figures in the high range are
+given in the following table.
 
-10. Not met and open points
+=================  ======  ======  =====  ===========  ===========  =========
+Crossing           V_on    v_95    Slope  IIN 0.3 V    IIN 0.8 V    Load BW
+                   (V)     (V)     uA/V   (uA)         (uA)         (MHz)
+=================  ======  ======  =====  ===========  ===========  =========
+ss_lv_hot          0.352   0.811   149    10.9         60.4         53
+ff_hv_hot          0.317   0.892   171    12.8         64.6         54
+ff_lv_cold         0.313   0.795   206    12.3         63.3         74
+tt_lv              0.335   0.779   174    11.3         62.2         60
+tt_hv              0.352   0.955   182    11.3         62.9         58
+ss_lv_cold_bcs     0.352   0.813   159    10.4         60.0         74
+ss_hv_cold_bcs     0.356   1.003   167    10.8         60.8         73
+ff_lv_hot_wcs      0.359   0.798   164    11.2         63.4         42
+=================  ======  ======  =====  ===========  ===========  =========
+
+The least load-copy bandwidth is taken over VCTRL 0.4 to 0.6 V. MN1 keeps
+at least 55 mV at 0.8 V (ss_lv_hot). P0a at the floor sits 51 mV inside
+its VDSAT at ff_lv_hot_wcs and 7 mV at ff_hv_hot, as at ff_lv_hot.
+
+The macro sweep gave the figures in the following table, in GHz and
+GHz/V.
+
+=================  =====  ========  ========  ========  =====  ========  ========  ========
+Crossing           Range  f 0.3 V   f 0.8 V   Kvco max  Range  f 0.3 V   f 0.8 V   Kvco max
+=================  =====  ========  ========  ========  =====  ========  ========  ========
+ss_lv_hot          low    0.348     1.193     2.58      high   0.555     1.868     4.20
+ff_hv_hot          low    0.356     1.361     3.39      high   0.755     2.630     6.17
+ff_lv_cold         low    0.362     1.337     4.11      high   0.654     2.346     7.23
+tt_lv              low    0.347     1.270     3.25      high   0.608     2.140     5.51
+tt_hv              low    0.321     1.301     3.51      high   0.585     2.328     6.17
+ss_lv_cold_bcs     low    0.304     1.154     2.93      high   0.430     1.773     4.77
+ss_hv_cold_bcs     low    0.311     1.229     3.25      high   0.451     2.002     5.55
+ff_lv_hot_wcs      low    0.402     1.398     3.13      high   0.753     2.493     5.52
+=================  =====  ========  ========  ========  =====  ========  ========  ========
+
+Every row of the specification holds at every crossing except the high
+range's top at ss_lv_cold_bcs, 1.773 GHz against 1.8 GHz, for the reason
+of section 11. The peak Kvco of 7.23 GHz/V at ff_lv_cold is over the
+converter's own target of 7.2 GHz/V and under the specification's 8. The
+macro started and its divider divided by two at VCTRL = VDD in the high
+range at ss_lv_hot (1.910 GHz), tt_lv (2.183 GHz), ff_lv_cold (2.408 GHz)
+and ff at 1.32 V and 85 C (2.732 GHz), from runs such as
+
+    signoff sim signoff/gusring.toml startup --corner ss_lv_cold --at temp=85 --at rng=1 --at vctrl=vdd --out DIR
+
+10. Results
+===========
+
+The converter's targets at the 1.25 GHz point of the high range are given
+with their results in the following table. Kvco, the macro's mismatch and
+the power are from the sign-off run of the macro, on the extracted core
+(``signoff run signoff/gusring.toml``). The macro's mismatch row, at
+VCTRL 0.4587 V, gave 2.70% on the extracted core and 2.66% with every block
+from its schematic (``signoff sim signoff/gusring.toml mc --corner tt
+--samples 30 --schematic``), against the specification's 3%.
+
+==========================================  =============  ==================
+Figure                                      Target         Result
+==========================================  =============  ==================
+Bias-path FM at 1 MHz, tt (section 8)       -82 dBc/Hz     -71.6, missed
+Peak Kvco, each band, four corners          7.2 GHz/V      6.04, met
+Peak Kvco at every crossing                 7.2 GHz/V      7.23, missed
+Frequency sigma over mean, 30 samples       2%             2.70%, missed
+Vctrl to load-copy bandwidth, 0.4 to 0.6 V  30 MHz         55 MHz or more
+VDD power at 1.8 GHz, tt                    485 uW         485.6, missed
+==========================================  =============  ==================
+
+The power at 1.8 GHz splits as given in the following table, from the
+split bench at tt on the extracted core, at VCTRL 0.5589 V (1.805 GHz).
+The currents are from VDD at 1.2 V.
+
+    signoff sim bench/macro.toml split --corner tt --out DIR
+
+===============================================  ========
+Block                                            uA
+===============================================  ========
+Converter, with IREF's 10 uA                     48.6
+Bank, IIN and the floor through P0a and P0b      44.5
+Ring, with the bank's N branch                   218.0
+Buffer                                           94.4
+Total (486.7 uW)                                 405.6
+===============================================  ========
+
+The converter's share holds MNR's part of the tail, which it sinks from
+VDD below the top (about 15 uA at 1.8 GHz and 33 uA at 1.25 GHz).
+
+11. Not met and open points
 ===========================
 
-OPEN
+The bias-path FM misses its target by about 10 dB. P0a's flicker noise and
+the VREF chain share it about equally, so both must change: P0a needs about
+ten times its area at a lower gm/I, and VREF a filter below 1 MHz or about
+five times its current. The phase-noise row of the specification is judged
+by the model, which is not built yet.
+
+The high range reaches 1.760 GHz at 0.8 V at ss_lv_cold against the
+specification's 1.8 GHz, because the top current keeps rising by 5% from
+0.8 V to VDD while the divider limits the clock at VDD (failure notes on
+the slow-corner window). Both block mismatch figures miss the project's own
+limits of 1.5%, the macro's mismatch misses the converter's own target of
+2% while it meets the specification's 3%, and the power misses the
+converter's own target by 0.6 uW while it meets the specification's
+500 uW.

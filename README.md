@@ -30,48 +30,76 @@ simulates its extracted netlist.
 
 ## 1. Results
 
-The figures below are from `signoff run signoff/gusring.toml` in the
-continuous-integration run of 2026-12-25 on this machine, at the four
-corners, with every block simulated from its schematic (no layout is drawn
-yet, so no figure is extracted). The typical value is given with the worst
-corner. A row that is not met stands
-on signoff/pending with its reason.
+The figures below are from `signoff run signoff/gusring.toml -j 7` of
+2026-12-25 on this machine, at the four corners. The core (ring and bank)
+is simulated from its extracted layout in every macro bench, and the
+converter, buffer and divider from their schematics. The typical value is
+given with the worst corner. A row that is not met stands on
+signoff/pending with its reason.
 
-| Row | Limit | tt | Worst (corner) | Status |
-|-----|-------|----|----------------|--------|
-| macro_tt, high range at Vctrl 0.55 V | 0.95 to 1.8 GHz | 1.582 GHz | | met |
-| startup_all, CKDIV2 ratio at Vctrl 0.3 V and VDD, both ranges | 2 | 2 | 2 (every corner) | met |
-| loop_gain, at the DC point, Vctrl 0.3 V | at least 1 | 3.3e4 | 1.9e4 (ff_lv_hot, low) | met |
-| lo_covers_top, low range at 0.8 V | at least 1.05 GHz | 1.530 GHz | 1.241 GHz (ss_lv_cold) | met |
-| lo_covers_bottom, low range at 0.3 V | at most 0.5 GHz | 0.376 GHz | 0.441 GHz (ff_lv_hot) | met |
-| lo_at_0v3, low range at 0.3 V | at most 0.45 GHz | 0.376 GHz | 0.441 GHz (ff_lv_hot) | met |
-| hi_covers_top, high range at 0.8 V | at least 1.8 GHz | 2.381 GHz | 1.803 GHz (ss_lv_cold) | met |
-| hi_covers_bottom, high range at 0.3 V | at most 0.95 GHz | 0.712 GHz | 0.829 GHz (ff_lv_hot) | met |
-| hi_at_0v3, high range at 0.3 V | at most 0.85 GHz | 0.712 GHz | 0.829 GHz (ff_lv_hot) | met |
-| lo_monotonic, least Kvco across the low band | at least 0.001 GHz/V | 4.19 | 3.07 (ss_lv_cold) | met |
-| hi_monotonic, least Kvco across the high band | at least 0.001 GHz/V | 5.80 | 0.145 (ss_lv_cold) | met |
-| lo_kvco_max, peak Kvco, low band | at most 8 GHz/V | 5.55 | 8.80 (ss_hv_cold) | pending |
-| hi_kvco_max, peak Kvco, high band | at most 8 GHz/V | 9.24 | 16.2 (ss_hv_cold) | pending |
-| hi_reaches_1g25, Vctrl for 1.25 GHz | 0.3 to 0.8 V | 0.504 V | | met |
-| hi_swing, CKOUT swing at 1.25 GHz | at least 90% of VDD | 104.3% | | met |
-| duty_1g25, CKOUT duty at 1.25 GHz | 40 to 60% | 56.2% | 56.8% (ff_lv_hot) | met |
-| power_1g8, VDD power at 1.8 GHz | at most 500 uW | 516.5 uW | | pending |
-| mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.171 | | pending |
-| pn_1m, model_agrees, div2 rows | | | | not built, pending |
+| Row | Limit | tt | Worst (corner) | Netlist | Status |
+|-----|-------|----|----------------|---------|--------|
+| macro_tt, high range at Vctrl 0.55 V | 0.95 to 1.8 GHz | 1.763 GHz | | extracted core | met |
+| startup_all, CKDIV2 ratio at Vctrl 0.3 V and VDD, both ranges | 2 | 2 | 2 (every corner) | extracted core | met |
+| loop_gain, at the DC point, Vctrl 0.3 V | at least 1 | 2.8e4 | 1.7e4 (ff_lv_hot, high) | schematic (the probe needs the ring's wire) | met |
+| lo_covers_top, low range at 0.8 V | at least 1.05 GHz | 1.294 GHz | 1.158 GHz (ss_lv_cold) | extracted core | met |
+| lo_covers_bottom, low range at 0.3 V | at most 0.5 GHz | 0.335 GHz | 0.407 GHz (ff_lv_hot) | extracted core | met |
+| lo_at_0v3, low range at 0.3 V | at most 0.45 GHz | 0.335 GHz | 0.407 GHz (ff_lv_hot) | extracted core | met |
+| hi_covers_top, high range at 0.8 V | at least 1.8 GHz | 2.261 GHz | 1.760 GHz (ss_lv_cold) | extracted core | missed, pending after three attempts |
+| hi_covers_bottom, high range at 0.3 V | at most 0.95 GHz | 0.600 GHz | 0.820 GHz (ff_lv_hot) | extracted core | met |
+| hi_at_0v3, high range at 0.3 V | at most 0.85 GHz | 0.600 GHz | 0.820 GHz (ff_lv_hot) | extracted core | met |
+| lo_monotonic, least Kvco across the low band | at least 0.001 GHz/V | 2.66 | 1.59 (ss_lv_cold) | extracted core | met |
+| hi_monotonic, least Kvco across the high band | at least 0.001 GHz/V | 4.66 | 0.299 (ss_lv_cold) | extracted core | met |
+| lo_kvco_max, peak Kvco, low band | at most 8 GHz/V | 3.39 | 3.57 (ss_hv_cold) | extracted core | met |
+| hi_kvco_max, peak Kvco, high band | at most 8 GHz/V | 5.92 | 6.04 (ss_hv_cold) | extracted core | met |
+| hi_reaches_1g25, Vctrl for 1.25 GHz | 0.3 to 0.8 V | 0.4587 V | | extracted core | met |
+| hi_reaches_1g25, the same on the schematic | 0.3 to 0.8 V | 0.4560 V | | schematic | met |
+| hi_swing, CKOUT swing at 1.25 GHz | at least 90% of VDD | 103.5% | | extracted core | met |
+| duty_1g25, CKOUT duty at 1.25 GHz | 40 to 60% | 57.5% | 58.4% (ff_lv_hot) | extracted core | met |
+| power_1g8, VDD power at 1.8 GHz | at most 500 uW | 485.6 uW | | extracted core | met |
+| power_1g8_stretch | at most 300 uW | 485.6 uW | | extracted core | missed (stretch) |
+| mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.0270 | | extracted core | met |
+| pn_1m, model_agrees, div2 rows | | | | | not built, pending |
 
 The swing is each cycle's peak less its trough, so CKOUT's overshoot of
 about 50 mV puts it above 100%. The divider draws 94 uW from VDDD at 1.8 GHz
-at tt (65 uW at 1.25 GHz), reported apart from the VDD figure. The mismatch
-row was run at the Vctrl that the tune bench found for 1.25 GHz (0.5035 V).
-Continuous integration (`bash .ci/run` on a clean clone, with an empty HOME)
-took 488 s of wall time and 62 CPU minutes on 8 cores, the planted fault's
-reruns included, so about 35 minutes are expected on 2 cores.
+at tt, reported apart from the VDD figure. The schematic figure of
+hi_reaches_1g25 comes from `signoff sim signoff/gusring.toml tune --schematic
+--corner tt --at ftarget=1.25e9 --at rng=1`. The mismatch row was run at
+0.4587 V, the Vctrl of 1.25 GHz. With every block from its schematic it
+gives 0.0266 (`signoff sim signoff/gusring.toml mc --corner tt --samples 30
+--schematic`).
+
+The VDD current at 1.8 GHz and tt splits as given in the following table,
+from `signoff sim bench/macro.toml split --corner tt` on the extracted core
+at Vctrl 0.5589 V (1.805 GHz, 486.7 uW).
+
+| Block | Current (uA) |
+|-------|--------------|
+| Converter, with IREF's 10 uA | 48.6 |
+| Bank, IIN and the floor through P0a and P0b | 44.5 |
+| Ring, with the bank's N branch | 218.0 |
+| Buffer | 94.4 |
+| Total | 405.6 |
+
+The core signs off alone in `signoff run signoff/core.toml` (SIGNOFF PASS):
+DRC and LVS are clean, core_starts is met in both ranges at the four
+corners on the extracted core, and the core's area is 1585 um2. At the
+crossings of bench/crossings.toml (`make crossings`) every row holds except
+hi_covers_top at ss_lv_cold_bcs (1.773 GHz), which is on signoff/pending.
+The block notes in doc/ hold the crossing tables.
+
+Continuous integration (`bash .ci/run` on a clean clone, with an empty
+HOME) took CI_WALL s of wall time and CI_CPU of CPU time on 8 cores, the
+planted faults' reruns included.
 
 Frequency and Kvco against Vctrl at the four corners are plotted in
 doc/sweep_hi.png and doc/sweep_lo.png, written by `make sweep RANGE=hi` and
-`make sweep RANGE=lo` on 2026-12-25 from the same schematics; the band is
-shaded and the 8 GHz/V limit dashed. doc/ckout_tt_hi.png is CKOUT at
-1.25 GHz at tt, written by `make sim CORNER=tt RANGE=hi`.
+`make sweep RANGE=lo` from the schematics of the first cut, before the
+converter's second cut; the band is shaded and the 8 GHz/V limit dashed.
+doc/ckout_tt_hi.png is CKOUT at 1.25 GHz at tt of the same first cut,
+written by `make sim CORNER=tt RANGE=hi`. The layout is shown in
+doc/vco_core_layout.png.
 
 ## 2. Set-up
 
