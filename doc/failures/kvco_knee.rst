@@ -25,7 +25,8 @@ knee.
 
 Fix
 ---
-Not fixed yet. The converter needs a linear transfer (tail current times R1
-well above n Vt, the pair in moderate inversion) and a standing current in
-its fold, which also bears on its matching and supply budget (see the note
-on that clash). The rows stay on the pending list.
+Fixed in the converter's second cut, a degenerated pair with no fold whose
+turn-on follows VREF and whose top is bounded by the tail (converter and
+bias bank note, section 3). The sign-off run on the extracted core gives a
+peak Kvco of 6.04 GHz/V in the high range and 3.57 GHz/V in the low range
+(ss_hv_cold), and at most 7.23 GHz/V at the crossings.

@@ -20,6 +20,7 @@ ring was not reachable with these stages (see the core's speed notes).
 
 Fix
 ---
-Not fixed yet. The buffer's last inverter can be cut to 0.75 and 1.5 um for
-about 5 uA, and the converter's reference branch is to be redesigned for
-matching. The row stays on the pending list.
+Fixed by the second cut's bias path, a lighter buffer, a VREF mirror of
+ratio 2 and a drawn core with short ring wires. The sign-off run on the
+extracted core gives 485.6 uW at tt (converter and bias bank note,
+section 10, for the split).

@@ -24,6 +24,7 @@ input-referred error in all, shared with the MN1/MNR offset (about 3 mV on
 
 Fix
 ---
-Not fixed yet. VREF needs a current copied in strong inversion on large
-devices (about 0.2% per device), or a reference that does not pass through
-a mirror, and MN1/MNR need more area. The row stays on the pending list.
+Fixed in the converter's second cut. VREF is a 20 uA copy through a PMOS
+mirror with 0.2 V of rppd degeneration, and its sigma is 8.6 mV
+(converter and bias bank note, section 7). The macro's mismatch row gives
+0.0270 against 0.03 on the extracted core.
