@@ -94,12 +94,11 @@ HOME) took CI_WALL s of wall time and CI_CPU of CPU time on 8 cores, the
 planted faults' reruns included.
 
 Frequency and Kvco against Vctrl at the four corners are plotted in
-doc/sweep_hi.png and doc/sweep_lo.png, written by `make sweep RANGE=hi` and
-`make sweep RANGE=lo` from the schematics of the first cut, before the
-converter's second cut; the band is shaded and the 8 GHz/V limit dashed.
-doc/ckout_tt_hi.png is CKOUT at 1.25 GHz at tt of the same first cut,
-written by `make sim CORNER=tt RANGE=hi`. The layout is shown in
-doc/vco_core_layout.png.
+doc/sweep_hi.png and doc/sweep_lo.png, copied from build/ after `make sweep
+RANGE=hi` and `make sweep RANGE=lo` on the extracted core; the band is
+shaded and the 8 GHz/V limit dashed. doc/ckout_tt_hi.png is CKOUT at
+1.25 GHz at tt, copied after `make sim CORNER=tt RANGE=hi`. The layout is
+shown in doc/vco_core_layout.png, written by layout/picture.py.
 
 ## 2. Set-up
 
