@@ -13,7 +13,7 @@ rng_hi := 1
 rng_lo := 0
 RNG     = $(rng_$(RANGE))
 
-.PHONY: sim sweep mc crossings check test signoff pending
+.PHONY: sim sweep mc crossings check test signoff pending datasheet
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -83,6 +83,14 @@ pending:
 	@cat signoff/pending
 
 check: test signoff pending
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Reads the last sign-off run in build/ and runs nothing, so make check or
+# make signoff must come first.
+datasheet:
+	$(PYTHON) -m gusring.datasheet
 
 # ------------------------------------------------------------------------------
 # Drawn core
