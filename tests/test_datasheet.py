@@ -1,0 +1,59 @@
+# ==============================================================================
+# test_datasheet.py - datasheet generator on small inputs
+# ==============================================================================
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from gusring import datasheet
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def limits():
+    with open(ROOT / "signoff" / "gusring.limits.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def run_of(values, spec_dir):
+    return datasheet.Run(limits(), report={}, values=values, table_status={}, spec_dir=spec_dir,
+                         verdict="SIGNOFF OPEN", date="2026-01-01")
+
+
+def test_a_missing_model_figure_is_not_measured(tmp_path):
+    text = "\n".join(datasheet.phase_noise(run_of([], tmp_path), tmp_path))
+    for row in ("pn_1m", "pn_1m_stretch", "model_agrees"):
+        line = next(line for line in text.splitlines() if line.startswith(row + " "))
+        assert line.rstrip().endswith(datasheet.NOT_MEASURED)
+    assert " met" not in text and " 0 " not in text
+
+
+def test_a_model_figure_without_its_run_fails(tmp_path):
+    (tmp_path / "values.csv").write_text(HEADER + "pn_1m,tt,-88.2,dBc/Hz,model\n")
+    run = run_of(datasheet.read_values(tmp_path / "values.csv"), tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="no run folder"):
+        datasheet.phase_noise(run, tmp_path)
+
+
+@pytest.mark.parametrize("value", ["abc", "", "nan"])
+def test_an_unparsable_value_fails(tmp_path, value):
+    (tmp_path / "values.csv").write_text(HEADER + f"macro_tt,tt rng=1 vctrl=0.55,{value},GHz,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="line 2"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_values_keep_corner_and_conditions(tmp_path):
+    (tmp_path / "values.csv").write_text(HEADER + "startup_all,ss_lv_cold rng=0 vctrl=vdd,2.0,,schematic\n"
+                                         + 'mc_sigma,"tt, sigma/mean of 30 samples",0.027,,schematic\n')
+    startup, sigma = datasheet.read_values(tmp_path / "values.csv")
+    assert startup["corner"] == "ss_lv_cold"
+    assert startup["conditions"] == {"rng": "0", "vctrl": "vdd"}
+    assert sigma["corner"] == "tt" and sigma["conditions"] == {}
+
+
+def test_a_missing_report_stops_the_datasheet(tmp_path):
+    with pytest.raises(SystemExit, match="report.json is missing, run make check or make signoff first"):
+        datasheet.main(["--root", str(ROOT), "--build", str(tmp_path), "--doc", str(tmp_path)])
+    assert not (tmp_path / "datasheet.rst").exists()

@@ -118,7 +118,10 @@ gives frequency and Kvco against Vctrl at every corner as CSV and PNG in
 core into build/gds/vco_core.gds (never committed), `make pex` extracts it
 and signs it off alone, and `make crossings` runs the block benches and the
 macro sweep at the crossings of bench/crossings.toml and writes their tables
-to build/crossings/crossings.rst. Continuous
+to build/crossings/crossings.rst. `make datasheet` writes doc/datasheet.rst
+and the mismatch histogram doc/mc_hist.png from the last sign-off run in
+build/. It runs no simulation, so `make check` or `make signoff` must run
+first, and it stops when a figure that it needs is missing. Continuous
 integration runs `bash .ci/run`, which installs what it uses and calls
 `make check`.
 
@@ -167,7 +170,7 @@ current falls as VDD rises. They are given in the following table.
 | spice/ | one hand-written subcircuit a file |
 | layout/ | the core's drawing script and its picture script |
 | bench/ | macro benches (ngspice decks) and block benches with their configurations |
-| gusring/ | raw-file reader, measurements, Vctrl search, post scripts, plots |
+| gusring/ | raw-file reader, measurements, Vctrl search, post scripts, plots, datasheet |
 | tests/ | pytest, with cases/ (inputs the tests write) and faults/ (planted bugs) |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | block notes, design review, design-failure notes |
+| doc/ | datasheet (generated), block notes, design review, design-failure notes |
