@@ -155,7 +155,6 @@ def run_folders(spec_dir, bench):
 
 
 def bench_netlist(spec_dir, bench):
-    """Whether a bench ran the extracted core, from the cell list of its deck."""
     if bench in MODEL_BENCHES:
         return "model"
     cells = need(run_folders(spec_dir, bench)[0] / "cells.spice")
@@ -167,7 +166,7 @@ def bench_netlist(spec_dir, bench):
 
 def schematic_cells(report):
     cells = []
-    for note in report["checks"].get("spec", {}).get("notes", []):
+    for note in report.get("checks", {}).get("spec", {}).get("notes", []):
         match = re.match(r"([\w, ]+): simulated from the SPICE netlist", note)
         if match:
             cells += [cell.strip() for cell in match[1].split(",") if cell.strip() not in cells]
@@ -203,7 +202,7 @@ def condition_text(conditions):
     words = []
     for name, value in conditions.items():
         if name == "rng":
-            words.append("high range" if float(value) else "low range")
+            words.append("high range" if number(value, name) else "low range")
         elif name == "vctrl":
             words.append("Vctrl at VDD" if value == "vdd" else f"Vctrl {fmt(number(value, name))} V")
         elif name == "ftarget":
@@ -214,7 +213,6 @@ def condition_text(conditions):
 
 
 def table(header, rows):
-    """An RST simple table with its columns aligned."""
     rows = [[str(cell) if str(cell) else "-" for cell in row] for row in rows]
     widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -250,6 +248,7 @@ class Run:
         if unknown:
             raise DatasheetError(f"values.csv has rows that the limits do not name: {sorted(unknown)}")
         self.netlists = {}
+        self.plots = []
 
     @property
     def name(self):
@@ -268,10 +267,12 @@ class Run:
         return [value for value in self.values if value["row"] == row]
 
     def status_word(self, row):
-        """met, missed or not measured, from the report or, for stretch rows, table.md."""
         item = self.items.get(row)
         if item is not None:
             return {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+
+        # Stretch rows are left out of the report's items, so their status is
+        # read from table.md.
         about = self.specs[row].get("about", row)
         if about not in self.table_status:
             raise DatasheetError(f"row {row} is neither in report.json nor in table.md")
@@ -282,7 +283,6 @@ class Run:
         raise DatasheetError(f"table.md: status {text!r} of row {row} is not understood")
 
     def lines(self, row):
-        """One line a set of conditions: minimum, typical and maximum over the corners."""
         spec = self.specs[row]
         groups = {}
         for value in self.rows_of(row):
@@ -304,11 +304,13 @@ class Run:
         return lines
 
     def judged(self, row):
-        """Lines of a row with their status, checked against the report's own verdict."""
         spec = self.specs[row]
         lines = self.lines(row)
         if not lines:
             raise DatasheetError(f"row {row} has no value in values.csv")
+
+        # A row is judged here as well, and must agree with the report, to
+        # avoid printing a status that the sign-off did not give.
         word = self.status_word(row)
         if (word == "met") != all(not line["missed"] for line in lines):
             raise DatasheetError(f"row {row}: the report says {word}, the values say otherwise")
@@ -559,8 +561,8 @@ def mismatch(run, doc):
     if len(samples) != count:
         raise DatasheetError(f"the mc bench has {len(samples)} samples, not {count}")
 
-    # The check recomputes the row from the samples, because signoff's sigma is the sample
-    # deviation and a histogram of other runs would otherwise pass unnoticed.
+    # Recompute the row from the samples, so that a histogram of another run
+    # cannot pass unnoticed. signoff takes the sample deviation (n - 1).
     mean = statistics.mean(samples)
     sigma = statistics.stdev(samples)
     if abs(sigma / mean - values[0]["value"]) > 1e-4 * values[0]["value"]:
@@ -568,7 +570,7 @@ def mismatch(run, doc):
     vctrl = deck_vctrl(run_folders(run.spec_dir, "mc")[0] / "run.sp")
 
     plot = doc / "mc_hist.png"
-    histogram(samples, plot, f"{count} samples at tt, VCTRL {vctrl:.4f} V, high range")
+    run.plots.append((histogram, samples, plot, f"{count} samples at tt, VCTRL {vctrl:.4f} V, high range"))
 
     rows = [
         ["Samples", f"{count}", ""],
@@ -631,8 +633,8 @@ def crossings(run, root, build):
     lines = section(7, "Crossings")
     if not path.is_file():
         return lines + para(
-            "The crossings of supply, temperature and passives beyond the four corners",
-            "were not run for this datasheet (``make crossings`` was not run).",
+            "``make crossings`` was not run, so the macro sweep at the crossings of supply,",
+            "temperature and passives beyond the four corners is not given.",
         )
     corners = read_toml(Path(root) / "bench" / "crossings.toml").get("corner", [])
     corner_rows = [[corner["name"], PROCESSES.get(corner["process"], corner["process"]),
@@ -705,7 +707,7 @@ def phase_noise(run, doc):
             "The phase noise at 1 MHz from 1.25 GHz is an estimate of the behavioural model,",
             f"not a transistor noise simulation. It is given in the following table, from {run.name}.",
         ) + run.row_table(measured) + para(
-            "The estimate is the sum of the terms in the following table, from the model bench of the same run.",
+            "The estimate is built from the terms in the following table, from the model bench of the same run.",
         ) + table(["Term", "Estimate (dBc/Hz)"], [[name, f"{value:.1f}"] for name, value in sorted(terms.items())])
         plot = doc / "lf_tt.png"
         if plot.is_file():
@@ -803,6 +805,11 @@ def write(root, build, doc):
     lines += phase_noise(run, doc)
     lines += layout(build, doc)
     lines += open_items(root)
+
+    # Plots are drawn only once every section has been read, so that a failed
+    # run leaves the committed plots alone.
+    for draw, *arguments in run.plots:
+        draw(*arguments)
     out = doc / "datasheet.rst"
     out.write_text("\n".join(lines).rstrip() + "\n")
     return out
