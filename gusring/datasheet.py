@@ -7,6 +7,7 @@ import argparse
 import csv
 import datetime
 import json
+import os
 import re
 import statistics
 import textwrap
@@ -725,7 +726,12 @@ def phase_noise(run, doc):
     return lines
 
 
-def layout(build, doc):
+def stale_inputs(core_report, macro_report):
+    core, macro = core_report.get("inputs", {}), macro_report.get("inputs", {})
+    return sorted({os.path.normpath(name) for name in set(core) & set(macro) if core[name] != macro[name]})
+
+
+def layout(run, build, doc):
     path = Path(build) / "signoff" / "core" / "report.json"
     report = read_json(path)
     name = f"the sign-off run of {CORE_RUN} ({read_verdict(report, path)}, {report_date(path)})"
@@ -745,11 +751,19 @@ def layout(build, doc):
     if not starts:
         raise DatasheetError(f"{path} holds no core_starts result")
     rows.append(["core_starts, both ranges, four corners", starts[0]["status"], "extracted core"])
-    return section(9, "Layout") + para(
+    lines = section(9, "Layout") + para(
         "The core (ring and bank) is drawn by a script and extracted. The converter,",
         "buffer and divider have no layout yet.",
         f"The core's figures are given in the following table, from {name}.",
-    ) + table(["Item", "Value", "Note"], rows) + figure(
+    ) + table(["Item", "Value", "Note"], rows)
+    stale = stale_inputs(report, run.report)
+    if stale:
+        lines += para(
+            f"Note that the core's run read other versions of {listing(stale)} than the macro's run,",
+            "so the figures above may not belong to the core simulated in sections 4 to 6.",
+            "Both runs must be repeated (``make signoff``) to align them.",
+        )
+    return lines + figure(
         need(doc / "vco_core_layout.png", "it is committed with the documents"),
         "The drawn core, from ``make layout`` and pictured by layout/picture.py.", width="70%")
 
@@ -803,7 +817,7 @@ def write(root, build, doc):
     lines += mismatch(run, doc)
     lines += crossings(run, root, build)
     lines += phase_noise(run, doc)
-    lines += layout(build, doc)
+    lines += layout(run, build, doc)
     lines += open_items(root)
 
     # Plots are drawn only once every section has been read, so that a failed
