@@ -512,9 +512,9 @@ def power(run, build):
              f"{row['f_found_ghz']:.4f}", f"{row['vctrl_v']:.4f}",
              f"{row['power_uw']:.1f}", f"{row['power_vddd_uw']:.1f}"] for row in tunes]
     lines += para(
-        "The tune bench of the same run finds the VCTRL of each target frequency and",
-        "measures both supplies there, as given in the following table. The divider's",
-        "VDDD power is given apart from VDD.",
+        f"The tune bench of the same run, on the {run.netlist('power_1g8')}, finds the VCTRL of each",
+        "target frequency and measures both supplies there, as given in the following table.",
+        "The divider's VDDD power is given apart from VDD.",
     ) + table(["Corner", "Range", "Target (GHz)", "Found (GHz)", "VCTRL (V)", "VDD (uW)", "VDDD (uW)"], rows)
 
     split = find_split(build)
@@ -588,7 +588,8 @@ def mismatch(run, doc):
     ) + table(["Quantity", "Value", "Unit"], rows) + para(
         "The row of the specification is given in the following table.",
     ) + run.row_table([MISMATCH_ROW]) + figure(
-        plot, f"Frequencies of the {count} mismatch samples, mc bench of {run.name}, on the extracted core.",
+        plot, f"Frequencies of the {count} mismatch samples, mc bench of {run.name}, "
+              f"on the {run.netlist(MISMATCH_ROW)}.",
         width="60%")
 
 
@@ -637,7 +638,10 @@ def crossings(run, root, build):
             "``make crossings`` was not run, so the macro sweep at the crossings of supply,",
             "temperature and passives beyond the four corners is not given.",
         )
-    corners = read_toml(Path(root) / "bench" / "crossings.toml").get("corner", [])
+    config = read_toml(Path(root) / "bench" / "crossings.toml")
+    corners = config.get("corner", [])
+    drawn = any(cell.get("name") == "vco_core" and cell.get("layout") for cell in config.get("cell", []))
+    core = "extracted core" if drawn else "schematic"
     corner_rows = [[corner["name"], PROCESSES.get(corner["process"], corner["process"]),
                     f"{corner['vdd']:.2f}", f"{corner['temp']}", PASSIVES.get(corner.get("res"))]
                    for corner in corners]
@@ -668,7 +672,7 @@ def crossings(run, root, build):
         "passives against the process corner. The crossings are given in the following table.",
     ) + table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Resistors, capacitors"], corner_rows) + para(
         "The sweep at each crossing is given in the following table, from ``make crossings``",
-        "on the extracted core, with the specification's tuning rows that it misses.",
+        f"on the {core}, with the specification's tuning rows that it misses.",
         "These runs are not part of the sign-off.",
     ) + table(["Crossing", "Range", "f at 0.3 V (GHz)", "f at 0.8 V (GHz)", "Kvco min (GHz/V)",
                "Kvco max (GHz/V)", "Rows missed"], rows)

@@ -57,3 +57,18 @@ def test_a_missing_report_stops_the_datasheet(tmp_path):
     with pytest.raises(SystemExit, match="report.json is missing, run make check or make signoff first"):
         datasheet.main(["--root", str(ROOT), "--build", str(tmp_path), "--doc", str(tmp_path)])
     assert not (tmp_path / "datasheet.rst").exists()
+
+
+def test_a_status_that_disagrees_with_the_report_fails(tmp_path):
+    (tmp_path / "values.csv").write_text(HEADER + "lo_covers_top,tt rng=0,0.9,GHz,schematic\n")
+    run = datasheet.Run(limits(), report={"checks": {"spec": {"items": [{"name": "lo_covers_top", "status": "pass"}]}}},
+                        values=datasheet.read_values(tmp_path / "values.csv"), table_status={},
+                        spec_dir=tmp_path, verdict="SIGNOFF PASS", date="2026-01-01")
+    with pytest.raises(datasheet.DatasheetError, match="the report says met"):
+        run.judged("lo_covers_top")
+
+
+def test_inputs_that_differ_between_runs_are_named_once():
+    core = {"inputs": {"bench/../spice/bank.sp": "a", "spice/bank.sp": "a", "spice/ring.sp": "r"}}
+    macro = {"inputs": {"bench/../spice/bank.sp": "b", "spice/bank.sp": "b", "spice/ring.sp": "r"}}
+    assert datasheet.stale_inputs(core, macro) == ["spice/bank.sp"]
