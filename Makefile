@@ -13,7 +13,7 @@ rng_hi := 1
 rng_lo := 0
 RNG     = $(rng_$(RANGE))
 
-.PHONY: sim sweep mc crossings check test signoff pending
+.PHONY: sim sweep mc crossings check test signoff pending flow
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -64,6 +64,11 @@ crossings: $(DEPS) layout
 	done; \
 	$(PYTHON) -m gusring.crossings build/crossings/*.log > build/crossings/crossings.rst || status=1; \
 	echo "tables in build/crossings/crossings.rst"; exit $$status
+
+# Divider through the stock flow. The routed netlist is written to
+# spice/ckdiv2.sp, which the macro benches simulate and which is committed.
+flow: $(DEPS)
+	bash flow/run.sh --update
 
 # ------------------------------------------------------------------------------
 # Continuous integration
