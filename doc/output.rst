@@ -177,6 +177,10 @@ The macro's clock at VCTRL = VDD at ss_lv_cold is therefore held below
 section 2.1), and the 2.2 GHz clock of the first plan no longer applies
 there.
 
+The figures of this section were made with the former hand netlist of the
+divider. The macro benches now simulate the flow's routed gate netlist,
+whose figures are given in the divider note.
+
 6. Top-level check
 ==================
 

@@ -59,11 +59,24 @@ signoff/pending with its reason.
 | power_1g8, VDD power at 1.8 GHz | at most 500 uW | 485.6 uW | | extracted core | met |
 | power_1g8_stretch | at most 300 uW | 485.6 uW | | extracted core | missed (stretch) |
 | mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.0270 | | extracted core | met |
-| pn_1m, model_agrees, div2 rows | | | | | not built, pending |
+| div2_bench, div2_reset, RTL failures and unknowns | 0 | 0, 0 | | RTL in Icarus | met |
+| div2_setup, div2_hold, worst slack at slow and fast, 5% derate | at least 0 ns | | 0.032 ns setup (slow), 0.120 ns hold (fast) | routed gates | met |
+| div2_route, violations after the flow | 0 | 0 | | routed gates | met |
+| pn_1m, model_agrees | | | | | not built, pending |
 
 The swing is each cycle's peak less its trough, so CKOUT's overshoot of
 about 50 mV puts it above 100%. The divider draws 94 uW from VDDD at 1.8 GHz
-at tt, reported apart from the VDD figure. The schematic figure of
+at tt, reported apart from the VDD figure.
+
+The analog rows above were run with the former hand netlist of the divider.
+The divider is now the flow's routed gate netlist (doc/divider.rst), and
+startup_all holds on it in all 16 runs at the four corners, with the same
+frequencies (`signoff sim signoff/gusring.toml startup --corner
+tt,ss_lv_cold,ss_hv_cold,ff_lv_hot -j 2`). Its port buffer raises the VDDD
+power at 1.8 GHz and tt to 120.6 uW behind the buffer bench (`signoff sim
+bench/out.toml divider --corner tt --at ftop=1.8e9`). The div2 rows come
+from `signoff sim signoff/gusring.toml div2_rtl` and `div2_flow`; the flow
+takes about 50 s of CPU time. The schematic figure of
 hi_reaches_1g25 comes from `signoff sim signoff/gusring.toml tune --schematic
 --corner tt --at ftarget=1.25e9 --at rng=1`. The mismatch row was run at
 0.4587 V, the Vctrl of 1.25 GHz. With every block from its schematic it
@@ -116,7 +129,9 @@ the 1.8 GHz rows. `make sweep RANGE=lo`
 gives frequency and Kvco against Vctrl at every corner as CSV and PNG in
 `build/`. `make mc` runs the fixed-seed mismatch samples. `make layout` draws the
 core into build/gds/vco_core.gds (never committed), `make pex` extracts it
-and signs it off alone, and `make crossings` runs the block benches and the
+and signs it off alone, `make flow` takes the divider through the stock
+OpenROAD flow and writes its routed netlist to spice/ckdiv2.sp, and
+`make crossings` runs the block benches and the
 macro sweep at the crossings of bench/crossings.toml and writes their tables
 to build/crossings/crossings.rst. Continuous
 integration runs `bash .ci/run`, which installs what it uses and calls
@@ -136,6 +151,8 @@ requirements.txt and are installed by the Makefile.
 | IHP SG13G2 kit in PDK_ROOT | device models and the standard cells |
 | Python 3 with numpy, scipy, matplotlib, pytest | measurement, search, plots, tests |
 | GNU make | targets |
+| Icarus Verilog 13 and Verilator | the divider's RTL benches and lint |
+| Yosys and OpenROAD in OpenROAD-flow-scripts (FLOW_HOME) | the divider's flow, timing and routed netlist |
 
 `signoff run signoff/core.toml` judges the drawn core: DRC in the kit's
 KLayout deck, LVS and extraction with Magic and Netgen, the core_osc bench
@@ -164,10 +181,12 @@ current falls as VDD rises. They are given in the following table.
 
 | Folder | Contents |
 |--------|----------|
-| spice/ | one hand-written subcircuit a file |
+| spice/ | one subcircuit a file, hand-written except ckdiv2.sp, which make flow writes |
+| rtl/, tb/ | the divider's SystemVerilog and its Icarus benches |
+| flow/ | the divider's ORFS configuration, SDC, hooks and run script |
 | layout/ | the core's drawing script and its picture script |
 | bench/ | macro benches (ngspice decks) and block benches with their configurations |
-| gusring/ | raw-file reader, measurements, Vctrl search, post scripts, plots |
+| gusring/ | raw-file reader, measurements, Vctrl search, post scripts, plots, routed netlist writer |
 | tests/ | pytest, with cases/ (inputs the tests write) and faults/ (planted bugs) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | block notes, design review, design-failure notes |
