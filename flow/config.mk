@@ -45,10 +45,11 @@ export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Decap cells placed after routing break the detailed router's rules.
+# Fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
+# Output moved onto Q before the floorplan
 export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/output_pin.tcl
