@@ -50,3 +50,19 @@ Not fixed. The tail is trimmed so that the clock at VDD keeps about 1% of
 margin to the divider, and hi_covers_top stays on the pending list with
 its best figure. A faster divider, or a top bound that does not ride on the
 tail's drain voltage, is the next step.
+
+Fourth attempt
+--------------
+The divider routed by the stock flow follows the clock to 1.9 GHz at
+ss_lv_cold, above the hand netlist's 1.85 GHz, so the tail was raised to 24
+units. The high range then reached 1.828 GHz at 0.8 V at ss_lv_cold and
+divided by two at VDD there (1.880 GHz), but at ss, 1.08 V and 85 C the
+clock at VDD rose to 1.971 GHz and the divider gave a ratio of 4.
+
+    signoff sim signoff/gusring.toml sweep --corner ss_lv_cold --at rng=1 --out DIR
+    signoff sim signoff/gusring.toml startup --corner ss_lv_cold --at temp=85 --at rng=1 --at vctrl=vdd --out DIR
+
+With 22 units the same hot run gives 1.910 GHz and divides by two, and 23
+units would give only about 1.79 GHz at 0.8 V at ss_lv_cold. The tail stays
+at 22 units, because a divider that miscounts inside the supply and
+temperature ranges is worse than a high range 2% short at one corner.
