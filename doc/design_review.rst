@@ -92,9 +92,12 @@ the project exercises the finding today.
      - Kit slow Liberty: at a 0.45 ns period the divider's feedback path
        leaves setup slack near or below zero.
      - serious
-     - SDC period 0.50 ns.
-     - Not covered yet: the divider's RTL and flow are not built (pending
-       div2 rows).
+     - SDC period 0.50 ns. The flow maps the flip-flop so that Q_N drives
+       D directly, because an inverter in that loop missed setup by 27 ps
+       at the slow corner.
+     - div2_flow (signoff/gusring.toml): worst setup slack 0.032 ns at the
+       slow corner and hold slack 0.120 ns at the fast corner, with the 5%
+       derate, and no violation (divider note).
    * - R10
      - Slow corner, high range, Vctrl above 0.84 V: the VCO passes the
        divider's toggle rate and the loop cannot recover.
@@ -145,10 +148,13 @@ A second reading of the plan raised the cases in the following table.
        from the flow may carry an inverter and buffers in its feedback and is
        only timed at 0.50 ns. A routed path of 490 ps passes timing while the
        VCO at Vctrl = VDD runs at 465 ps at ss_lv_cold.
-     - The macro benches are to use the flow's final gate netlist, with its
-       routed wire loads, as ckdiv2 once the flow exists.
-     - Not covered yet: the divider's RTL and flow are not built; listed as
-       pending.
+     - spice/ckdiv2.sp is written from the flow's final gate netlist and
+       its routed parasitics by gusring/netlist.py, and div2_flow fails when
+       the committed file differs from what the flow has just routed. The
+       routed divider follows the clock to 1.9 GHz at ss_lv_cold.
+     - startup_all at the four corners with the routed divider (division by
+       two at Vctrl = VDD, 1.811 GHz at ss_lv_cold), and startup at VDD at
+       ss, 1.08 V, 85 C (1.910 GHz).
    * - S2
      - A standing current subtracted from MN1's drain leaves the turn-on at
        VGS(I0) + I0 R1, so the threshold's spread remains.
