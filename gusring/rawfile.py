@@ -55,6 +55,23 @@ def _parse_header(lines, path):
     raise RawFileError(f"{path}: no data section")
 
 
+def names(path):
+    """Vector names of the first plot, lower case, the scale first."""
+    path = Path(path)
+    if not path.is_file():
+        raise RawFileError(f"{path}: missing")
+    blob = path.read_bytes()
+    markers = [m for m in (blob.find(b"\nBinary:\n"), blob.find(b"\nValues:\n")) if m >= 0]
+    if not markers:
+        raise RawFileError(f"{path}: no data section")
+    head_end = blob.index(b"\n", min(markers) + 1) + 1
+    try:
+        text = blob[:head_end].decode("ascii")
+    except UnicodeDecodeError as error:
+        raise RawFileError(f"{path}: header is not text") from error
+    return _parse_header(text.splitlines(), path)[1]
+
+
 def read(path, wanted):
     """Return {name: array} for the first plot of a raw file.
 
