@@ -13,7 +13,7 @@ rng_hi := 1
 rng_lo := 0
 RNG     = $(rng_$(RANGE))
 
-.PHONY: sim sweep mc crossings check test signoff pending
+.PHONY: sim sweep mc model crossings check test signoff pending
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -46,6 +46,18 @@ sweep: $(DEPS)
 
 mc: $(DEPS)
 	signoff sim $(CONFIG) mc --corner tt --samples 30 -j $(JOBS) --out build/mc
+
+# Model at tt: frequency, Kvco and the estimated L(f) with its two terms at
+# one point, and the plot of L(f) from 10 kHz to 100 MHz.
+VCTRL  ?= 0.55
+OFFSET ?= 1e6
+
+model: $(DEPS)
+	@test -n "$(RNG)" || { echo "RANGE must be hi or lo"; exit 2; }
+	signoff sim $(CONFIG) model --corner tt --at rng=$(RNG) --at vctrl=$(VCTRL) \
+	    --at offset=$(OFFSET) --out build/model; status=$$?; \
+	$(PYTHON) -m gusring.plots noise build/model/spec/model/tt/model_pn.csv \
+	    build/model_$(RANGE)_pn.png && exit $$status
 
 # Block benches and the macro sweep at the crossings of bench/crossings.toml.
 # Every run is made even when one fails, and the tables list the failures.

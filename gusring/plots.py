@@ -2,7 +2,8 @@
 # plots.py - waveform and sweep plots of the macro benches
 # ==============================================================================
 """python3 -m gusring.plots wave RUN_FOLDER OUT.png
-python3 -m gusring.plots sweep RUN_FOLDER RNG OUT_STEM"""
+python3 -m gusring.plots sweep RUN_FOLDER RNG OUT_STEM
+python3 -m gusring.plots noise MODEL_PN.csv OUT.png"""
 
 import sys
 from pathlib import Path
@@ -82,11 +83,35 @@ def sweep(folder, rng, stem):
     print(f"wrote {stem}.csv and {stem}.png")
 
 
+def noise(table, out):
+    """Estimated L(f) of the model, ring and bias terms and their sum."""
+    path = Path(table)
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing")
+    data = np.genfromtxt(path, delimiter=",", names=True)
+    if data.size < 2 or not np.all(np.isfinite(data["total_dbc"])):
+        raise SystemExit(f"plots: {path} holds no usable spectrum")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.semilogx(data["offset_hz"], data["total_dbc"], "k-", label="sum")
+    axes.semilogx(data["offset_hz"], data["ring_dbc"], "b--", label="ring term (ISF)")
+    axes.semilogx(data["offset_hz"], data["bias_dbc"], "r--", label="bias term (FM)")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) estimate (dBc/Hz)")
+    axes.set_title("Model estimate from .noise at fixed bias, tt")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=120)
+
+
 def main(argv):
     if len(argv) == 4 and argv[1] == "wave":
         wave(argv[2], argv[3])
     elif len(argv) == 5 and argv[1] == "sweep":
         sweep(argv[2], argv[3], argv[4])
+    elif len(argv) == 4 and argv[1] == "noise":
+        noise(argv[2], argv[3])
     else:
         raise SystemExit(__doc__)
 

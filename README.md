@@ -59,7 +59,9 @@ signoff/pending with its reason.
 | power_1g8, VDD power at 1.8 GHz | at most 500 uW | 485.6 uW | | extracted core | met |
 | power_1g8_stretch | at most 300 uW | 485.6 uW | | extracted core | missed (stretch) |
 | mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.0270 | | extracted core | met |
-| pn_1m, model_agrees, div2 rows | | | | | not built, pending |
+| pn_1m, estimated L(f) at 1 MHz from 1.25 GHz (model) | at most -80 dBc/Hz | -71.3 dBc/Hz | | model, tables from the extracted core | missed, pending (first attempt) |
+| model_agrees, model against transistors, nine Vctrl points a range | at most 3% | 0.49% | see doc/model.rst | model and extracted core | met |
+| div2 rows | | | | | not built, pending |
 
 The swing is each cycle's peak less its trough, so CKOUT's overshoot of
 about 50 mV puts it above 100%. The divider draws 94 uW from VDDD at 1.8 GHz
@@ -114,7 +116,10 @@ swing, duty and power, and writes `build/sim_tt_hi.png`. Every figure it
 prints is taken at 1.25 GHz, including the power that signoff then holds to
 the 1.8 GHz rows. `make sweep RANGE=lo`
 gives frequency and Kvco against Vctrl at every corner as CSV and PNG in
-`build/`. `make mc` runs the fixed-seed mismatch samples. `make layout` draws the
+`build/`. `make mc` runs the fixed-seed mismatch samples. `make model RANGE=hi
+VCTRL=0.55 OFFSET=1e6` runs the behavioural model at tt and prints frequency,
+Kvco and the estimated L(f) with its ring and bias terms, and writes the L(f)
+plot to `build/model_hi_pn.png` (doc/model.rst). `make layout` draws the
 core into build/gds/vco_core.gds (never committed), `make pex` extracts it
 and signs it off alone, and `make crossings` runs the block benches and the
 macro sweep at the crossings of bench/crossings.toml and writes their tables
