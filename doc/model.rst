@@ -1,0 +1,141 @@
+=====================================
+gusring model - frequency and L(f)
+=====================================
+
+1. Design
+=========
+
+The behavioural model computes the frequency of the ring from per-position
+delays, so that
+
+    f(Vctrl, RNG) = 1 / sum over k = 1..5 of (tpLH_k + tpHL_k)
+
+which is the specification's f = 1/(2(3 td_CS + 2 td_CSI)) with each
+position kept apart. tpLH_k is read against the current that charges
+node k (the CS load current at positions 1, 3 and 5, the inverter's PMOS
+source current at 2 and 4), and tpHL_k against the current that discharges
+it (the CS load current, or the inverter's NMOS source current). IIN comes
+from the converter's transfer at Vctrl, and each stage current is IIN times
+the bank's ratio at that IIN. Kvco is df/dVctrl, taken by a central
+difference of 2 mV. Tables are interpolated by monotone cubics, the delays
+in log-log, and a query outside a table is refused.
+
+The code is in gusring/model.py (equations) and gusring/tables.py (tables).
+gusring/modelbench.py holds the two command benches.
+
+2. Tables
+=========
+
+Each bench makes its own tables at its corner, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, with no cache. The decks are listed in the following
+table.
+
+==================  ==========================================================
+Deck                Table
+==================  ==========================================================
+model_vtoi.sp       IIN against Vctrl, 0.2 to 0.9 V in 5 mV steps, with the
+                    converter sinking from the schematic bank and the ring's
+                    gates as stage copies, in both ranges
+model_ring.sp       tpLH, tpHL and edge times of each position, and the stage
+                    currents, at ten IIN steps from the floor to 78 uA, in
+                    both ranges
+model_stage.sp      noise current of each stage type at its switching bias
+model_bias.sp       relative frequency noise of the stage currents
+==================  ==========================================================
+
+The delays are taken from the macro's own core, extracted where the
+configuration gives its layout, with node 2 carrying the buffer's input
+and node 4 its dummy and each of them the top level's 2 fF of wire. The
+ring is started at each IIN step by a 50 ps current pulse, and the last
+edge pair that goes once round the ring gives the ten delays. The stage
+currents come from stage copies at mid-rail on a schematic bank that
+carries the same sinks, because VBN is inside the core.
+
+An open chain of schematic stages, clocked from a source, was tried first
+and given up. Node 5 of this ring is high for only 10% to 40% of the
+period, and a clocked chain lost that pulse unless its duty was already
+the ring's own. The schematic stages with the extracted wire capacitance
+also ran 12% slower than the macro, against 0.5% for the extracted core.
+
+3. Agreement with the transistors
+=================================
+
+model_fit runs the macro in one transient per range, with Vctrl stepped
+from 0.3 to 0.8 V in nine plateaus of 40 ns, and measures CKOUT over the
+second half of each plateau. err_pct is the largest |f_model - f_macro| /
+f_macro. The following table gives the figures from
+``signoff sim signoff/gusring.toml model_fit --corner tt,ss_lv_cold,ff_lv_hot -j 2``,
+on the extracted core. The specification's limit is 3%.
+
+==========  ==========  ===========  =======  ============
+Corner      Worst, low  Worst, high  err_pct  CPU per run
+==========  ==========  ===========  =======  ============
+tt          -0.49%      0.49%        0.49     260 s
+ss_lv_cold  -0.53%      -0.44%       0.53     about 230 s
+ff_lv_hot   -4.72%      0.65%        4.72     about 230 s
+==========  ==========  ===========  =======  ============
+
+The row is missed at ff_lv_hot, at one point only. In the low range at
+Vctrl 0.3 V the model gives 0.387 GHz against 0.407 GHz, and every other
+point at that corner is within 0.65%. There P0a carries the floor inside
+its VDSAT (converter and bias bank note, section 4), so the bank's ratio
+on the floor is at its most sensitive, and the model's bank and sinks do
+not reproduce the extracted bank's. The row stands on signoff/pending.
+
+At tt the model finds 1.25 GHz at Vctrl 0.4580 V in the high range,
+against 0.4587 V from the tune bench on the extracted core. Kvco there is
+5.96 GHz/V.
+
+4. Phase-noise estimate
+=======================
+
+ngspice has no periodic noise analysis, so every L(f) of the model is an
+estimate from .noise at fixed bias, and says so in its output. It is the
+sum of two terms, printed apart.
+
+The bias term treats the noise of the stage currents as FM. The converter
+and the schematic bank set VBP and VBN, and .noise is taken on a CS load
+copy, a PMOS source copy and an NMOS source copy, weighted by the ring's
+partial sensitivities alpha = d ln f / d ln I from the model's own tables.
+The copies' own devices and the bench resistors are taken out. With S_y
+the relative frequency noise density, L(fm) = (f0/fm)^2 S_y / 2.
+
+The ring term takes each stage type's noise current at its switching bias
+(output held at mid-rail, input at the trip point, ideal VBP and VBN), and
+passes it through an assumed triangular ISF at each node. Each edge holds
+a triangle whose base is the edge's full-swing time in radians, VDD over
+the slope at mid-rail, and whose peak is that same number, positive for a
+rising edge. The node charge q_max is C VDD, where C is the charging
+current over the rising slope. Noise near DC enters through the ISF's
+mean and white noise through its mean square, after Hajimiri and Lee, "A
+General Theory of Phase Noise in Electrical Oscillators".
+
+The following table gives the estimate at 1 MHz from 1.25 GHz, tt, high
+range, from ``signoff sim signoff/gusring.toml model --corner tt`` on the
+extracted core (68 s of CPU). The specification's limit is -80 dBc/Hz,
+with a stretch row at -85.
+
+=================  ==============
+Term               Estimate
+=================  ==============
+Bias path (FM)     -72.1 dBc/Hz
+Ring (ISF)         -78.7 dBc/Hz
+Sum                -71.3 dBc/Hz
+=================  ==============
+
+The row is missed, and stands on signoff/pending with the failure note on
+the model's phase noise.
+
+5. Commands
+===========
+
+``make model RANGE=hi VCTRL=0.55 OFFSET=1e6`` runs the model bench at tt and
+prints, besides the 1.25 GHz figures, the frequency (point_f_ghz), Kvco
+(point_kvco_ghz_v) and L(f) at the offset with its two terms at that
+point. It writes build/model_hi_pn.png, the estimate from 10 kHz to
+100 MHz.
+
+The planted fault tests/faults/top_node2_wire.patch types node 2's top-level
+wire as 20 fF. The macro's ring slows while the model's tables keep the
+intended 2 fF, so model_agrees must fail. It cannot be shown caught while
+the clean row fails at ff_lv_hot, and its check has not been run.
