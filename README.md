@@ -119,7 +119,7 @@ gives frequency and Kvco against Vctrl at every corner as CSV and PNG in
 `build/`. `make mc` runs the fixed-seed mismatch samples. `make model RANGE=hi
 VCTRL=0.55 OFFSET=1e6` runs the behavioural model at tt and prints frequency,
 Kvco and the estimated L(f) with its ring and bias terms, and writes the L(f)
-plot to `build/model_hi_pn.png` (doc/model.rst). `make layout` draws the
+plot to `build/model_hi_pn.png` (model note). `make layout` draws the
 core into build/gds/vco_core.gds (never committed), `make pex` extracts it
 and signs it off alone, and `make crossings` runs the block benches and the
 macro sweep at the crossings of bench/crossings.toml and writes their tables
