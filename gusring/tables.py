@@ -39,6 +39,7 @@ destroy all
 """
 RANGES = (0, 1)
 RING_START = 2e-9
+PERIOD_TOLERANCE = 0.01
 
 
 # ------------------------------------------------------------------------------
@@ -138,10 +139,10 @@ def converter_tables(simulator):
 # ------------------------------------------------------------------------------
 # Ring delays, edges and stage currents against IIN
 # ------------------------------------------------------------------------------
-def propagate(time, nodes, level, edge, start):
+def propagate(time, nodes, levels, edge, start):
     """Crossing times of an edge that leaves nodes[0] at start and runs round."""
     times = [start]
-    for node in nodes[1:]:
+    for node, level in zip(nodes[1:], levels[1:]):
         edge = "fall" if edge == "rise" else "rise"
         hits = measure.crossings(time, node, level, edge)
         later = hits[hits > times[-1]]
@@ -159,6 +160,12 @@ def slope_time(time, value, at, vdd):
     return vdd / abs(slope)
 
 
+def swing_middles(time, nodes, steady):
+    """Middle of each node's own swing after the time steady."""
+    settled = time >= steady
+    return [0.5 * (np.min(node[settled]) + np.max(node[settled])) for node in nodes]
+
+
 def ring_edges(time, nodes, vdd, steady):
     """Per position (tpLH, tpHL, rise time, fall time).
 
@@ -166,14 +173,17 @@ def ring_edges(time, nodes, vdd, steady):
     edges taken are the last pair that leave node 5 after the time steady
     and go once round the ring.
     """
-    level = vdd / 2
+    # Each node is timed at the middle of its own swing. Node 5 swings to
+    # about 0.7 V only near the floor at ff_lv_hot, and node 1 then falls
+    # through mid-rail before node 5 rises through it.
+    levels = swing_middles(time, nodes, steady)
     rounds = {}
     for edge in ("rise", "fall"):
         found = None
-        for start in measure.crossings(time, nodes[0], level, edge)[::-1]:
+        for start in measure.crossings(time, nodes[0], levels[0], edge)[::-1]:
             if start < steady:
                 break
-            found = propagate(time, nodes, level, edge, start)
+            found = propagate(time, nodes, levels, edge, start)
             if found:
                 break
         if not found:
@@ -190,6 +200,15 @@ def ring_edges(time, nodes, vdd, steady):
             raise TableError(f"position {index} switches before its input")
         rows.append((tplh, tphl, slope_time(time, nodes[index], rising[index], vdd),
                      slope_time(time, nodes[index], falling[index], vdd)))
+
+    # An edge taken a cycle late still gives positive delays, so the sum is
+    # checked against the ring's own period.
+    starts = measure.crossings(time, nodes[0], levels[0], "rise")
+    period = float(np.mean(np.diff(starts[starts >= steady])))
+    total = sum(row[0] + row[1] for row in rows)
+    if abs(total / period - 1) > PERIOD_TOLERANCE:
+        raise TableError(f"delays add up to {1e12 * total:.1f} ps against the ring's "
+                         f"period of {1e12 * period:.1f} ps")
     return rows
 
 

@@ -7,6 +7,7 @@ import pytest
 
 from gusring.model import (Curve, Position, Range, Ring, TableError, fm_phase_noise,
                            triangular_isf)
+from gusring.tables import ring_edges
 
 CURRENTS = np.array([10e-6, 20e-6, 40e-6, 80e-6])
 
@@ -107,3 +108,57 @@ def test_isf_of_symmetric_edges_has_no_mean():
     assert mean_square == pytest.approx(2 * 0.5 ** 3 / (6 * np.pi))
     mean, _ = triangular_isf(0.8, 0.4)
     assert mean > 0
+
+
+# ------------------------------------------------------------------------------
+# Ring edges from waveforms
+# ------------------------------------------------------------------------------
+def ring_waves(first, second, high5, ramp=60e-12, cycles=8):
+    """Ramped nodes n5, n1 to n5 whose edges, at the middle of each node's
+    swing, follow the delays first (from a rise of node 5) and second."""
+    period = sum(first) + sum(second)
+    time = np.arange(0, cycles * period, 1e-12)
+    centers = {node: [] for node in range(1, 6)}
+    for cycle in range(cycles):
+        moment = cycle * period
+        for delays in (first, second):
+            for node, delay in zip((1, 2, 3, 4, 5), delays):
+                moment += delay
+                centers[node].append(moment)
+    waves = {}
+    for node, edges in centers.items():
+        high = high5 if node == 5 else 1.2
+        # node 5 rises at the end of each cycle, the others alternate from it
+        rising_first = node % 2 == 0
+        knots, values = [], []
+        for index, center in enumerate(edges):
+            rising = rising_first if index % 2 == 0 else not rising_first
+            knots += [center - ramp / 2, center + ramp / 2]
+            values += [0.0, high] if rising else [high, 0.0]
+        waves[node] = np.interp(time, knots, values)
+    return time, [waves[5]] + [waves[node] for node in range(1, 6)], period
+
+
+def test_low_swing_node_five_is_timed_at_its_own_middle():
+    # node 5 reaches 0.7 V only, and node 1 falls 10 ps after node 5's
+    # middle but before node 5 crosses mid-rail
+    first = [10e-12, 100e-12, 80e-12, 120e-12, 190e-12]
+    second = [150e-12, 90e-12, 110e-12, 70e-12, 80e-12]
+    time, nodes, period = ring_waves(first, second, high5=0.7)
+    rows = ring_edges(time, nodes, 1.2, 3 * period)
+    assert rows[0][1] == pytest.approx(10e-12, abs=0.5e-12)
+    assert rows[0][0] == pytest.approx(150e-12, abs=0.5e-12)
+    assert sum(row[0] + row[1] for row in rows) == pytest.approx(period, rel=1e-3)
+
+
+def test_full_swing_ring_keeps_its_delays():
+    first = [60e-12, 100e-12, 80e-12, 120e-12, 140e-12]
+    second = [150e-12, 90e-12, 110e-12, 70e-12, 80e-12]
+    time, nodes, period = ring_waves(first, second, high5=1.2)
+    rows = ring_edges(time, nodes, 1.2, 3 * period)
+    tplh = [row[0] for row in rows]
+    tphl = [row[1] for row in rows]
+    assert tphl[0] == pytest.approx(60e-12, abs=0.5e-12)
+    assert tplh[1] == pytest.approx(100e-12, abs=0.5e-12)
+    assert tphl[4] == pytest.approx(140e-12, abs=0.5e-12)
+    assert tplh[4] == pytest.approx(80e-12, abs=0.5e-12)
