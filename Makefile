@@ -56,8 +56,7 @@ model: $(DEPS)
 	@test -n "$(RNG)" || { echo "RANGE must be hi or lo"; exit 2; }
 	signoff sim $(CONFIG) model --corner tt --at rng=$(RNG) --at vctrl=$(VCTRL) \
 	    --at offset=$(OFFSET) --out build/model; status=$$?; \
-	$(PYTHON) -m gusring.plots noise build/model/spec/model/tt/model_pn.csv \
-	    build/model_$(RANGE)_pn.png && exit $$status
+	$(PYTHON) -m gusring.plots noise build/model build/model_$(RANGE)_pn.png && exit $$status
 
 # Block benches and the macro sweep at the crossings of bench/crossings.toml.
 # Every run is made even when one fails, and the tables list the failures.

@@ -70,9 +70,10 @@ the project exercises the finding today.
      - One td_CS and one td_CSI from the middle of an open chain miss CS1,
        CS5 and the loaded tap node by 2.5% of the period or more.
      - serious
-     - Each position gets its own delay table from a chain that unrolls the
-       ring with the buffer input and its dummy in place.
-     - Not covered yet: the model is not built (pending model_agrees).
+     - Each position gets its own delay table from the macro's core run as
+       a ring, with the buffer input and its dummy in place.
+     - model_fit on the extracted core: err_pct 0.49%, 0.53% and 0.65% at
+       tt, ss_lv_cold and ff_lv_hot (model note, section 3).
    * - R7
      - A single row in ring order sends node 5 back four pitches, lengthening
        CS5's rise and the period by about 9%.

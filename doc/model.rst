@@ -51,6 +51,15 @@ edge pair that goes once round the ring gives the ten delays. The stage
 currents come from stage copies at mid-rail on a schematic bank that
 carries the same sinks, because VBN is inside the core.
 
+Each node is timed where it crosses the middle of its own swing, not
+mid-rail. Near the floor at ff_lv_hot node 5 swings only from 0 to about
+0.7 V, and CS1 trips below mid-rail, so node 1 falls through mid-rail
+about 30 ps before node 5 rises through it. Timed at mid-rail, that edge
+was paired with node 1's next fall, one period later, and the two lowest
+IIN steps of the low range added up to twice the ring's period. The ten
+delays of every step must therefore add up to the ring's own period
+within 1%, or the table is refused.
+
 An open chain of schematic stages, clocked from a source, was tried first
 and given up. Node 5 of this ring is high for only 10% to 40% of the
 period, and a clocked chain lost that pulse unless its duty was already
@@ -65,22 +74,24 @@ from 0.3 to 0.8 V in nine plateaus of 40 ns, and measures CKOUT over the
 second half of each plateau. err_pct is the largest |f_model - f_macro| /
 f_macro. The following table gives the figures from
 ``signoff sim signoff/gusring.toml model_fit --corner tt,ss_lv_cold,ff_lv_hot -j 2``,
-on the extracted core. The specification's limit is 3%.
+model against the macro with the extracted core. The specification's
+limit is 3%.
 
 ==========  ==========  ===========  =======  ============
 Corner      Worst, low  Worst, high  err_pct  CPU per run
 ==========  ==========  ===========  =======  ============
-tt          -0.49%      0.49%        0.49     260 s
-ss_lv_cold  -0.53%      -0.44%       0.53     about 230 s
-ff_lv_hot   -4.72%      0.65%        4.72     about 230 s
+tt          -0.48%      0.49%        0.49     about 240 s
+ss_lv_cold  -0.53%      -0.44%       0.53     about 240 s
+ff_lv_hot   -0.65%      0.62%        0.65     about 240 s
 ==========  ==========  ===========  =======  ============
 
-The row is missed at ff_lv_hot, at one point only. In the low range at
-Vctrl 0.3 V the model gives 0.387 GHz against 0.407 GHz, and every other
-point at that corner is within 0.65%. There P0a carries the floor inside
-its VDSAT (converter and bias bank note, section 4), so the bank's ratio
-on the floor is at its most sensitive, and the model's bank and sinks do
-not reproduce the extracted bank's. The row stands on signoff/pending.
+The worst point at ff_lv_hot is the low range at Vctrl 0.3 V, 0.4040 GHz
+from the model against 0.4066 GHz from the macro. There the macro's IIN
+is 13.29 uA (10.52 uA of floor through MN3 and 2.77 uA through MN1), with
+VBP at 0.689 V and VBN at 0.262 V. The model's converter gives 13.30 uA,
+and its ring table gives 0.689 V and 0.257 V at that IIN, so the bank is
+followed closely even with P0a inside its VDSAT on the floor (converter
+and bias bank note, section 4).
 
 At tt the model finds 1.25 GHz at Vctrl 0.4580 V in the high range,
 against 0.4587 V from the tune bench on the extracted core. Kvco there is
@@ -111,8 +122,9 @@ mean and white noise through its mean square, after Hajimiri and Lee, "A
 General Theory of Phase Noise in Electrical Oscillators".
 
 The following table gives the estimate at 1 MHz from 1.25 GHz, tt, high
-range, from ``signoff sim signoff/gusring.toml model --corner tt`` on the
-extracted core (68 s of CPU). The specification's limit is -80 dBc/Hz,
+range, from ``make model RANGE=hi VCTRL=0.55 OFFSET=1e6`` (the model
+bench at tt, tables from the extracted core, 26 s of CPU with the point
+below). The bench builds only the ranges it is asked for. The specification's limit is -80 dBc/Hz,
 with a stretch row at -85.
 
 =================  ==============
@@ -130,12 +142,31 @@ the model's phase noise.
 ===========
 
 ``make model RANGE=hi VCTRL=0.55 OFFSET=1e6`` runs the model bench at tt and
-prints, besides the 1.25 GHz figures, the frequency (point_f_ghz), Kvco
-(point_kvco_ghz_v) and L(f) at the offset with its two terms at that
-point. It writes build/model_hi_pn.png, the estimate from 10 kHz to
-100 MHz.
+prints, besides the 1.25 GHz figures, the frequency, Kvco and the L(f)
+estimate at the offset with its two terms. It writes build/model_hi_pn.png,
+the estimate from 10 kHz to 100 MHz. The make target exits non-zero while
+pn_1m is missed. The following table gives its figures.
+
+=====================  ==============
+Figure                 Model, tt
+=====================  ==============
+Frequency              1.7692 GHz
+Kvco                   4.941 GHz/V
+L(1 MHz), ring term    -78.6 dBc/Hz
+L(1 MHz), bias term    -73.2 dBc/Hz
+L(1 MHz), sum          -72.1 dBc/Hz
+=====================  ==============
+
+doc/lf_tt.png is build/model_hi_pn.png from that command, the model's
+estimate in the high range at Vctrl 0.55 V.
+
+6. Planted fault
+================
 
 The planted fault tests/faults/top_node2_wire.patch types node 2's top-level
 wire as 20 fF. The macro's ring slows while the model's tables keep the
-intended 2 fF, so model_agrees must fail. It cannot be shown caught while
-the clean row fails at ff_lv_hot, and its check has not been run.
+intended 2 fF. With the fault, model_fit at ss_lv_cold gives err_pct 28.6%
+(the model 24% to 29% fast at every point) against 0.53% clean, from the
+fault's own run under ``signoff run signoff/gusring.toml --only faults -j 2``.
+That run was stopped before its other corners and its clean reference of
+every spec row had finished, so the faults check has not yet reported.

@@ -6,8 +6,8 @@
 model prints the frequency, Kvco and estimated phase noise at 1.25 GHz in
 the high range, with the ring and bias terms apart. Where SIGNOFF_VCTRL,
 SIGNOFF_RNG and SIGNOFF_OFFSET are set it prints the same at that point and
-writes model_pn.csv. fit prints err_pct, the worst model error against the
-macro's transistors over nine Vctrl points in each range. Every table is
+writes model_point.csv and model_pn.csv. fit prints err_pct, the worst model
+error against the macro's transistors over nine Vctrl points in each range. Every table is
 simulated at the run's corner, and any failure exits non-zero.
 """
 
@@ -70,7 +70,6 @@ def ring_term(simulator, band, vctrl, vdd, offsets):
         near = np.array([spectra[kind](offset) for offset in offsets])
         total += isf_phase_noise(offsets, carrier, capacitance, vdd, rise, fall,
                                  near, spectra[kind](carrier))
-    del iin
     return total
 
 
@@ -102,7 +101,9 @@ def simulator_here():
 def model():
     vdd = float(environment("VDD"))
     simulator = simulator_here()
-    ranges = make_model(simulator, vdd)
+    point = os.environ.get("SIGNOFF_VCTRL")
+    wanted = {1, int(float(environment("RNG")))} if point else {1}
+    ranges = make_model(simulator, vdd, sorted(wanted))
     high = ranges[1]
     vctrl = high.vctrl_for(CARRIER)
     ring, bias, alphas = phase_noise(simulator, high, 1, vctrl, vdd, np.array([1e6]))
@@ -116,20 +117,28 @@ def model():
     emit("pn_bias_1m_dbc", float(dbc(bias[0])))
     emit("pn_1m_dbc", float(dbc(ring[0] + bias[0])))
 
-    if os.environ.get("SIGNOFF_VCTRL"):
+    if point:
         rng = int(float(environment("RNG")))
-        point = float(environment("VCTRL"))
+        vctrl = float(point)
         offset = float(environment("OFFSET"))
         band = ranges[rng]
         offsets = np.union1d(OFFSETS, [offset])
-        ring, bias, _ = phase_noise(simulator, band, rng, point, vdd, offsets)
+        ring, bias, _ = phase_noise(simulator, band, rng, vctrl, vdd, offsets)
         at = int(np.nonzero(offsets == offset)[0][0])
-        emit("point_f_ghz", band.frequency(point) / 1e9)
-        emit("point_kvco_ghz_v", band.kvco(point) / 1e9)
+        frequency = band.frequency(vctrl)
+        kvco = band.kvco(vctrl)
+        emit("point_f_ghz", frequency / 1e9)
+        emit("point_kvco_ghz_v", kvco / 1e9)
         emit("point_pn_ring_dbc", float(dbc(ring[at])))
         emit("point_pn_bias_dbc", float(dbc(bias[at])))
         emit("point_pn_dbc", float(dbc(ring[at] + bias[at])))
-        with open(Path(environment("DIR")) / "model_pn.csv", "w") as out:
+        folder = Path(environment("DIR"))
+        with open(folder / "model_point.csv", "w") as out:
+            out.write("corner,rng,vctrl_v,f_ghz,kvco_ghz_v,offset_hz,ring_dbc,bias_dbc,total_dbc\n")
+            out.write(f"{environment('CORNER')},{rng},{vctrl:.4f},{frequency / 1e9:.5f},"
+                      f"{kvco / 1e9:.4f},{offset:.6g},{dbc(ring[at]):.2f},{dbc(bias[at]):.2f},"
+                      f"{dbc(ring[at] + bias[at]):.2f}\n")
+        with open(folder / "model_pn.csv", "w") as out:
             out.write("offset_hz,ring_dbc,bias_dbc,total_dbc\n")
             for index, value in enumerate(offsets):
                 out.write(f"{value:.6g},{dbc(ring[index]):.3f},{dbc(bias[index]):.3f},"

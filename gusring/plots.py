@@ -3,7 +3,7 @@
 # ==============================================================================
 """python3 -m gusring.plots wave RUN_FOLDER OUT.png
 python3 -m gusring.plots sweep RUN_FOLDER RNG OUT_STEM
-python3 -m gusring.plots noise MODEL_PN.csv OUT.png"""
+python3 -m gusring.plots noise RUN_FOLDER OUT.png"""
 
 import sys
 from pathlib import Path
@@ -83,26 +83,47 @@ def sweep(folder, rng, stem):
     print(f"wrote {stem}.csv and {stem}.png")
 
 
-def noise(table, out):
-    """Estimated L(f) of the model, ring and bias terms and their sum."""
-    path = Path(table)
-    if not path.is_file():
-        raise SystemExit(f"plots: {path} is missing")
-    data = np.genfromtxt(path, delimiter=",", names=True)
+def model_run(folder):
+    found = sorted(Path(folder).glob("spec/model/*/model_point.csv"))
+    if len(found) != 1:
+        raise SystemExit(f"plots: expected one model point under {folder}, found {len(found)}")
+    return found[0].parent
+
+
+def noise(folder, out):
+    """Estimated L(f) of the model at its point, both terms and their sum."""
+    run = model_run(folder)
+    point = np.genfromtxt(run / "model_point.csv", delimiter=",", names=True, dtype=None,
+                          encoding="utf-8")
+    data = np.genfromtxt(run / "model_pn.csv", delimiter=",", names=True)
     if data.size < 2 or not np.all(np.isfinite(data["total_dbc"])):
-        raise SystemExit(f"plots: {path} holds no usable spectrum")
-    figure, axes = plt.subplots(figsize=(6, 4))
+        raise SystemExit(f"plots: {run / 'model_pn.csv'} holds no usable spectrum")
+    band = "high" if int(point["rng"]) else "low"
+    offset = float(point["offset_hz"])
+    print(f"model at {point['corner']}, {band} range, Vctrl {float(point['vctrl_v']):.3f} V")
+    print(f"  frequency               {float(point['f_ghz']):.4f} GHz")
+    print(f"  Kvco                    {float(point['kvco_ghz_v']):.3f} GHz/V")
+    spoken = f"{offset / 1e6:g} MHz" if offset >= 1e6 else f"{offset / 1e3:g} kHz"
+    print(f"  L({spoken}), estimate from .noise at fixed bias")
+    print(f"    ring term (ISF)       {float(point['ring_dbc']):.1f} dBc/Hz")
+    print(f"    bias term (FM)        {float(point['bias_dbc']):.1f} dBc/Hz")
+    print(f"    sum                   {float(point['total_dbc']):.1f} dBc/Hz")
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     axes.semilogx(data["offset_hz"], data["total_dbc"], "k-", label="sum")
     axes.semilogx(data["offset_hz"], data["ring_dbc"], "b--", label="ring term (ISF)")
     axes.semilogx(data["offset_hz"], data["bias_dbc"], "r--", label="bias term (FM)")
+    axes.set_xlim(1e4, 1e8)
     axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("L(f) estimate (dBc/Hz)")
-    axes.set_title("Model estimate from .noise at fixed bias, tt")
+    axes.set_ylabel("L(f), estimate (dBc/Hz)")
+    axes.set_title(f"Model, {point['corner']}, {band} range, {float(point['f_ghz']):.3f} GHz",
+                   fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
+    axes.legend(fontsize=8)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=120)
+    figure.savefig(out)
+    print(f"wrote {out}")
 
 
 def main(argv):

@@ -281,11 +281,11 @@ def build_range(converter, rows):
     return Range(Curve(vctrl, iin, "converter", shape="linear"), ratios, Ring(positions), bias)
 
 
-def make_model(simulator, vdd):
-    """{rng: Range} at the simulator's corner."""
+def make_model(simulator, vdd, wanted=RANGES):
+    """{rng: Range} at the simulator's corner, for the ranges wanted."""
     converters = converter_tables(simulator)
     ranges = {}
-    for rng in RANGES:
+    for rng in wanted:
         rows = ring_tables(simulator, rng, converters[rng][2], vdd)
         ranges[rng] = build_range(converters[rng], rows)
     return ranges

@@ -60,7 +60,7 @@ signoff/pending with its reason.
 | power_1g8_stretch | at most 300 uW | 485.6 uW | | extracted core | missed (stretch) |
 | mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.0270 | | extracted core | met |
 | pn_1m, estimated L(f) at 1 MHz from 1.25 GHz (model) | at most -80 dBc/Hz | -71.3 dBc/Hz | | model, tables from the extracted core | missed, pending (first attempt) |
-| model_agrees, model against transistors, nine Vctrl points a range | at most 3% | 0.49% | 4.72% (ff_lv_hot, low range, 0.3 V) | model and extracted core | missed, pending |
+| model_agrees, model against transistors, nine Vctrl points a range | at most 3% | 0.49% | 0.65% (ff_lv_hot, low range, 0.3 V) | model and extracted core | met |
 | div2 rows | | | | | not built, pending |
 
 The swing is each cycle's peak less its trough, so CKOUT's overshoot of
