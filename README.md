@@ -62,7 +62,8 @@ signoff/pending with its reason.
 | div2_bench, div2_reset, RTL failures and unknowns | 0 | 0, 0 | | RTL in Icarus | met |
 | div2_setup, div2_hold, worst slack at slow and fast, 5% derate | at least 0 ns | | 0.032 ns setup (slow), 0.120 ns hold (fast) | routed gates | met |
 | div2_route, violations after the flow | 0 | 0 | | routed gates | met |
-| pn_1m, model_agrees | | | | | not built, pending |
+| pn_1m, estimated L(f) at 1 MHz from 1.25 GHz (model) | at most -80 dBc/Hz | -71.3 dBc/Hz | | model, tables from the extracted core | missed, pending (first attempt) |
+| model_agrees, model against transistors, nine Vctrl points a range | at most 3% | 0.49% | 0.65% (ff_lv_hot, low range, 0.3 V) | model and extracted core | met |
 
 The swing is each cycle's peak less its trough, so CKOUT's overshoot of
 about 50 mV puts it above 100%. The divider draws 94 uW from VDDD at 1.8 GHz
@@ -127,7 +128,10 @@ swing, duty and power, and writes `build/sim_tt_hi.png`. Every figure it
 prints is taken at 1.25 GHz, including the power that signoff then holds to
 the 1.8 GHz rows. `make sweep RANGE=lo`
 gives frequency and Kvco against Vctrl at every corner as CSV and PNG in
-`build/`. `make mc` runs the fixed-seed mismatch samples. `make layout` draws the
+`build/`. `make mc` runs the fixed-seed mismatch samples. `make model RANGE=hi
+VCTRL=0.55 OFFSET=1e6` runs the behavioural model at tt and prints frequency,
+Kvco and the estimated L(f) with its ring and bias terms, and writes the L(f)
+plot to `build/model_hi_pn.png` (model note). `make layout` draws the
 core into build/gds/vco_core.gds (never committed), `make pex` extracts it
 and signs it off alone, `make flow` takes the divider through the stock
 OpenROAD flow and writes its routed netlist to spice/ckdiv2.sp, and
