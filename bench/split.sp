@@ -6,7 +6,7 @@
 * from the bank's N branch, so the core is split only into the current that
 * IIN and the floor carry through the P0 diodes and the rest. vctrl is the
 * 1.8 GHz point of the tune bench at tt in the high range.
-.param vctrl = 0.5589
+.param vctrl = 0.5577
 .param rng   = 1
 
 .include stimulus.inc

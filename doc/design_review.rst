@@ -199,7 +199,7 @@ note of its own in doc/failures/.
      - A small P0a at up to 0.86 V of VSG with a large mirror gain, and a
        low-headroom converter output. The second cut's bias path, a lighter
        buffer, a VREF mirror of ratio 2 and a drawn core with short ring
-       wires bring the power to 485.6 uW.
+       wires bring the power to 492.5 uW with the routed divider.
      - Ring-only bench at four corners; tune at 1.8 GHz on the extracted
        core (power_1g8, met).
    * - F3
@@ -367,7 +367,7 @@ netlists.
      - Budget split as stated. The second cut's bias path is expected to
        miss -82 dBc/Hz, and the phase-noise row is judged by the model.
      - biasnoise (bench/vtoi.toml, -71.6 dBc/Hz from the bias path at tt),
-       and tune at 1.8 GHz on the extracted core (power_1g8 485.6 uW at
+       and tune at 1.8 GHz on the extracted core (power_1g8 492.5 uW at
        tt). pn_1m is not covered yet, because the model is not built.
 
 5. Findings of the converter plan's review

@@ -55,16 +55,16 @@ The extracted total capacitance of each routed net is placed as one
 ``cparasitic`` to VSS, as given in the following table beside the estimates
 of the former hand netlist.
 
-=====================  =======  ===========
-Net                    Routed   Hand netlist
-=====================  =======  ===========
-Q_N to D (``_0_``)     0.98 fF  2.4 fF
-ck, pin to CLK         2.99 fF  none
-rstb, pin to buffer    2.57 fF  1.0 fF
-RESET_B (``net1``)     0.42 fF  (in rstb)
-Q to buffer (``net2``) 1.24 fF  2.0 fF
-q, buffer to pin       3.30 fF  (in Q)
-=====================  =======  ===========
+======================  =======  ============
+Net                     Routed   Hand netlist
+======================  =======  ============
+Q_N to D (``_0_``)      0.98 fF  2.4 fF
+ck, pin to CLK          2.99 fF  none
+rstb, pin to buffer     2.57 fF  1.0 fF
+RESET_B (``net1``)      0.42 fF  (in rstb)
+Q to buffer (``net2``)  1.24 fF  2.0 fF
+q, buffer to pin        3.30 fF  (in Q)
+======================  =======  ============
 
 The pins sit within 10 um of each other on the die's left edge, and the
 cells are placed beside them, but the stock power ring keeps the core 20 um

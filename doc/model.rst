@@ -71,8 +71,8 @@ also ran 12% slower than the macro, against 0.5% for the extracted core.
 
 model_fit runs the macro in one transient per range, with Vctrl stepped
 from 0.3 to 0.8 V in nine plateaus of 40 ns, and measures CKOUT over the
-second half of each plateau. err_pct is the largest |f_model - f_macro| /
-f_macro. The following table gives the figures from
+second half of each plateau. err_pct is the largest value of
+``|f_model - f_macro| / f_macro``. The following table gives the figures from
 ``signoff sim signoff/gusring.toml model_fit --corner tt,ss_lv_cold,ff_lv_hot -j 2``,
 model against the macro with the extracted core. The specification's
 limit is 3%.

@@ -394,15 +394,16 @@ from its schematic (``signoff sim signoff/gusring.toml mc --corner tt
 Figure                                      Target         Result
 ==========================================  =============  ==================
 Bias-path FM at 1 MHz, tt (section 8)       -82 dBc/Hz     -71.6, missed
-Peak Kvco, each band, four corners          7.2 GHz/V      6.04, met
+Peak Kvco, each band, four corners          7.2 GHz/V      6.05, met
 Peak Kvco at every crossing                 7.2 GHz/V      7.23, missed
 Frequency sigma over mean, 30 samples       2%             2.70%, missed
 Vctrl to load-copy bandwidth, 0.4 to 0.6 V  30 MHz         55 MHz or more
-VDD power at 1.8 GHz, tt                    485 uW         485.6, missed
+VDD power at 1.8 GHz, tt                    485 uW         492.5, missed
 ==========================================  =============  ==================
 
 The power at 1.8 GHz splits as given in the following table, from the
-split bench at tt on the extracted core, at VCTRL 0.5589 V (1.805 GHz).
+split bench at tt on the extracted core and the divider's routed netlist,
+at VCTRL 0.5577 V (1.799 GHz).
 The currents are from VDD at 1.2 V.
 
     signoff sim bench/macro.toml split --corner tt --out DIR
@@ -410,11 +411,11 @@ The currents are from VDD at 1.2 V.
 ===============================================  ========
 Block                                            uA
 ===============================================  ========
-Converter, with IREF's 10 uA                     48.6
-Bank, IIN and the floor through P0a and P0b      44.5
-Ring, with the bank's N branch                   218.0
-Buffer                                           94.4
-Total (486.7 uW)                                 405.6
+Converter, with IREF's 10 uA                     48.8
+Bank, IIN and the floor through P0a and P0b      44.3
+Ring, with the bank's N branch                   217.4
+Buffer                                           99.9
+Total (492.4 uW)                                 410.4
 ===============================================  ========
 
 The converter's share holds MNR's part of the tail, which it sinks from
@@ -435,5 +436,5 @@ specification's 1.8 GHz, because the top current keeps rising by 5% from
 the slow-corner window). Both block mismatch figures miss the project's own
 limits of 1.5%, the macro's mismatch misses the converter's own target of
 2% while it meets the specification's 3%, and the power misses the
-converter's own target by 0.6 uW while it meets the specification's
-500 uW.
+converter's own target by 7.5 uW, most of it the routed divider's clock
+pin and wire on the buffer, while it meets the specification's 500 uW.
