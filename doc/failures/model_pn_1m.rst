@@ -43,3 +43,20 @@ precharge, and a P0a and converter branch at a larger current, both of
 which cost supply current against the power row. The ring term must come
 down by about 2 dB more once the bias path is fixed, which needs more
 charge per edge (larger swing or node capacitance at the same current).
+
+4. Second attempt
+=================
+
+P0a was given four times its area at the same W/L (7.2/0.6 um, ng=2) in a
+copy of the bank, and the converter's bias-noise testbench was run at tt:
+
+    signoff sim bench/vtoi.toml biasnoise --corner tt --out DIR
+
+P0a's own share fell from -76.0 to -79.6 dBc/Hz, but the bias path as a
+whole moved only from -71.6 to -72.0 dBc/Hz, because the VREF chain gives
+about -75 dBc/Hz on its own, and the longer P0a cut the load copy's current
+from 37 to 31 uA at the same VCTRL. The change was not kept. Together with
+the ring term of -78.7 dBc/Hz, which misses -80 on its own, this shows that
+the row needs a quieter turn-on reference and a ring with more charge per
+edge at once. Each costs supply current against the power row, which has
+7.5 uW of margin.
