@@ -63,7 +63,7 @@ signoff/pending with its reason.
 | div2_bench, div2_reset, RTL failures and unknowns | 0 | 0, 0 | | RTL in Icarus | met |
 | div2_setup, div2_hold, worst slack at slow and fast, 5% derate | at least 0 ns | | 0.032 ns setup (slow), 0.120 ns hold (fast) | routed gates | met |
 | div2_route, violations after the flow | 0 | 0 | | routed gates | met |
-| pn_1m, estimated L(f) at 1 MHz from 1.25 GHz (model) | at most -80 dBc/Hz | -71.3 dBc/Hz | | model, tables from the extracted core | missed, pending (first attempt) |
+| pn_1m, estimated L(f) at 1 MHz from 1.25 GHz (model) | at most -80 dBc/Hz | -71.3 dBc/Hz | | model, tables from the extracted core | missed, pending after two attempts |
 | model_agrees, model against transistors, nine Vctrl points a range | at most 3% | 0.48% | 0.65% (ff_lv_hot) | model and extracted core | met |
 
 The swing is each cycle's peak less its trough, so CKOUT's overshoot of
