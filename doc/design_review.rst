@@ -71,14 +71,17 @@ the project exercises the finding today.
        CS5 and the loaded tap node by 2.5% of the period or more.
      - serious
      - Each position gets its own delay table from the macro's core run as
-       a ring, with the buffer input and its dummy in place.
+       a ring, with the buffer input and its dummy in place. An open chain
+       was tried first and lost node 5's short pulse near the floor, where
+       node 5 is high for only 10 to 40% of the period (model note).
      - model_fit on the extracted core: err_pct 0.49%, 0.53% and 0.65% at
        tt, ss_lv_cold and ff_lv_hot (model note, section 3).
    * - R7
      - A single row in ring order sends node 5 back four pitches, lengthening
        CS5's rise and the period by about 9%.
      - serious
-     - Row order 1, 5, 2, 4, 3; schematic wire loads from the placed lengths.
+     - Row order 1, 5, 2, 4, 3 in the drawn core, where no ring wire spans
+       more than two pitches of 3.18 um.
      - The core is drawn in that order (layout/vco_core.py, make layout),
        signoff/core.toml passes DRC, LVS and the core_osc bench on the
        extracted core (signoff run signoff/core.toml, SIGNOFF PASS, area
