@@ -224,7 +224,7 @@ note of its own in doc/failures/.
      - sweep at four corners on the extracted core. The peak Kvco is
        6.04 GHz/V in the high range (ss_hv_cold, 5.92 at tt) and
        3.57 GHz/V in the low range (ss_hv_cold), against 8, and at most
-       7.23 GHz/V at the crossings (ff_lv_cold, make crossings).
+       7.24 GHz/V at the crossings (ff_lv_cold, make crossings).
    * - F5
      - The bias nodes VBP and VBN follow the ring and close a second loop
        through every stage.

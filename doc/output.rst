@@ -196,7 +196,8 @@ with the macro's sign-off results and are not repeated here.
 
 The buffer and divider testbenches were run at the crossings of the
 specification's ranges by ``make crossings`` (configuration
-bench/crossings.toml), on the schematic. The crossings are ss at 1.08 V and
+bench/crossings.toml), on the schematic, with the divider's routed gate
+netlist. The crossings are ss at 1.08 V and
 85 C (ss_lv_hot), ff at 1.32 V and 85 C (ff_hv_hot), ff at 1.08 V and
 -40 C (ff_lv_cold), tt at 1.08 and 1.32 V (tt_lv, tt_hv), and the passives
 swapped against the transistor corner (ss_lv_cold_bcs, ss_hv_cold_bcs,
@@ -207,14 +208,14 @@ and delay in ps and the VDD current in uA.
 ==============  =====  =====  =====  =====  =====  =====
 Crossing        Duty   Swing  Rise   Fall   Delay  IDD
 ==============  =====  =====  =====  =====  =====  =====
-ss_lv_hot       50.8   96.7   190    183    280    54.4
-ff_hv_hot       51.0   100.0  93     95     134    69.5
-ff_lv_cold      51.2   99.8   113    116    183    55.3
-tt_lv           50.9   98.9   150    143    226    55.0
-tt_hv           50.7   99.9   109    100    159    67.7
-ss_lv_cold_bcs  51.1   97.7   174    172    278    54.0
-ss_hv_cold_bcs  50.8   99.8   116    109    182    66.3
-ff_lv_hot_wcs   51.2   99.5   122    128    184    56.4
+ss_lv_hot       50.8   95.4   211    204    289    58.3
+ff_hv_hot       51.0   99.9   100    104    138    74.0
+ff_lv_cold      51.3   99.6   122    127    188    59.0
+tt_lv           51.0   98.3   164    158    233    59.0
+tt_hv           50.7   99.8   119    110    164    72.7
+ss_lv_cold_bcs  51.2   96.9   190    188    286    57.4
+ss_hv_cold_bcs  50.9   99.7   127    119    188    70.8
+ff_lv_hot_wcs   51.3   99.1   135    142    190    60.9
 ==============  =====  =====  =====  =====  =====  =====
 
 The figures at 1.8 GHz are given in the following table, in the same
@@ -224,20 +225,20 @@ in uW.
 ==============  ======  ======  ======  =========  ==========
 Crossing        Duty    Swing   IDD     div_ratio  VDDD power
 ==============  ======  ======  ======  =========  ==========
-ss_lv_hot       51.1    89.4    70.7    2          78.6
-ff_hv_hot       51.4    99.1    100.0   2          128.2
-ff_lv_cold      51.8    97.8    79.4    2          80.9
-tt_lv           51.2    95.2    77.2    2          79.4
-tt_hv           50.9    98.6    97.3    2          121.3
-ss_lv_cold_bcs  51.8    92.3    71.4    2          78.1
-ss_hv_cold_bcs  51.1    98.2    95.2    2          117.2
-ff_lv_hot_wcs   51.8    96.6    80.7    2          83.6
+ss_lv_hot       51.2    84.5    73.1    2          95.5
+ff_hv_hot       51.5    98.6    106.4   2          155.7
+ff_lv_cold      51.9    96.9    84.6    2          98.7
+tt_lv           51.2    93.6    81.5    2          96.7
+tt_hv           51.0    97.8    104.4   2          147.5
+ss_lv_cold_bcs  51.9    88.7    73.6    2          95.0
+ss_hv_cold_bcs  51.2    97.4    101.4   2          142.5
+ff_lv_hot_wcs   52.0    95.0    86.5    2          101.8
 ==============  ======  ======  ======  =========  ==========
 
 Every crossing meets the specification's duty limits of 40 to 60% at
 1.25 GHz, and the divider divides by two at 1.8 GHz at each. The swing at
-1.25 GHz is at least 96.7%, above the specification's 90% (a row set at
-the typical corner). At 1.8 GHz the swing falls to 89.4% at ss_lv_hot,
+1.25 GHz is at least 95.4%, above the specification's 90% (a row set at
+the typical corner). At 1.8 GHz the swing falls to 84.5% at ss_lv_hot,
 which no row of the specification judges. At 1.8 GHz the buffer draws
-70.7 to 100.0 uA, the most at ff_hv_hot, against the budget of 75 uA
+73.1 to 106.4 uA, the most at ff_hv_hot, against the budget of 75 uA
 (section 4).

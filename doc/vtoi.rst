@@ -332,7 +332,7 @@ plan, V1 and V2).
 The converter's DC bench and the macro sweep were run at the crossings of
 the supply and temperature ranges, and with each process corner's passives
 swapped, by ``make crossings`` (configuration bench/crossings.toml, the
-sweep on the extracted core). The converter's figures in the high range are
+sweep on the extracted core and the divider's routed netlist). The converter's figures in the high range are
 given in the following table.
 
 =================  ======  ======  =====  ===========  ===========  =========
@@ -361,17 +361,17 @@ Crossing           Range  f 0.3 V   f 0.8 V   Kvco max  Range  f 0.3 V   f 0.8 V
 =================  =====  ========  ========  ========  =====  ========  ========  ========
 ss_lv_hot          low    0.348     1.193     2.58      high   0.555     1.868     4.20
 ff_hv_hot          low    0.356     1.361     3.39      high   0.755     2.630     6.17
-ff_lv_cold         low    0.362     1.337     4.11      high   0.654     2.346     7.23
-tt_lv              low    0.347     1.270     3.25      high   0.608     2.140     5.51
-tt_hv              low    0.321     1.301     3.51      high   0.585     2.328     6.17
+ff_lv_cold         low    0.362     1.337     4.11      high   0.654     2.347     7.24
+tt_lv              low    0.347     1.270     3.25      high   0.608     2.139     5.51
+tt_hv              low    0.321     1.301     3.50      high   0.585     2.326     6.22
 ss_lv_cold_bcs     low    0.304     1.154     2.93      high   0.430     1.773     4.77
-ss_hv_cold_bcs     low    0.311     1.229     3.25      high   0.451     2.002     5.55
+ss_hv_cold_bcs     low    0.311     1.229     3.25      high   0.451     2.000     5.55
 ff_lv_hot_wcs      low    0.402     1.398     3.13      high   0.753     2.493     5.52
 =================  =====  ========  ========  ========  =====  ========  ========  ========
 
 Every row of the specification holds at every crossing except the high
 range's top at ss_lv_cold_bcs, 1.773 GHz against 1.8 GHz, for the reason
-of section 11. The peak Kvco of 7.23 GHz/V at ff_lv_cold is over the
+of section 11. The peak Kvco of 7.24 GHz/V at ff_lv_cold is over the
 converter's own target of 7.2 GHz/V and under the specification's 8. The
 macro started and its divider divided by two at VCTRL = VDD in the high
 range at ss_lv_hot (1.910 GHz), tt_lv (2.183 GHz), ff_lv_cold (2.408 GHz)
@@ -395,7 +395,7 @@ Figure                                      Target         Result
 ==========================================  =============  ==================
 Bias-path FM at 1 MHz, tt (section 8)       -82 dBc/Hz     -71.6, missed
 Peak Kvco, each band, four corners          7.2 GHz/V      6.05, met
-Peak Kvco at every crossing                 7.2 GHz/V      7.23, missed
+Peak Kvco at every crossing                 7.2 GHz/V      7.24, missed
 Frequency sigma over mean, 30 samples       2%             2.70%, missed
 Vctrl to load-copy bandwidth, 0.4 to 0.6 V  30 MHz         55 MHz or more
 VDD power at 1.8 GHz, tt                    485 uW         492.5, missed

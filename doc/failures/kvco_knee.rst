@@ -29,4 +29,4 @@ Fixed in the converter's second cut, a degenerated pair with no fold whose
 turn-on follows VREF and whose top is bounded by the tail (converter and
 bias bank note, section 3). The sign-off run on the extracted core gives a
 peak Kvco of 6.04 GHz/V in the high range and 3.57 GHz/V in the low range
-(ss_hv_cold), and at most 7.23 GHz/V at the crossings.
+(ss_hv_cold), and at most 7.24 GHz/V at the crossings.
