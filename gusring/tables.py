@@ -7,14 +7,13 @@ A failed run, a missing vector or a table out of order raises TableError.
 """
 
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from gusring import measure, rawfile
 from gusring.model import Curve, Position, Range, Ring, TableError
-from gusring.tune import expand, write_spiceinit
+from gusring.tune import expand, run_deck, write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -87,15 +86,7 @@ class Simulator:
                 raise TableError(f"{deck} has no .param {key}")
         if edit:
             body = edit(body)
-        lines = body.splitlines()
-        text = [lines[0], f".include {self.header}", f".include {self.netlist}"] + lines[1:]
-        path = self.folder / f"{name}.sp"
-        path.write_text("\n".join(text) + "\n")
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as out:
-            status = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                    stdout=out, stderr=subprocess.STDOUT).returncode
-        report = log.read_text()
+        status, report, log = run_deck(self.folder, name, body, self.header, self.netlist)
         if status != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small"
                                     r"|no such vector|not found", report,
                                     re.MULTILINE | re.IGNORECASE):

@@ -46,6 +46,20 @@ def expand(deck, text):
     return "\n".join(lines)
 
 
+def run_deck(folder, name, body, header, netlist):
+    """Run BODY as NAME.sp in FOLDER after the header and netlist includes.
+    Returns ngspice's exit status, its log text and the log's path."""
+    lines = body.splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT).returncode
+    return status, log.read_text(), log
+
+
 class Point:
     def __init__(self, deck, folder, rng):
         self.deck = deck
@@ -65,16 +79,8 @@ class Point:
         body = re.sub(r"^\.param rng\s*=.*$", f".param rng   = {self.rng}", body,
                       count=1, flags=re.MULTILINE)
         body = body.replace("write run.raw", f"write {name}.raw")
-        lines = body.splitlines()
-        deck = [lines[0], f".include {environment('HEADER')}",
-                f".include {environment('NETLIST')}"] + lines[1:]
-        path = self.folder / f"{name}.sp"
-        path.write_text("\n".join(deck) + "\n")
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as out:
-            status = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                    stdout=out, stderr=subprocess.STDOUT).returncode
-        text = log.read_text()
+        status, text, log = run_deck(self.folder, name, body,
+                                     environment("HEADER"), environment("NETLIST"))
         if status != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
                                     text, re.MULTILINE | re.IGNORECASE):
             raise SystemExit(f"tune: ngspice failed at Vctrl {vctrl:.4f} V, see {log}")
