@@ -2,9 +2,10 @@
 * split.sp - VDD current of each block at 1.8 GHz
 * ==============================================================================
 * The blocks of the macro are placed one by one, each on its own VDD meter, as
-* spice/gusring.sp joins them and with its wire loads. The extracted core does not separate its ring
-* from the bank's N branch, so the core is split only into the current that
-* IIN and the floor carry through the P0 diodes and the rest. vctrl is the
+* spice/gusring.sp joins them and with its wire loads. The extracted core does
+* not separate its ring from the bank's N branch, so the core is split only
+* into the current that IIN and the floor carry through the P0 diodes and the
+* rest. vctrl is the
 * 1.8 GHz point of the tune bench at tt in the high range.
 .param vctrl = 0.5577
 .param rng   = 1
@@ -14,6 +15,7 @@
 .include ../spice/vco_core.sp
 .include ../spice/buf.sp
 .include ../spice/ckdiv2.sp
+.include ../spice/gusring.sp
 
 vcontrol vctrl_src 0 pwl(0 0 {tramp} {vctrl})
 
@@ -30,18 +32,7 @@ xcore    iin_core   vbp_core   rng  n2  n4  vdd_core  0       vco_core
 xbuf     n2     n4     ckout     vdd_buf   0                  buf
 xdiv     ckout  rstb   ckdiv2    vddd      0                  ckdiv2
 
-* ------------------------------------------------------------------------------
-* Wire loads of the top level
-* ------------------------------------------------------------------------------
-xcw_vctrl   vctrl   0  cparasitic  c=2.0f
-xcw_iref    iref    0  cparasitic  c=2.0f
-xcw_iin     iin     0  cparasitic  c=4.0f
-xcw_rng     rng     0  cparasitic  c=3.0f
-xcw_n2      n2      0  cparasitic  c=2.0f
-xcw_n4      n4      0  cparasitic  c=2.0f
-xcw_ckout   ckout   0  cparasitic  c=3.0f
-xcw_rstb    rstb    0  cparasitic  c=2.0f
-xcw_ckdiv2  ckdiv2  0  cparasitic  c=1.0f
+xwires   vctrl  iref   iin    rng    n2     n4     ckout  rstb  ckdiv2  0  gusring_wires
 
 .option method=gear reltol=1e-4
 .control

@@ -19,7 +19,7 @@ import numpy as np
 
 from gusring import measure, rawfile
 from gusring.model import (Curve, TableError, dbc, fm_phase_noise, isf_phase_noise)
-from gusring.post import environment
+from gusring.post import emit, environment
 from gusring.tables import Simulator, make_model
 
 CARRIER = 1.25e9
@@ -31,12 +31,6 @@ FIT_START = 140e-9
 FIT_PLATEAU = 40e-9
 ESTIMATE = ("note: every L(f) here is an estimate from .noise at fixed bias, because "
             "ngspice has no periodic noise analysis; ring term through a triangular ISF")
-
-
-def emit(name, value, digits=6):
-    if not np.isfinite(value):
-        raise TableError(f"{name} is not finite")
-    print(f"{name} = {value:.{digits}g}")
 
 
 # ------------------------------------------------------------------------------

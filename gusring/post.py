@@ -43,6 +43,8 @@ def settled(data, names):
 
 
 def emit(name, value, digits=6):
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.{digits}g}")
 
 

@@ -14,9 +14,16 @@ xcore    iin    vbp    rng    n2     n4     vdd    vss vco_core
 xbuf     n2     n4     ckout  vdd    vss               buf
 xdiv     ckout  rstb   ckdiv2 vddd   vss               ckdiv2
 
+xwires   vctrl  iref   iin    rng    n2     n4     ckout  rstb  ckdiv2  vss  gusring_wires
+
+.ends gusring
+
 * ------------------------------------------------------------------------------
 * Wire loads between blocks
 * ------------------------------------------------------------------------------
+* Kept apart so that a bench which places the blocks one by one carries the
+* same loads.
+.subckt gusring_wires vctrl iref iin rng n2 n4 ckout rstb ckdiv2 vss
 * Node 2 and node 4 must carry equal wire to keep the ring's duty recursion
 * balanced, so both are routed the same length to the buffer.
 xcw_vctrl   vctrl   vss  cparasitic  c=2.0f    $ pin to vtoi, 10 um
@@ -29,4 +36,4 @@ xcw_ckout   ckout   vss  cparasitic  c=3.0f    $ buffer to divider and pin, 15 u
 xcw_rstb    rstb    vss  cparasitic  c=2.0f    $ pin to divider, 10 um
 xcw_ckdiv2  ckdiv2  vss  cparasitic  c=1.0f    $ divider to pin, 5 um
 
-.ends gusring
+.ends gusring_wires
