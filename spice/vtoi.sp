@@ -39,11 +39,34 @@ xrref     vref      vss    vss      rppd w=0.5u l=35u b=0                  ; set
 * ------------------------------------------------------------------------------
 * Degenerated pair
 * ------------------------------------------------------------------------------
-* MNR is wide, so the tail node follows VREF. MN1 sinks IIN from the bank's
+* MNR is wide, so the tail node follows the filtered VREF. MN1 sinks IIN from the bank's
 * P0a drain and takes the whole tail at the top.
 xmn1      iin       vctrl  source1  vss  sg13_lv_nmos w=8u   l=0.5u ng=2   ; 4 um2, short and narrow for headroom
 xr1       source1   tail   vss      rppd w=1u   l=3.5u b=0                 ; sets the slope
-xmnr      vdd       vref   tail     vss  sg13_lv_nmos w=64u  l=0.5u ng=16  ; wide for a sharp top
+xmnr      vdd       vreff  tail     vss  sg13_lv_nmos w=64u  l=0.5u ng=16  ; wide for a sharp top, gate on the filtered VREF
+
+* ------------------------------------------------------------------------------
+* Turn-on filter and its precharge
+* ------------------------------------------------------------------------------
+* VREF's own noise (MN4, MP1, MP2, their resistors and RREF) reaches IIN one
+* for one, so MNR's gate takes VREF through RF and CF, a pole below 120 kHz
+* with MNR's own gate load. RF carries only gate leakage, under 0.3 mV at
+* ff_lv_hot. At power-up SW shorts RF, so that CF charges with the RREF node
+* (about 10 ns) and not through RF (over a microsecond). The timer MPT
+* charges CT from the turn-on mirror, and PC falls when TMR passes mid-rail,
+* 100 to 120 ns after a fast supply ramp. The dummy SWD, driven by PCB, takes
+* back SW's charge at release. With no ramp (DC) TMR sits at VDD and SW is off.
+xrf       vref      vreff  vss      rhigh w=0.5u l=67.5u b=19            ; 4.4 MOhm at tt, RF
+xcf       vreff     vss    cap_cmim w=14.2u l=14.2u                      ; 0.3 pF, CF; more slows the precharge
+xsw       vref      pc     vreff    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; a few kOhm beside RREF's 20 kOhm
+xswd      vreff     pcb    vreff    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   ; half of SW, both ends on VREFF
+xrpt      vdd       spt    vss      rppd w=0.5u l=80u b=0                  ; twice RP1
+xmpt      tmr       pgate  spt      vdd  sg13_lv_pmos w=2u   l=1u   ng=1   ; half of MP1, 5 uA only while TMR rises
+xct       vss       tmr    vss      vss  sg13_lv_nmos w=10u  l=11.6u ng=2  ; CT, about 1.5 pF, sets the release
+xpc_n     pc        tmr    vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpc_p     pc        tmr    vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xpcb_n    pcb       pc     vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpcb_p    pcb       pc     vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Wire loads, 0.2 fF/um
@@ -53,6 +76,9 @@ xcw_ifloor ifloor    vss  cparasitic c=8f     ; 40 um to the bank
 xcw_vctrl  vctrl     vss  cparasitic c=4f     ; 20 um
 xcw_iref   iref      vss  cparasitic c=6f     ; 30 um across the mirrors
 xcw_vref   vref      vss  cparasitic c=2f     ; 10 um
+xcw_vreff  vreff     vss  cparasitic c=2f     ; 10 um
+xcw_tmr    tmr       vss  cparasitic c=2f     ; 10 um
+xcw_pc     pc        vss  cparasitic c=1f     ; 5 um
 xcw_tail   tail      vss  cparasitic c=2f     ; 10 um
 xcw_pgate  pgate     vss  cparasitic c=2f     ; 10 um
 xcw_kick   kick      vss  cparasitic c=1f     ; 5 um
