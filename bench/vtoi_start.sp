@@ -43,11 +43,11 @@ cgates    vbp       vdd      0.2p
 .option method=gear reltol=1e-4
 .control
 save i(vsense) i(vfloor)
-tran 10p 100n 0 20p
+tran 10p 300n 0 20p
 
-* Final value: mean over the last 10 ns
+* Final value: mean over the last 20 ns, after the turn-on filter's release
 let iin_ua = (i(vsense) + i(vfloor)) * 1e6
-meas tran iin_final_ua avg iin_ua from=90n to=100n
+meas tran iin_final_ua avg iin_ua from=280n to=300n
 meas tran iin_60n_ua find iin_ua at=60n
 let drift_pct = 100 * (iin_final_ua - iin_60n_ua) / iin_final_ua
 
