@@ -257,11 +257,13 @@ netlists.
        specification's -80 dBc/Hz in all. MP1, MN4 and MP2 (the VREF chain)
        give about two thirds of it, followed by MPA, MPB and MN2.
      - fatal
-     - The second cut has no fold and an unfiltered VREF of 20 uA on 0.2 V
-       of degeneration. Its bias path is still expected to miss the
-       -82 dBc/Hz of C10 (V-to-I note, section 8).
-     - biasnoise (bench/vtoi.toml) for the bias path. pn_1m is not covered
-       yet, because it is judged by the model, which is not built.
+     - The second cut has no fold, a VREF of 20 uA on 0.2 V of
+       degeneration, and a filter at MNR's gate that takes the VREF chain
+       20 dB below P0a. Its bias path still misses the -82 dBc/Hz of C10
+       (V-to-I note, section 8).
+     - biasnoise (bench/vtoi.toml, -74.0 dBc/Hz at tt) for the bias path,
+       and model at tt for pn_1m (-73.0 dBc/Hz, missed, three recorded
+       attempts).
    * - C2
      - The transfer is S-shaped. The turn-on spreads from 0.37 to 0.48 V
        and the pair saturates at 0.73 to 0.76 V, so less than half of the
@@ -356,10 +358,12 @@ netlists.
        ten times the area (or 0.45 V of overdrive) to keep V_on within
        about 3 mV sigma.
      - serious
-     - VREF stays unfiltered at 20 uA in the second cut and needs no
-       precharge. Its noise is then expected to make the bias path miss
-       the -82 dBc/Hz of C10.
-     - biasnoise (bench/vtoi.toml). A filtered VREF is not built.
+     - VREF is 20 uA through rppd, filtered at MNR's gate by 4.4 MOhm and
+       0.3 pF with a timed precharge (V-to-I note, sections 1 and 6). The
+       mirror area was not raised, because VREF's mismatch is not filtered.
+     - biasnoise (bench/vtoi.toml, VREF chain at -99.7 dBc/Hz or less a
+       device), vtoi_start at four corners (settled within 45 ns), and
+       startup at every corner in the macro.
    * - C10
      - A bias path at -84 dBc/Hz would need about 2.5 to 3 times the first
        cut's IIN and leave no power for the ring. The budget is therefore
@@ -367,11 +371,13 @@ netlists.
        architecture, section 13), and ring and buffer give back about
        70 uA at 1.8 GHz.
      - serious
-     - Budget split as stated. The second cut's bias path is expected to
-       miss -82 dBc/Hz, and the phase-noise row is judged by the model.
-     - biasnoise (bench/vtoi.toml, -71.6 dBc/Hz from the bias path at tt),
-       and tune at 1.8 GHz on the extracted core (power_1g8 492.5 uW at
-       tt). pn_1m is not covered yet, because the model is not built.
+     - Budget split as stated. The bias path misses -82 dBc/Hz and the
+       ring -88 dBc/Hz, and the phase-noise row, judged by the model, is
+       missed with three recorded attempts (failure note on the model's
+       phase noise).
+     - biasnoise (bench/vtoi.toml, -74.0 dBc/Hz from the bias path at tt),
+       model at tt (pn_1m, bias term -74.4 and ring term -78.7 dBc/Hz),
+       and tune at 1.8 GHz on the extracted core (power_1g8 at tt).
 
 5. Findings of the converter plan's review
 ------------------------------------------
@@ -394,17 +400,24 @@ following table.
      - The planned precharge boosts were fed from the very nodes that they
        were to speed up, so they could not precharge them.
      - fatal
-     - Withdrawn with the filter. The second cut has an unfiltered VREF and
-       no precharge.
-     - None needed while VREF is unfiltered. A filtered VREF must show its
-       precharge again.
+     - The filter that the converter later gained is precharged from the
+       RREF node itself through a switch across the filter resistor, with
+       no boost. The RREF node with CF settles in about 10 ns.
+     - vtoi_start at four corners (bench/vtoi.toml), and the release
+       figures in the V-to-I note, section 6.1.
    * - V2
      - The precharge pulse vanished for supply ramps slower than about
        0.5 us, which left the filtered VREF to settle over microseconds.
      - serious
-     - Withdrawn with the filter, as V1.
-     - None needed while VREF is unfiltered. A filtered VREF must settle
-       for every ramp rate.
+     - Not fixed. The filter's timer starts when the turn-on mirror runs,
+       so on a ramp longer than about 0.3 us it releases before VDD is
+       final, and VREFF then settles over several microseconds (at tt
+       -171 mV at the end of a 1 us ramp, -9.3 mV 6 us later). The clock
+       runs fast, bounded by the tail, meanwhile. Stated in the datasheet's
+       operating conditions. Open.
+     - Runs of a copy of vtoi_start.sp with 0.1, 1 and 10 us ramps at tt,
+       outside the project's testbenches (V-to-I note, section 6.1). No
+       CI bench covers a slow ramp.
    * - V3
      - The plan's device table gave branch currents that did not add up
        between rows.

@@ -130,13 +130,14 @@ with a stretch row at -85.
 =================  ==============
 Term               Estimate
 =================  ==============
-Bias path (FM)     -72.1 dBc/Hz
+Bias path (FM)     -74.4 dBc/Hz
 Ring (ISF)         -78.7 dBc/Hz
-Sum                -71.3 dBc/Hz
+Sum                -73.0 dBc/Hz
 =================  ==============
 
-The row is missed, and stands on signoff/pending with the failure note on
-the model's phase noise.
+The row is missed after three recorded attempts, the last of which
+filtered the converter's turn-on reference, and stands on signoff/pending
+with the failure note on the model's phase noise.
 
 5. Commands
 ===========
@@ -150,11 +151,11 @@ pn_1m is missed. The following table gives its figures.
 =====================  ==============
 Figure                 Model, tt
 =====================  ==============
-Frequency              1.7692 GHz
-Kvco                   4.941 GHz/V
+Frequency              1.7689 GHz
+Kvco                   4.943 GHz/V
 L(1 MHz), ring term    -78.6 dBc/Hz
-L(1 MHz), bias term    -73.2 dBc/Hz
-L(1 MHz), sum          -72.1 dBc/Hz
+L(1 MHz), bias term    -74.2 dBc/Hz
+L(1 MHz), sum          -72.9 dBc/Hz
 =====================  ==============
 
 doc/lf_tt.png is build/model_hi_pn.png from that command, the model's

@@ -31,10 +31,13 @@ and ran away in the low range (failure note on the level-shift current
 copied from VBN). Sinking the floor from VBP costs no current and closes no
 loop, but it needs one pin more on each block.
 
-VREF is unfiltered and there is no precharge in this cut. RREF carries
-20 uA, twice IREF, from a PMOS mirror of ratio 2 with 0.2 V of source
-degeneration on rppd, whose diode MP1 runs at 10 uA. That choice and its
-cost in FM are in section 8. The bank holds MOS decoupling on VBP and VBN
+RREF carries 20 uA, twice IREF, from a PMOS mirror of ratio 2 with 0.2 V
+of source degeneration on rppd, whose diode MP1 runs at 10 uA. MNR's gate
+does not take VREF directly. It takes VREFF, VREF through RF (rhigh,
+4.4 MOhm at tt) and CF (0.3 pF MIM), a pole below 120 kHz, so the mirror
+chain's noise no longer reaches IIN at 1 MHz (section 8). At power-up the
+switch SW shorts RF until a timer releases it, 100 to 120 ns after a fast
+supply ramp (section 6). The bank holds MOS decoupling on VBP and VBN
 (section 5).
 
 1.1 Pins
@@ -83,7 +86,12 @@ RP2         MP2 source, rppd                  0.5 / 20, 10.5 kOhm             20
 RREF        VREF, rppd                        0.5 / 35, 18.5 kOhm             20
 MN1         input, sinks IIN from P0a         8 / 0.5, ng=2         4         17
 R1          slope, rppd                       1 / 3.5, 0.9 kOhm               17
-MNR         reference side, gate on VREF      64 / 0.5, ng=16       32        38
+MNR         reference side, gate on VREFF     64 / 0.5, ng=16       32        38
+RF          VREF filter, rhigh, 19 bends      0.5 / 67.5, 4.4 MOhm
+CF          VREF filter, cap_cmim             14.2 / 14.2, 0.3 pF
+SW, SWD     precharge switch and dummy        1 / 0.13, 0.5 / 0.13
+MPT, RPT    timer, 5 uA only at start-up      2 / 1, rppd 0.5 / 80  2         0
+CT          timer capacitor, NMOS, 1.5 pF     10 / 11.6, ng=2       116
 MK, MS, CK  start-up kick                     4 / 0.13, 2 / 2,
                                               140 fF MIM
 P0a         IIN diode                         3.6 / 0.3, ng=2       1.08      27
@@ -233,9 +241,10 @@ ripple was taken with the following command.
 
 bench/vtoi_start.sp ramps VDD and IREF from 0 in 2 ns with no initial
 condition and sinks IIN into the real bank with 0.2 pF on VBP for the
-ring's gates. The settling time is the last time IIN leaves a 2% band
-around its value at 90 to 100 ns, less the ramp. The runs were made with
-the following command, and the settling times in ns are given in the
+ring's gates. It runs to 300 ns, past the release of the turn-on filter's
+precharge. The settling time is the last time IIN leaves a 2% band around
+its value at 280 to 300 ns, less the ramp. The runs were made with the
+following command, and the settling times in ns are given in the
 following table.
 
     signoff sim bench/vtoi.toml vtoi_start --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --at vctrl=0.3,0.55,0.8 --out DIR
@@ -243,13 +252,68 @@ following table.
 =========  ======  ==========  ==========  =========
 VCTRL (V)  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 =========  ======  ==========  ==========  =========
-0.30       15.2    20.1        25.4        26.2
-0.55       24.6    24.4        22.3        26.9
-0.80       22.8    28.5        17.7        28.4
+0.30       28.4    44.9        30.0        43.8
+0.55       25.3    18.9        36.3        35.2
+0.80       23.3    29.2        17.4        29.3
 =========  ======  ==========  ==========  =========
 
-IIN settles within 29 ns everywhere, inside the macro's 60 ns, and its
-value at 60 ns is within 0.05% of the final one.
+IIN settles within 45 ns everywhere, inside the macro's 60 ns. Its value
+at 60 ns differs from the one at 280 to 300 ns by at most 0.87%
+(ss_lv_cold, VCTRL 0.3 V), against 0.05% before the filter. Between the
+two, the precharge releases and VREFF is left within 1 mV of VREF.
+
+6.1 Precharge of the turn-on filter
+-----------------------------------
+
+While PC is high, SW shorts RF, so CF and MNR's gate charge with the RREF
+node, whose time constant with CF is about 10 ns, instead of through RF
+(about 1.3 us). MPT, a copy of half of MP1 with its own source resistor,
+charges CT at 5 uA from the moment the turn-on mirror runs. PC, an
+inverter on TMR, falls when TMR passes mid-rail, and PCB, a second
+inverter, drives the dummy SWD, which takes back SW's channel charge and
+gate coupling. At DC, TMR sits at VDD, PC is low and SW is off, so every
+operating point and .noise run sees the filter. MPT carries current only
+while TMR rises, and the two inverters carry none at rest.
+
+The release times and the error of VREFF against its DC value at 300 ns
+were read from runs of a copy of vtoi_start.sp that saves the filter's
+nodes, made outside the project's testbenches at VCTRL 0.55 V. They are
+given in the following table.
+
+==================================  ======  ==========  ==========  =========
+Figure                              tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
+==================================  ======  ==========  ==========  =========
+Release of PC (ns after t = 0)      117     99          117         118
+VREFF less its DC value (mV)        -0.26   -0.89       -0.28       -0.34
+==================================  ======  ==========  ==========  =========
+
+The release lies before the
+sweep's first plateau at 140 ns at every corner. Without the dummy the
+release moved VREFF by -1.7 mV at tt. The first timer sizes released too
+early, and a larger CF settled too slowly at ss_lv_cold (failure note on
+the turn-on filter's precharge).
+
+A slow supply ramp defeats the timer. The timer starts as soon as the
+mirror runs, so on a ramp longer than about 0.3 us it releases before VDD
+is final, and VREFF then follows VREF through RF and CF with a lag. The
+following table gives VREFF less its DC value at tt after ramps of three
+lengths, from the same copy of the testbench with its ramp and run length
+changed. The columns after the second give the time after the ramp's end.
+
+==========  ===========  =================  =========  =========  =========
+Ramp        PC released  0.1 us after end   +1 us      +2 us      +6 us
+==========  ===========  =================  =========  =========  =========
+100 ns      190 ns       -0.05 mV           -0.19 mV   -0.12 mV   -0.02 mV
+1 us        567 ns       -171 mV            -110 mV    -67 mV     -9.3 mV
+10 us       3.39 us      -71 mV             -46 mV     -28 mV     -3.9 mV
+==========  ===========  =================  =========  =========  =========
+
+After such a ramp the turn-on sits low for several microseconds, so the
+clock runs fast, bounded by the tail at the top of the range, until VREFF
+settles. Design review item V2 asked for settling at every ramp rate. It
+settles at every rate, but not within the macro's 60 ns on ramps longer
+than about 0.3 us. This is recorded in the datasheet's operating
+conditions and stays open.
 
 7. Mismatch
 ===========
@@ -297,34 +361,41 @@ this cut. The run was made with the following command.
 
     signoff sim bench/vtoi.toml biasnoise --corner tt --out DIR
 
-The bias path gives -71.6 dBc/Hz at 1 MHz from 1.25 GHz. The largest
+The bias path gives -74.0 dBc/Hz at 1 MHz from 1.25 GHz with the turn-on
+filter, against -71.6 dBc/Hz from the same testbench before it. The
 shares are given in the following table, each as the FM of that device
-alone.
+alone, from the run before the filter and the run with it.
 
-========  ===============  ==========================
-Device    FM (dBc/Hz)      Branch
-========  ===============  ==========================
-P0a       -76.0            IIN diode
-MN4       -77.6            VREF chain, 10 uA
-MP1       -83.3            VREF chain, 10 uA
-RP1       -83.6            VREF chain
-MN2       -83.9            IREF diode
-RREF      -84.4            VREF
-MP2       -85.4            VREF chain, 20 uA
-RP2       -85.8            VREF chain
-========  ===============  ==========================
+========  ==============  ==============  ==========================
+Device    Unfiltered      Filtered        Branch
+========  ==============  ==============  ==========================
+P0a       -76.0           -76.0           IIN diode
+MN4       -77.6           -99.7           VREF chain, 10 uA
+MP1       -83.3           -105.3          VREF chain, 10 uA
+RP1       -83.6           -105.7          VREF chain
+MN2       -83.9           -83.8           IREF diode
+RREF      -84.4           -106.5          VREF
+MP2       -85.4           -107.5          VREF chain, 20 uA
+RP2       -85.8           -107.9          VREF chain
+MN3       not listed      -87.1           floor
+MN1       not listed      -87.6           input
+R1        not listed      -93.7           slope
+========  ==============  ==============  ==========================
 
-P0a's share is flicker noise, about 14 dB above its thermal noise at
-1 MHz, because the device is 1.08 um2. The VREF chain together gives about
--75 dBc/Hz. The noise of an unfiltered VREF is set by the current and the
-voltage spent on it. A copy of current I through a device or resistor that
-spends V carries a relative noise of about sqrt(4kT / (I V)) a device, and
-VREF passes to the input one for one, so VREF's noise is about
-VREF sqrt(4kT (n + 1) / (I V)) with n mirror devices. -82 dBc/Hz would
-need about 100 uA in the branch. A VREF filtered well below 1 MHz is the
-next step. It must settle after power-up within the macro's 60 ns and for
-every ramp rate, which the planned precharge did not (design review of the
-plan, V1 and V2).
+Before the filter the VREF chain together gave about -75 dBc/Hz. The noise
+of an unfiltered VREF is set by the current and the voltage spent on it. A
+copy of current I through a device or resistor that spends V carries a
+relative noise of about sqrt(4kT / (I V)) a device, and VREF passes to the
+input one for one, so VREF's noise is about VREF sqrt(4kT (n + 1) / (I V))
+with n mirror devices. -82 dBc/Hz unfiltered would need about 100 uA in the
+branch. The filter takes the chain 20 dB below P0a for no supply current.
+
+P0a is now the bias path's largest share by 8 dB. Its share is flicker
+noise, about 14 dB above its thermal noise at 1 MHz, because the device is
+1.08 um2. Its relative noise reaches every stage, and it cannot be
+filtered, because VBP carries the control signal. Cutting it needs more
+gate area at the same W/L, which the drawn bank does not hold yet (failure
+note on the model's phase noise).
 
 9. Crossings
 ============
@@ -393,7 +464,7 @@ from its schematic (``signoff sim signoff/gusring.toml mc --corner tt
 ==========================================  =============  ==================
 Figure                                      Target         Result
 ==========================================  =============  ==================
-Bias-path FM at 1 MHz, tt (section 8)       -82 dBc/Hz     -71.6, missed
+Bias-path FM at 1 MHz, tt (section 8)       -82 dBc/Hz     -74.0, missed
 Peak Kvco, each band, four corners          7.2 GHz/V      6.05, met
 Peak Kvco at every crossing                 7.2 GHz/V      7.24, missed
 Frequency sigma over mean, 30 samples       2%             2.70%, missed

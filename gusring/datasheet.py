@@ -418,6 +418,7 @@ def operating_conditions(run):
         ["IREF", "10", "uA", "sunk by the macro"],
         ["VCTRL", "0.3 to 0.8", "V", "tuning window of both ranges"],
         ["CKOUT load", "20", "fF", "plus the divider's input"],
+        ["Supply ramp", "2", "ns", "from zero, as every start-up bench"],
     ]
     return section(3, "Operating conditions") + para(
         "The macro is specified at the corners in the following table. Process is",
@@ -425,7 +426,16 @@ def operating_conditions(run):
         "as VDD rises, so the slow process is taken at both supply ends.",
     ) + table(["Corner", "Process", "VDD (V)", "VDDD (V)", "Temperature (C)", "Resistors, capacitors"], rows) + para(
         "Every corner is simulated with the bias and load in the following table.",
-    ) + table(["Quantity", "Value", "Unit", "Note"], bias)
+    ) + table(["Quantity", "Value", "Unit", "Note"], bias) + para(
+        "The turn-on reference is filtered below 120 kHz and precharged by a timer",
+        "that releases 100 to 120 ns after a fast supply ramp. On a ramp longer than",
+        "about 0.3 us the timer releases before VDD is final, and the turn-on then",
+        "settles over several microseconds after the ramp, with the clock fast and",
+        "bounded by the top of its range meanwhile (at tt, 9 mV of the turn-on 6 us",
+        "after a 1 us ramp). These figures come from runs of a copy of the",
+        "converter's start-up testbench at tt, outside the sign-off run",
+        "(V-to-I note, section 6.1).",
+    )
 
 
 def schematic_blocks(run):

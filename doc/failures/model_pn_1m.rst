@@ -60,3 +60,50 @@ the ring term of -78.7 dBc/Hz, which misses -80 on its own, this shows that
 the row needs a quieter turn-on reference and a ring with more charge per
 edge at once. Each costs supply current against the power row, which has
 7.5 uW of margin.
+
+5. Third attempt
+================
+
+The turn-on reference was filtered at MNR's gate, 4.4 MOhm of rhigh and
+0.3 pF of MIM, with a timed precharge at power-up (V-to-I note, sections 1,
+6 and 8). It costs no supply current. The model and the converter's
+bias-noise testbench were run at tt:
+
+    signoff sim signoff/gusring.toml model --corner tt --out DIR
+    signoff sim bench/vtoi.toml biasnoise --corner tt --out DIR
+
+The model's bias term moved from -72.1 to -74.4 dBc/Hz and the sum from
+-71.3 to -73.0 dBc/Hz. The VREF chain's devices fell to -99.7 dBc/Hz or
+less each, so P0a (-76.7 dBc/Hz in the model's split) is now the bias
+term's largest share. The change was kept. The CI run's figure is in the
+README's results table.
+
+6. What is left
+===============
+
+The split of the model's estimate at tt after the third attempt is given
+in the following table, from a one-point .noise at 1 MHz of the model's
+bias testbench and the model's ring term taken position by position.
+
+===========================================  ==============
+Share                                        dBc/Hz
+===========================================  ==============
+P0a, mostly flicker                          -76.7
+Rest of the converter and bank               -78.3
+Ring, CS stages, flicker through ISF mean    -79.5 (sum of three)
+Ring, CS stages, white                       -87.0 (about)
+Ring, inverter stages                        -95 (about)
+Sum                                          -73.0
+===========================================  ==============
+
+With a noiseless converter and bank except P0a, the sum would be about
+-74.6 dBc/Hz. P0a at four times its area, which the drawn bank does not
+hold, would take its share to about -80 dBc/Hz and the sum to about
+-74.2 dBc/Hz. The ring's term rests on the CS loads' flicker, whose ISF mean
+is large because their rising edge (260 to 330 ps) is much slower than
+their falling edge (34 to 83 ps). It falls only with more charge per edge
+or more gate area on the loads, and either raises the current at 1.8 GHz,
+where the power row has 7.5 uW of margin. Phase noise falls as 1/P when the ring and its bias are
+scaled together at the same design, so the 7 dB still missing would take
+about five times their power. The row is therefore out of reach within the power row
+of the specification, and stays pending with its best figure.

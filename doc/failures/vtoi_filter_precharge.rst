@@ -1,0 +1,39 @@
+==============================================
+vtoi: precharge of the turn-on filter
+==============================================
+
+What failed
+-----------
+Three sizings of the turn-on filter and its timer failed before the one
+that the converter holds. The runs were made with a copy of
+vtoi_start.sp that saves the filter's nodes, outside the project's
+testbenches, at VCTRL 0.55 V.
+
+1. CF 0.5 pF with a timer at 10 uA into about 1 pF released PC at 52 ns
+   at tt, while the RREF node with CF was still 4 mV low. VREFF was left
+   6.6 mV below VREF.
+2. CF 0.5 pF with the timer at half that speed released at 70 ns at
+   ss_lv_cold, where the RREF node with CF settles with a time constant of
+   about 16 ns. VREFF was left 17 mV low.
+3. CF 0.3 pF with the release at 99 to 118 ns left VREFF within 1 mV before
+   the release, but the release itself moved VREFF by -1.7 mV at tt.
+
+Cause
+-----
+The precharge charges CF from the RREF node, 20 uA into about 20 kOhm, so
+CF sets that node's time constant, and the release must wait about seven
+of them at the slowest corner. The timer's threshold is half of VDD, so
+it releases earliest at 1.08 V. At release, SW's channel charge and its
+gate coupling fall on CF alone.
+
+Fix
+---
+CF is 0.3 pF, which costs 0.4 dB of the filter's gain against 0.5 pF in
+the model at tt (bias term -74.4 against -74.9 dBc/Hz with an ideal
+filter). CT is 1.5 pF at 5 uA, which releases at 99 ns at ss_lv_cold and
+117 ns at tt, before the sweep's first plateau. The dummy SWD, half of SW
+with both ends on VREFF, is driven by PCB and takes back SW's charge, so
+the release moves VREFF by under 0.2 mV.
+
+A timer that starts when the mirror runs still releases early on a slow
+supply ramp (V-to-I note, section 6.1). That is not fixed.
