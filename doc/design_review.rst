@@ -412,7 +412,7 @@ following table.
      - Not fixed. The filter's timer starts when the turn-on mirror runs,
        so on a ramp longer than about 0.3 us it releases before VDD is
        final, and VREFF then settles over several microseconds (at tt
-       -171 mV at the end of a 1 us ramp, -9.3 mV 6 us later). The clock
+       -186 mV at the end of a 1 us ramp, -10.3 mV 6 us later). The clock
        runs fast, bounded by the tail, meanwhile. Stated in the datasheet's
        operating conditions. Open.
      - Runs of a copy of vtoi_start.sp with 0.1, 1 and 10 us ramps at tt,

@@ -36,8 +36,8 @@ of source degeneration on rppd, whose diode MP1 runs at 10 uA. MNR's gate
 does not take VREF directly. It takes VREFF, VREF through RF (rhigh,
 4.4 MOhm at tt) and CF (0.3 pF MIM), a pole below 120 kHz, so the mirror
 chain's noise no longer reaches IIN at 1 MHz (section 8). At power-up the
-switch SW shorts RF until a timer releases it, 100 to 120 ns after a fast
-supply ramp (section 6). The bank holds MOS decoupling on VBP and VBN
+switch SW shorts RF until a timer releases it, about 100 to 115 ns after
+a fast supply ramp (section 6). The bank holds MOS decoupling on VBP and VBN
 (section 5).
 
 1.1 Pins
@@ -90,8 +90,9 @@ MNR         reference side, gate on VREFF     64 / 0.5, ng=16       32        38
 RF          VREF filter, rhigh, 19 bends      0.5 / 67.5, 4.4 MOhm
 CF          VREF filter, cap_cmim             14.2 / 14.2, 0.3 pF
 SW, SWD     precharge switch and dummy        1 / 0.13, 0.5 / 0.13
-MPT, RPT    timer, 5 uA only at start-up      2 / 1, rppd 0.5 / 80  2         0
-CT          timer capacitor, NMOS, 1.5 pF     10 / 11.6, ng=2       116
+MPT, RPT    timer, 1.2 uA only at start-up    0.5 / 1; 0.5 / 320    0.5       0
+CT          timer capacitor, NMOS             5 / 9.3               46.5
+T1, T2, T3  timer inverters, T1 long          0.5 / 4, then 0.13              0
 MK, MS, CK  start-up kick                     4 / 0.13, 2 / 2,
                                               140 fF MIM
 P0a         IIN diode                         3.6 / 0.3, ng=2       1.08      27
@@ -252,13 +253,13 @@ following table.
 =========  ======  ==========  ==========  =========
 VCTRL (V)  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 =========  ======  ==========  ==========  =========
-0.30       28.4    44.9        30.0        43.8
-0.55       25.3    18.9        36.3        35.2
-0.80       23.3    29.2        17.4        29.3
+0.30       27.4    44.3        29.0        44.4
+0.55       23.9    18.8        34.9        37.4
+0.80       23.3    29.1        17.4        29.3
 =========  ======  ==========  ==========  =========
 
 IIN settles within 45 ns everywhere, inside the macro's 60 ns. Its value
-at 60 ns differs from the one at 280 to 300 ns by at most 0.87%
+at 60 ns differs from the one at 280 to 300 ns by at most 0.83%
 (ss_lv_cold, VCTRL 0.3 V), against 0.05% before the filter. Between the
 two, the precharge releases and VREFF is left within 1 mV of VREF.
 
@@ -268,12 +269,15 @@ two, the precharge releases and VREFF is left within 1 mV of VREF.
 While PC is high, SW shorts RF, so CF and MNR's gate charge with the RREF
 node, whose time constant with CF is about 10 ns, instead of through RF
 (about 1.3 us). MPT, a copy of half of MP1 with its own source resistor,
-charges CT at 5 uA from the moment the turn-on mirror runs. PC, an
-inverter on TMR, falls when TMR passes mid-rail, and PCB, a second
-inverter, drives the dummy SWD, which takes back SW's channel charge and
-gate coupling. At DC, TMR sits at VDD, PC is low and SW is off, so every
+charges CT at about 1.2 uA from the moment the turn-on mirror runs. A
+long inverter on TMR, which draws little while TMR rises slowly, drives
+two small ones in turn, PCB and then PC. PC falls when TMR passes about
+mid-rail, and PCB drives the dummy SWD, which takes back SW's channel
+charge and gate coupling. At DC, TMR sits at VDD, PC is low and SW is off, so every
 operating point and .noise run sees the filter. MPT carries current only
-while TMR rises, and the two inverters carry none at rest.
+while TMR rises, and the inverters carry none at rest. The converter's
+VDD current from 60 to 100 ns, the window in which the macro's benches
+read power, is 0.7 uA above its value after the release at tt.
 
 The release times and the error of VREFF against its DC value at 300 ns
 were read from runs of a copy of vtoi_start.sp that saves the filter's
@@ -283,13 +287,14 @@ given in the following table.
 ==================================  ======  ==========  ==========  =========
 Figure                              tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 ==================================  ======  ==========  ==========  =========
-Release of PC (ns after t = 0)      117     99          117         118
-VREFF less its DC value (mV)        -0.26   -0.89       -0.28       -0.34
+Release of PC (ns after t = 0)      110     98          115         108
+VREFF less its DC value (mV)        -0.41   -0.56       -0.34       -0.56
 ==================================  ======  ==========  ==========  =========
 
 The release lies before the
-sweep's first plateau at 140 ns at every corner. Without the dummy the
-release moved VREFF by -1.7 mV at tt. The first timer sizes released too
+sweep's first plateau at 140 ns at every corner. The release itself moves
+VREFF by -0.34 mV at tt, where an earlier sizing without the dummy moved
+it by -1.7 mV. The first timer sizes released too
 early, and a larger CF settled too slowly at ss_lv_cold (failure note on
 the turn-on filter's precharge).
 
@@ -303,9 +308,9 @@ changed. The columns after the second give the time after the ramp's end.
 ==========  ===========  =================  =========  =========  =========
 Ramp        PC released  0.1 us after end   +1 us      +2 us      +6 us
 ==========  ===========  =================  =========  =========  =========
-100 ns      190 ns       -0.05 mV           -0.19 mV   -0.12 mV   -0.02 mV
-1 us        567 ns       -171 mV            -110 mV    -67 mV     -9.3 mV
-10 us       3.39 us      -71 mV             -46 mV     -28 mV     -3.9 mV
+100 ns      183 ns       -0.44 mV           -0.30 mV   -0.18 mV   -0.02 mV
+1 us        497 ns       -186 mV            -120 mV    -74 mV     -10.3 mV
+10 us       3.00 us      -71 mV             -46 mV     -28 mV     -3.9 mV
 ==========  ===========  =================  =========  =========  =========
 
 After such a ramp the turn-on sits low for several microseconds, so the

@@ -428,10 +428,10 @@ def operating_conditions(run):
         "Every corner is simulated with the bias and load in the following table.",
     ) + table(["Quantity", "Value", "Unit", "Note"], bias) + para(
         "The turn-on reference is filtered below 120 kHz and precharged by a timer",
-        "that releases 100 to 120 ns after a fast supply ramp. On a ramp longer than",
+        "that releases about 100 to 115 ns after a fast supply ramp. On a ramp longer than",
         "about 0.3 us the timer releases before VDD is final, and the turn-on then",
         "settles over several microseconds after the ramp, with the clock fast and",
-        "bounded by the top of its range meanwhile (at tt, 9 mV of the turn-on 6 us",
+        "bounded by the top of its range meanwhile (at tt, 10 mV of the turn-on 6 us",
         "after a 1 us ramp). These figures come from runs of a copy of the",
         "converter's start-up testbench at tt, outside the sign-off run",
         "(V-to-I note, section 6.1).",

@@ -53,20 +53,25 @@ xmnr      vdd       vreff  tail     vss  sg13_lv_nmos w=64u  l=0.5u ng=16  ; wid
 * with MNR's own gate load. RF carries only gate leakage, under 0.3 mV at
 * ff_lv_hot. At power-up SW shorts RF, so that CF charges with the RREF node
 * (about 10 ns) and not through RF (over a microsecond). The timer MPT
-* charges CT from the turn-on mirror, and PC falls when TMR passes mid-rail,
-* 100 to 120 ns after a fast supply ramp. The dummy SWD, driven by PCB, takes
-* back SW's charge at release. With no ramp (DC) TMR sits at VDD and SW is off.
+* charges CT from the turn-on mirror, and PC falls when TMR passes about
+* mid-rail, about 100 to 115 ns after a fast supply ramp. The timer draws
+* about 1 uA, and only until TMR reaches VDD; the macro's benches read
+* power from 60 ns on. The dummy SWD, driven by PCB, takes back SW's charge
+* at release. PC and PCB come from two successive inverters, so their
+* edges are alike. At DC, TMR sits at VDD and SW is off.
 xrf       vref      vreff  vss      rhigh w=0.5u l=67.5u b=19            ; 4.4 MOhm at tt, RF
 xcf       vreff     vss    cap_cmim w=14.2u l=14.2u                      ; 0.3 pF, CF; more slows the precharge
 xsw       vref      pc     vreff    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; a few kOhm beside RREF's 20 kOhm
 xswd      vreff     pcb    vreff    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   ; half of SW, both ends on VREFF
-xrpt      vdd       spt    vss      rppd w=0.5u l=80u b=0                  ; twice RP1
-xmpt      tmr       pgate  spt      vdd  sg13_lv_pmos w=2u   l=1u   ng=1   ; half of MP1, 5 uA only while TMR rises
-xct       vss       tmr    vss      vss  sg13_lv_nmos w=10u  l=11.6u ng=2  ; CT, about 1.5 pF, sets the release
-xpc_n     pc        tmr    vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpc_p     pc        tmr    vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xpcb_n    pcb       pc     vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpcb_p    pcb       pc     vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xrpt      vdd       spt    vss      rppd w=0.5u l=32u b=9                  ; about eight times RP1
+xmpt      tmr       pgate  spt      vdd  sg13_lv_pmos w=0.5u l=1u   ng=1   ; an eighth of MP1, about 1.2 uA while TMR rises
+xct       vss       tmr    vss      vss  sg13_lv_nmos w=5u   l=9.3u  ng=1  ; CT, sets the release
+xt1_n     a1        tmr    vss      vss  sg13_lv_nmos w=0.5u l=4u   ng=1   ; long, so TMR's slow rise draws little
+xt1_p     a1        tmr    vdd      vdd  sg13_lv_pmos w=0.5u l=4u   ng=1   ; through both devices
+xt2_n     pcb       a1     vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ; sharpens the edge
+xt2_p     pcb       a1     vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xt3_n     pc        pcb    vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ; PC and PCB one gate apart, for SWD
+xt3_p     pc        pcb    vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Wire loads, 0.2 fF/um

@@ -4,7 +4,7 @@ vtoi: precharge of the turn-on filter
 
 What failed
 -----------
-Three sizings of the turn-on filter and its timer failed before the one
+Four sizings of the turn-on filter and its timer failed before the one
 that the converter holds. The runs were made with a copy of
 vtoi_start.sp that saves the filter's nodes, outside the project's
 testbenches, at VCTRL 0.55 V.
@@ -17,6 +17,9 @@ testbenches, at VCTRL 0.55 V.
    about 16 ns. VREFF was left 17 mV low.
 3. CF 0.3 pF with the release at 99 to 118 ns left VREFF within 1 mV before
    the release, but the release itself moved VREFF by -1.7 mV at tt.
+4. With the dummy added, a timer of 5 uA into 1.5 pF and a plain inverter
+   on TMR raised power_1g8 from 492.5 to 502.3 uW in the CI run of the
+   macro at tt, against the limit of 500 uW.
 
 Cause
 -----
@@ -24,16 +27,23 @@ The precharge charges CF from the RREF node, 20 uA into about 20 kOhm, so
 CF sets that node's time constant, and the release must wait about seven
 of them at the slowest corner. The timer's threshold is half of VDD, so
 it releases earliest at 1.08 V. At release, SW's channel charge and its
-gate coupling fall on CF alone.
+gate coupling fall on CF alone. The tune testbench reads power from 60 to
+100 ns, before the release, so the timer's charging current and the
+current through the inverter while TMR crossed its threshold slowly were
+counted.
 
 Fix
 ---
 CF is 0.3 pF, which costs 0.4 dB of the filter's gain against 0.5 pF in
-the model at tt (bias term -74.4 against -74.9 dBc/Hz with an ideal
-filter). CT is 1.5 pF at 5 uA, which releases at 99 ns at ss_lv_cold and
-117 ns at tt, before the sweep's first plateau. The dummy SWD, half of SW
-with both ends on VREFF, is driven by PCB and takes back SW's charge, so
-the release moves VREFF by under 0.2 mV.
+the model at tt (bias term -74.4 against -74.9 dBc/Hz with 0.5 pF). CT releases PC at 98 ns at ss_lv_cold and 110 ns at tt, before the
+sweep's first plateau. The dummy SWD, half of SW with both ends on VREFF, is driven by PCB and takes back SW's charge, so
+the release moves VREFF by under 0.5 mV. The timer runs at about 1.2 uA
+into a smaller CT, and TMR drives a long inverter that draws little while
+TMR crosses its threshold, followed by two small ones for sharp PC and
+PCB edges. The converter then draws 0.7 uA more from 60 to 100 ns than
+after the release, and power_1g8 is 494.8 uW at tt
+(``signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.8e9
+--at rng=1``).
 
 A timer that starts when the mirror runs still releases early on a slow
 supply ramp (V-to-I note, section 6.1). That is not fixed.
