@@ -97,15 +97,18 @@ echo "p0a_floor_margin_v = $&p0a_floor_margin_v"
 * ------------------------------------------------------------------------------
 * Bandwidth from VCTRL to IIN and to the load copy
 * ------------------------------------------------------------------------------
-* Each -3 dB point is taken against the response at 100 kHz, and the peak of
+* Each -3 dB point is taken against the response at 1 kHz, and the peak of
 * the load copy's response over that value shows the P0a diode's damping. IIN
 * is MN1's drain current, so its response has no -3 dB point in the sweep and
-* only its gain is printed. The levels stop short of the floor and top
-* plateaus, where the load copy has no -3 dB point either.
+* only its gain is printed, with its fall from 1 kHz to 1 MHz. That fall is
+* the doublet of the turn-on filter, whose node MNR's gate capacitance
+* couples to the tail. The levels stop short of the floor and top plateaus,
+* where the load copy has no -3 dB point either.
 foreach level 0.40 0.50 0.60
   alter vctrl dc = $level
-  ac dec 40 1e5 1e11
+  ac dec 40 1e3 1e11
   let h_iin = abs(i(vsense) + i(vfloor))
+  let doublet_pct = 100*(1 - h_iin[120]/h_iin[0])
   let h_load = abs(i(vmeter))
   let edge_load = h_load[0]/sqrt(2)
   let peak_load = vecmax(h_load)/h_load[0]
@@ -114,6 +117,7 @@ foreach level 0.40 0.50 0.60
   meas ac bw_load when h_load = edge_load fall=1
   let bw_load_mhz = bw_load/1e6
   echo "gm_iin_{$level}_ua_v = $&gm_iin"
+  echo "doublet_{$level}_pct = $&doublet_pct"
   echo "gm_load_{$level}_ua_v = $&gm_load"
   echo "bw_load_{$level}_mhz = $&bw_load_mhz"
   echo "peak_load_{$level} = $&peak_load"

@@ -209,24 +209,51 @@ the sweep's figure at 0.3 V includes.
 
 The same runs take an AC response from VCTRL to the current of one CS load
 copy on VBP, with the other four stages' gates on VBP and VBN. The -3 dB
-points are given in MHz in the following table.
+points against the response at 1 kHz are given in MHz in the following
+table.
 
 =========  =====  ======  ==========  ==========  =========
 VCTRL (V)  Range  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 =========  =====  ======  ==========  ==========  =========
-0.40       high   59      64          61          55
-0.50       high   81      97          90          72
-0.60       high   124     156         147         103
-0.40       low    89      100         88          80
-0.50       low    131     156         143         111
-0.60       low    208     263         245         169
+0.40       high   62      66          63          59
+0.50       high   87      100         94          78
+0.60       high   129     157         149         110
+0.40       low    93      101         90          84
+0.50       low    138     158         146         121
+0.60       low    223     266         252         190
 =========  =====  ======  ==========  ==========  =========
 
 On the floor and top plateaus the response has no -3 dB point of its own,
 and the bench stops short of them. The response from VCTRL to IIN has none
 below 100 GHz, because IIN is MN1's drain current and P0a is not in its
-path. The load copy shows no peaking over its 100 kHz value, so the P0a
+path. The load copy shows no peaking over its 1 kHz value, so the P0a
 diode is damped by CS.
+
+The turn-on filter adds a doublet. MNR's gate capacitance, comparable to
+CF, couples the tail node's movement with VCTRL into VREFF, which then
+relaxes through RF over about a microsecond. Above the filter's corner
+VREFF follows the tail in part, so the converter's gain from VCTRL to IIN
+falls by the percentage in the following table between 1 kHz and 1 MHz.
+
+=========  =====  ======  ==========  ==========  =========
+VCTRL (V)  Range  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
+=========  =====  ======  ==========  ==========  =========
+0.40       high   1.1     0.6         0.6         1.7
+0.50       high   1.8     0.8         1.1         2.5
+0.60       high   2.0     0.4         0.9         3.0
+0.40       low    1.2     0.6         0.6         1.8
+0.50       low    1.8     0.8         1.1         2.6
+0.60       low    2.0     0.4         0.9         3.0
+=========  =====  ======  ==========  ==========  =========
+
+The static Kvco is therefore up to 3% above the Kvco seen by the PLL above
+about 1 MHz, and the difference settles with the filter's time constant of
+about 1.3 us. The sweep's 32 ns steps read the faster slope. The model takes
+its converter table from a DC run, so model_fit, which compares it with
+the sweep's plateaus, sees up to about 1% more error than before the
+filter (1.08% at tt and 1.38% at ff_lv_hot against 0.48% and 0.65%). A
+larger CF would shrink the doublet but slow the precharge (failure note on
+the turn-on filter's precharge).
 
 The ring's edges kick VBP and VBN through the sources' gate-drain
 capacitance. In the macro at 1.25 GHz at tt, with the extracted core, the
@@ -415,17 +442,18 @@ given in the following table.
 Crossing           V_on    v_95    Slope  IIN 0.3 V    IIN 0.8 V    Load BW
                    (V)     (V)     uA/V   (uA)         (uA)         (MHz)
 =================  ======  ======  =====  ===========  ===========  =========
-ss_lv_hot          0.352   0.811   149    10.9         60.4         53
-ff_hv_hot          0.317   0.892   171    12.8         64.6         54
-ff_lv_cold         0.313   0.795   206    12.3         63.3         74
-tt_lv              0.335   0.779   174    11.3         62.2         60
-tt_hv              0.352   0.955   182    11.3         62.9         58
-ss_lv_cold_bcs     0.352   0.813   159    10.4         60.0         74
-ss_hv_cold_bcs     0.356   1.003   167    10.8         60.8         73
-ff_lv_hot_wcs      0.359   0.798   164    11.2         63.4         42
+ss_lv_hot          0.352   0.811   149    10.9         60.4         55
+ff_hv_hot          0.317   0.892   171    12.8         64.6         57
+ff_lv_cold         0.313   0.795   206    12.3         63.3         80
+tt_lv              0.335   0.779   174    11.3         62.2         64
+tt_hv              0.352   0.955   182    11.3         62.9         61
+ss_lv_cold_bcs     0.352   0.813   159    10.4         60.0         75
+ss_hv_cold_bcs     0.356   1.003   167    10.8         60.8         76
+ff_lv_hot_wcs      0.359   0.798   164    11.2         63.4         44
 =================  ======  ======  =====  ===========  ===========  =========
 
-The least load-copy bandwidth is taken over VCTRL 0.4 to 0.6 V. MN1 keeps
+The least load-copy bandwidth is taken over VCTRL 0.4 to 0.6 V, against
+the response at 1 kHz. MN1 keeps
 at least 55 mV at 0.8 V (ss_lv_hot). P0a at the floor sits 51 mV inside
 its VDSAT at ff_lv_hot_wcs and 7 mV at ff_hv_hot, as at ff_lv_hot.
 
@@ -435,23 +463,26 @@ GHz/V.
 =================  =====  ========  ========  ========  =====  ========  ========  ========
 Crossing           Range  f 0.3 V   f 0.8 V   Kvco max  Range  f 0.3 V   f 0.8 V   Kvco max
 =================  =====  ========  ========  ========  =====  ========  ========  ========
-ss_lv_hot          low    0.348     1.193     2.58      high   0.555     1.868     4.20
-ff_hv_hot          low    0.356     1.361     3.39      high   0.755     2.630     6.17
-ff_lv_cold         low    0.362     1.337     4.11      high   0.654     2.347     7.24
-tt_lv              low    0.347     1.270     3.25      high   0.608     2.139     5.51
-tt_hv              low    0.321     1.301     3.50      high   0.585     2.326     6.22
-ss_lv_cold_bcs     low    0.304     1.154     2.93      high   0.430     1.773     4.77
-ss_hv_cold_bcs     low    0.311     1.229     3.25      high   0.451     2.000     5.55
-ff_lv_hot_wcs      low    0.402     1.398     3.13      high   0.753     2.493     5.52
+ss_lv_hot          low    0.349     1.192     2.56      high   0.555     1.867     4.15
+ff_hv_hot          low    0.356     1.360     3.32      high   0.755     2.628     6.04
+ff_lv_cold         low    0.362     1.337     4.05      high   0.654     2.347     7.15
+tt_lv              low    0.347     1.270     3.21      high   0.608     2.139     5.43
+tt_hv              low    0.322     1.301     3.47      high   0.586     2.326     6.12
+ss_lv_cold_bcs     low    0.304     1.154     2.92      high   0.430     1.773     4.77
+ss_hv_cold_bcs     low    0.311     1.229     3.24      high   0.451     2.000     5.53
+ff_lv_hot_wcs      low    0.402     1.396     3.06      high   0.753     2.489     5.41
 =================  =====  ========  ========  ========  =====  ========  ========  ========
 
 Every row of the specification holds at every crossing except the high
 range's top at ss_lv_cold_bcs, 1.773 GHz against 1.8 GHz, for the reason
-of section 11. The peak Kvco of 7.24 GHz/V at ff_lv_cold is over the
-converter's own target of 7.2 GHz/V and under the specification's 8. The
-macro started and its divider divided by two at VCTRL = VDD in the high
-range at ss_lv_hot (1.910 GHz), tt_lv (2.183 GHz), ff_lv_cold (2.408 GHz)
-and ff at 1.32 V and 85 C (2.732 GHz), from runs such as
+of section 11. The sweep reads a peak Kvco of 7.15 GHz/V at ff_lv_cold,
+under the converter's own target of 7.2 GHz/V, but the static slope there
+is up to 3% higher (section 5), so the target is met only as the sweep
+reads it. Before the turn-on filter the sweep read 7.24 GHz/V. Both are
+under the specification's 8. The macro started and its divider divided by
+two at VCTRL = VDD in the high range at ss_lv_hot (1.910 GHz), tt_lv
+(2.183 GHz), ff_lv_cold (2.408 GHz) and ff at 1.32 V and 85 C (2.732 GHz),
+in runs made before the turn-on filter such as
 
     signoff sim signoff/gusring.toml startup --corner ss_lv_cold --at temp=85 --at rng=1 --at vctrl=vdd --out DIR
 
@@ -471,7 +502,7 @@ Figure                                      Target         Result
 ==========================================  =============  ==================
 Bias-path FM at 1 MHz, tt (section 8)       -82 dBc/Hz     -74.0, missed
 Peak Kvco, each band, four corners          7.2 GHz/V      6.05, met
-Peak Kvco at every crossing                 7.2 GHz/V      7.24, missed
+Peak Kvco at every crossing                 7.2 GHz/V      7.15, see sec. 9
 Frequency sigma over mean, 30 samples       2%             2.70%, missed
 Vctrl to load-copy bandwidth, 0.4 to 0.6 V  30 MHz         55 MHz or more
 VDD power at 1.8 GHz, tt                    485 uW         492.5, missed

@@ -4,7 +4,8 @@ gusring is a two-range hybrid ring VCO hard macro for IHP SG13G2 at 1.2 V. It
 clocks the clock-and-data-recovery PLL of a low-power optical-link receiver,
 tuning 0.5 to 1.05 GHz in its low range and 0.95 to 1.8 GHz in its high range
 with Vctrl between 0.3 and 0.8 V. A source-degenerated NMOS pair on rppd
-turns Vctrl into a current, a floor current mirrored from the 10 uA reference
+turns Vctrl into a current above a turn-on reference that is filtered below
+120 kHz and precharged at power-up, a floor current mirrored from the 10 uA reference
 keeps the ring running below the pair's turn-on, and a bank of PMOS mirrors
 biases a five-stage ring of common-source stages (1, 3, 5) and current-starved
 inverters (2, 4). RNG switches the bank's ratio. A tapered inverter chain
