@@ -74,18 +74,26 @@ from 0.3 to 0.8 V in nine plateaus of 40 ns, and measures CKOUT over the
 second half of each plateau. err_pct is the largest value of
 ``|f_model - f_macro| / f_macro``. The following table gives the figures from
 ``signoff sim signoff/gusring.toml model_fit --corner tt,ss_lv_cold,ff_lv_hot -j 2``,
-model against the macro with the extracted core. The specification's
-limit is 3%.
+model against the macro with the extracted core, in the CI run of the
+macro's sign-off. The specification's limit is 3%.
 
 ==========  ==========  ===========  =======  ============
 Corner      Worst, low  Worst, high  err_pct  CPU per run
 ==========  ==========  ===========  =======  ============
-tt          -0.48%      0.49%        0.49     about 240 s
-ss_lv_cold  -0.53%      -0.44%       0.53     about 240 s
-ff_lv_hot   -0.65%      0.62%        0.65     about 240 s
+tt          0.97%       1.08%        1.08     about 240 s
+ss_lv_cold  -0.54%      0.53%        0.54     about 240 s
+ff_lv_hot   1.17%       1.38%        1.38     about 240 s
 ==========  ==========  ===========  =======  ============
 
-The worst point at ff_lv_hot is the low range at Vctrl 0.3 V, 0.4040 GHz
+The model is fast by about 1% in the middle of each range, where the
+converter's gain is steepest. Its converter table comes from a DC run,
+while the macro's plateaus follow each other faster than the turn-on
+filter's node relaxes after MNR's gate capacitance has coupled the tail's
+step into it (converter and bias bank note, section 5). Before the filter
+the errors were -0.48% and 0.49% at tt, -0.53% and -0.44% at ss_lv_cold,
+and -0.65% and 0.62% at ff_lv_hot.
+
+Before the filter, the worst point at ff_lv_hot was the low range at Vctrl 0.3 V, 0.4040 GHz
 from the model against 0.4066 GHz from the macro. There the macro's IIN
 is 13.29 uA (10.52 uA of floor through MN3 and 2.77 uA through MN1), with
 VBP at 0.689 V and VBN at 0.262 V. The model's converter gives 13.30 uA,

@@ -493,9 +493,17 @@ The converter's targets at the 1.25 GHz point of the high range are given
 with their results in the following table. Kvco, the macro's mismatch and
 the power are from the sign-off run of the macro, on the extracted core
 (``signoff run signoff/gusring.toml``). The macro's mismatch row, at
-VCTRL 0.4587 V, gave 2.70% on the extracted core and 2.66% with every block
-from its schematic (``signoff sim signoff/gusring.toml mc --corner tt
---samples 30 --schematic``), against the specification's 3%.
+VCTRL 0.4587 V, gave 2.91% on the extracted core with the turn-on filter,
+against the specification's 3%. Before the filter the same run gave 2.70%,
+and 2.66% with every block from its schematic (``signoff sim
+signoff/gusring.toml mc --corner tt --samples 30 --schematic``, not run
+again). The filter adds no mismatch at DC (vtoi_mc's samples move by under
+0.2%), but the kit draws each device's mismatch in netlist order, and the
+converter's new devices come ahead of the core, so every sample of the core
+changed. Two inert devices added to the converter's old netlist moved four
+samples of the macro by up to 1%. A 30-sample sigma has a relative spread
+of about 13%, so the move from 2.70% to 2.91% is within the estimate's own
+spread, and the row's margin is thin.
 
 ==========================================  =============  ==================
 Figure                                      Target         Result
@@ -503,14 +511,14 @@ Figure                                      Target         Result
 Bias-path FM at 1 MHz, tt (section 8)       -82 dBc/Hz     -74.0, missed
 Peak Kvco, each band, four corners          7.2 GHz/V      6.05, met
 Peak Kvco at every crossing                 7.2 GHz/V      7.15, see sec. 9
-Frequency sigma over mean, 30 samples       2%             2.70%, missed
+Frequency sigma over mean, 30 samples       2%             2.91%, missed
 Vctrl to load-copy bandwidth, 0.4 to 0.6 V  30 MHz         55 MHz or more
-VDD power at 1.8 GHz, tt                    485 uW         492.5, missed
+VDD power at 1.8 GHz, tt                    485 uW         494.8, missed
 ==========================================  =============  ==================
 
 The power at 1.8 GHz splits as given in the following table, from the
 split bench at tt on the extracted core and the divider's routed netlist,
-at VCTRL 0.5577 V (1.799 GHz).
+at VCTRL 0.5577 V (1.797 GHz).
 The currents are from VDD at 1.2 V.
 
     signoff sim bench/macro.toml split --corner tt --out DIR
@@ -518,24 +526,33 @@ The currents are from VDD at 1.2 V.
 ===============================================  ========
 Block                                            uA
 ===============================================  ========
-Converter, with IREF's 10 uA                     48.8
+Converter, with IREF's 10 uA                     50.7
 Bank, IIN and the floor through P0a and P0b      44.3
-Ring, with the bank's N branch                   217.4
-Buffer                                           99.9
-Total (492.4 uW)                                 410.4
+Ring, with the bank's N branch                   217.3
+Buffer                                           99.8
+Total (494.7 uW)                                 412.2
 ===============================================  ========
 
 The converter's share holds MNR's part of the tail, which it sinks from
 VDD below the top (about 15 uA at 1.8 GHz and 33 uA at 1.25 GHz).
 
+The converter's share is 1.9 uA above the same run before the turn-on
+filter (48.8 uA). A copy of the run read from 160 to 200 ns, after the
+precharge's release, gives 50.4 uA, and the converter's DC current at
+VCTRL 0.55 V is unchanged within 0.1 uA, so about 0.4 uA is the timer's
+and the rest was not traced.
+
 11. Not met and open points
 ===========================
 
-The bias-path FM misses its target by about 10 dB. P0a's flicker noise and
-the VREF chain share it about equally, so both must change: P0a needs about
-ten times its area at a lower gm/I, and VREF a filter below 1 MHz or about
-five times its current. The phase-noise row of the specification is judged
-by the model, which is not built yet.
+The bias-path FM misses its target by 8 dB. With the turn-on filter, P0a's
+flicker noise is its largest share, and P0a needs several times its area at
+the same W/L in the drawn bank. The phase-noise row of the specification,
+judged by the model, is missed at -73.0 dBc/Hz after three recorded
+attempts (failure note on the model's phase noise). The filter leaves a
+doublet of up to 3% in the gain from VCTRL to IIN (section 5), and the
+turn-on settles over microseconds after a supply ramp longer than about
+0.3 us (section 6.1).
 
 The high range reaches 1.760 GHz at 0.8 V at ss_lv_cold against the
 specification's 1.8 GHz, because the top current keeps rising by 5% from
@@ -543,5 +560,5 @@ specification's 1.8 GHz, because the top current keeps rising by 5% from
 the slow-corner window). Both block mismatch figures miss the project's own
 limits of 1.5%, the macro's mismatch misses the converter's own target of
 2% while it meets the specification's 3%, and the power misses the
-converter's own target by 7.5 uW, most of it the routed divider's clock
+converter's own target by 9.8 uW, most of it the routed divider's clock
 pin and wire on the buffer, while it meets the specification's 500 uW.
