@@ -38,7 +38,7 @@ rrange     rng_src   rng      10k
 * ------------------------------------------------------------------------------
 * Converter into the bank, high range
 * ------------------------------------------------------------------------------
-xvtoi      vctrl     iref     iin      vbp  vdd  0  vtoi
+xvtoi      vctrl     iref     vdd      iin      vbp  vdd  0  vtoi
 vmeter_iin drain     iin      0
 xbank      drain     rng      vbp      vbn  vdd  0  bank
 
@@ -78,8 +78,8 @@ vcarrier   carrier   0        {f0}
 save all
 
 * Device shares, named as in the netlists
-set labels  = ( mn2 mn3 mnt mn4 mp1 mp2 rp1 rp2 rref mn1 r1 mnr p0a rs1 rs2 p1 n0 )
-set devices = ( n.xvtoi.xmn2.nsg13_lv_nmos n.xvtoi.xmn3.nsg13_lv_nmos n.xvtoi.xmnt.nsg13_lv_nmos n.xvtoi.xmn4.nsg13_lv_nmos n.xvtoi.xmp1.nsg13_lv_pmos n.xvtoi.xmp2.nsg13_lv_pmos n.xvtoi.xrp1.nr1 n.xvtoi.xrp2.nr1 n.xvtoi.xrref.nr1 n.xvtoi.xmn1.nsg13_lv_nmos n.xvtoi.xr1.nr1 n.xvtoi.xmnr.nsg13_lv_nmos n.xbank.xp0a.nsg13_lv_pmos n.xbank.xrs1.nr1 n.xbank.xrs2.nr1 n.xbank.xp1.nsg13_lv_pmos n.xbank.xn0.nsg13_lv_nmos )
+set labels  = ( mn2 mn3 mnt mn4 mp1 mp2 rp1 rp2 rref rf mn1 r1 mnr p0a rs1 rs2 p1 n0 )
+set devices = ( n.xvtoi.xmn2.nsg13_lv_nmos n.xvtoi.xmn3.nsg13_lv_nmos n.xvtoi.xmnt.nsg13_lv_nmos n.xvtoi.xmn4.nsg13_lv_nmos n.xvtoi.xmp1.nsg13_lv_pmos n.xvtoi.xmp2.nsg13_lv_pmos n.xvtoi.xrp1.nr1 n.xvtoi.xrp2.nr1 n.xvtoi.xrref.nr1 n.xvtoi.xrf.nr1 n.xvtoi.xmn1.nsg13_lv_nmos n.xvtoi.xr1.nr1 n.xvtoi.xmnr.nsg13_lv_nmos n.xbank.xp0a.nsg13_lv_pmos n.xbank.xrs1.nr1 n.xbank.xrs2.nr1 n.xbank.xp1.nsg13_lv_pmos n.xbank.xn0.nsg13_lv_nmos )
 
 * ------------------------------------------------------------------------------
 * Operating point

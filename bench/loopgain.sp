@@ -32,7 +32,7 @@ xrange     rng       rng_in vdd 0 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * Converter, core with the probe, buffer
 * ------------------------------------------------------------------------------
-xvtoi      vctrl iref iin vbp vdd 0              vtoi
+xvtoi      vctrl iref vdd iin vbp vdd 0          vtoi
 xbank      iin rng vbp vbn vdd 0                 bank
 xring      n1 n2 n3 n4 x y vbp vbn vdd 0         ring
 xbuf       n2 n4 ckout vdd 0                     buf

@@ -32,7 +32,7 @@ rrange     rng_src   rng      10k
 * ------------------------------------------------------------------------------
 * Converter into the bank
 * ------------------------------------------------------------------------------
-xvtoi      vctrl     iref     iin      vbp  vdd  0  vtoi
+xvtoi      vctrl     iref     vdd      iin      vbp  vdd  0  vtoi
 vmeter_iin drain     iin      0
 xbank      drain     rng      vbp      vbn  vdd  0  bank
 

@@ -16,7 +16,7 @@ vrange   rng      0        {vdd}
 * ------------------------------------------------------------------------------
 * Converter into the bank
 * ------------------------------------------------------------------------------
-xdut     vctrl    iref     iin_in   vbp_in  vdd  0  vtoi
+xdut     vctrl    iref     vdd      iin_in   vbp_in  vdd  0  vtoi
 vsense   iin      iin_in   0
 vfloor   vbp      vbp_in   0
 xbank    iin      rng      vbp      vbn     vdd  0  bank

@@ -27,7 +27,7 @@ vm_core  vdd  vdd_core  0
 vm_buf   vdd  vdd_buf   0
 vm_iin   iin_core   iin    0
 vm_vbp   vbp_core   vbp    0
-xvtoi    vctrl  iref   iin       vbp       vdd_conv  0        vtoi
+xvtoi    vctrl  iref   rstb   iin       vbp       vdd_conv  0        vtoi
 xcore    iin_core   vbp_core   rng  n2  n4  vdd_core  0       vco_core
 xbuf     n2     n4     ckout     vdd_buf   0                  buf
 xdiv     ckout  rstb   ckdiv2    vddd      0                  ckdiv2

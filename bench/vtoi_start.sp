@@ -3,8 +3,12 @@
 * ==============================================================================
 .param vctrl = 0.55
 .param tramp = 2n
+.param trelease = 6n
 .param rng   = 1
 .csparam ramp_end = {tramp}
+.csparam t_60n = {tramp + 58n}
+.csparam t_final = {tramp + 278n}
+.csparam t_end = {tramp + 298n}
 
 .include ../spice/vtoi.sp
 .include ../spice/bank.sp
@@ -23,6 +27,10 @@ ireference vdd      iref     pwl(0 0 {tramp} 10u)
 rreference vdd      iref     20meg
 creference iref     0        0.2p
 
+* Reset released after the ramp, as in the macro's testbenches
+vreset    rstb_src  0        pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
+rreset    rstb_src  rstb     1k
+
 * ------------------------------------------------------------------------------
 * Control voltage through the loop-filter RC
 * ------------------------------------------------------------------------------
@@ -34,7 +42,7 @@ ccontrol  vctrl     0        1p
 * Converter into the bank
 * ------------------------------------------------------------------------------
 * The ring's gates on VBP and VBN are left out. They add about 0.2 pF to VBP.
-xdut      vctrl     iref     iin_in   vbp_in   vdd_conv 0  vtoi
+xdut      vctrl     iref     rstb     iin_in   vbp_in   vdd_conv 0  vtoi
 vsense    iin       iin_in   0
 vfloor    vbp       vbp_in   0
 xbank     iin       rng      vbp      vbn      vdd      0  bank
@@ -42,13 +50,19 @@ cgates    vbp       vdd      0.2p
 
 .option method=gear reltol=1e-4
 .control
-save i(vsense) i(vfloor)
-tran 10p 300n 0 20p
+save i(vsense) i(vfloor) v(xdut.vref) v(xdut.vreff)
+tran 10p $&t_end 0 20p
 
-* Final value: mean over the last 20 ns, after the turn-on filter's release
+* Final value: mean over the last 20 ns, after the turn-on filter's release.
+* The windows move with the ramp, so a slow ramp is read the same time after
+* its end.
 let iin_ua = (i(vsense) + i(vfloor)) * 1e6
-meas tran iin_final_ua avg iin_ua from=280n to=300n
-meas tran iin_60n_ua find iin_ua at=60n
+meas tran iin_final_ua avg iin_ua from=$&t_final to=$&t_end
+meas tran iin_60n_ua find iin_ua at=$&t_60n
+
+* Turn-on filter against its input at the end, in mV
+let filter_mv = 1e3 * (v(xdut.vreff) - v(xdut.vref))
+meas tran filter_error_mv avg filter_mv from=$&t_final to=$&t_end
 let drift_pct = 100 * (iin_final_ua - iin_60n_ua) / iin_final_ua
 
 * Last excursion outside the 2% band
@@ -60,6 +74,7 @@ let settle_ns = (last_out - ramp_end) * 1e9
 echo "settle_ns = $&settle_ns"
 echo "iin_final_ua = $&iin_final_ua"
 echo "drift_pct = $&drift_pct"
+echo "filter_error_mv = $&filter_error_mv"
 .endc
 
 .end

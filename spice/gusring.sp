@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xvtoi    vctrl  iref   iin    vbp    vdd    vss        vtoi
+xvtoi    vctrl  iref   rstb   iin    vbp    vdd    vss vtoi
 xcore    iin    vbp    rng    n2     n4     vdd    vss vco_core
 xbuf     n2     n4     ckout  vdd    vss               buf
 xdiv     ckout  rstb   ckdiv2 vddd   vss               ckdiv2
@@ -35,5 +35,6 @@ xcw_n4      n4      vss  cparasitic  c=2.0f    $ as n2
 xcw_ckout   ckout   vss  cparasitic  c=3.0f    $ buffer to divider and pin, 15 um
 xcw_rstb    rstb    vss  cparasitic  c=2.0f    $ pin to divider, 10 um
 xcw_ckdiv2  ckdiv2  vss  cparasitic  c=1.0f    $ divider to pin, 5 um
+xcw_rstbv   rstb    vss  cparasitic  c=2.0f    $ pin to vtoi, 10 um
 
 .ends gusring_wires

@@ -4,7 +4,7 @@
 * Junction areas are left at zero on every MOS, so the sg13_lv model computes
 * them from w and ng.
 
-.subckt vtoi vctrl iref iin ifloor vdd vss
+.subckt vtoi vctrl iref rstb iin ifloor vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference mirror
@@ -50,22 +50,26 @@ xmnr      vdd       vreff  tail     vss  sg13_lv_nmos w=64u  l=0.5u ng=16  ; wid
 * ------------------------------------------------------------------------------
 * VREF's own noise (MN4, MP1, MP2, their resistors and RREF) reaches IIN one
 * for one, so MNR's gate takes VREF through RF and CF, a pole below 120 kHz
-* with MNR's own gate load. RF carries only gate leakage, under 0.3 mV at
-* ff_lv_hot. At power-up SW shorts RF, so that CF charges with the RREF node
-* (about 10 ns) and not through RF (over a microsecond). The timer MPT
-* charges CT from the turn-on mirror, and PC falls when TMR passes about
-* mid-rail, about 100 to 115 ns after a fast supply ramp. The timer draws
-* about 1 uA, and only until TMR reaches VDD; the macro's benches read
-* power from 60 ns on. The dummy SWD, driven by PCB, takes back SW's charge
-* at release. PC and PCB come from two successive inverters, so their
-* edges are alike. At DC, TMR sits at VDD and SW is off.
+* with MNR's own gate load. RF carries only gate leakage, under 0.7 mV at
+* ff, 1.32 V, 85 C. At power-up SW shorts RF, so that CF charges with the
+* RREF node (about 10 ns) and not through RF (over a microsecond). MR holds
+* TMR at VSS while RSTB is low, so every power-up under reset restarts the
+* timer. Once RSTB rises, MPT charges CT from the turn-on mirror and PC
+* falls when TMR passes about mid-rail, about 100 ns later. The timer draws
+* about 2 uA until TMR nears VDD, some 0.5 us after the release. The dummy
+* SWD, driven by PCB, takes back SW's charge at release. PC and PCB come
+* from two successive inverters, so their edges are alike. At DC with RSTB
+* high, TMR sits at VDD and SW is off.
 xrf       vref      vreff  vss      rhigh w=0.5u l=67.5u b=19            ; 4.4 MOhm at tt, RF
 xcf       vreff     vss    cap_cmim w=14.2u l=14.2u                      ; 0.3 pF, CF; more slows the precharge
 xsw       vref      pc     vreff    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; a few kOhm beside RREF's 20 kOhm
 xswd      vreff     pcb    vreff    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   ; half of SW, both ends on VREFF
 xrpt      vdd       spt    vss      rppd w=0.5u l=32u b=9                  ; about eight times RP1
 xmpt      tmr       pgate  spt      vdd  sg13_lv_pmos w=0.5u l=1u   ng=1   ; an eighth of MP1, about 1.2 uA while TMR rises
-xct       vss       tmr    vss      vss  sg13_lv_nmos w=5u   l=9.3u  ng=1  ; CT, sets the release
+xct       vss       tmr    vss      vss  sg13_lv_nmos w=5u   l=7.9u  ng=1  ; CT, sets the release
+xmr       tmr       rsn    vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ; MR, resets TMR
+xrs_n     rsn       rstb   vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrs_p     rsn       rstb   vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 xt1_n     a1        tmr    vss      vss  sg13_lv_nmos w=0.5u l=4u   ng=1   ; long, so TMR's slow rise draws little
 xt1_p     a1        tmr    vdd      vdd  sg13_lv_pmos w=0.5u l=4u   ng=1   ; through both devices
 xt2_n     pcb       a1     vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ; sharpens the edge
@@ -84,6 +88,7 @@ xcw_vref   vref      vss  cparasitic c=2f     ; 10 um
 xcw_vreff  vreff     vss  cparasitic c=2f     ; 10 um
 xcw_tmr    tmr       vss  cparasitic c=2f     ; 10 um
 xcw_pc     pc        vss  cparasitic c=1f     ; 5 um
+xcw_rstb   rstb      vss  cparasitic c=2f     ; 10 um
 xcw_tail   tail      vss  cparasitic c=2f     ; 10 um
 xcw_pgate  pgate     vss  cparasitic c=2f     ; 10 um
 xcw_kick   kick      vss  cparasitic c=1f     ; 5 um
