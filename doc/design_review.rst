@@ -412,15 +412,12 @@ following table.
      - The precharge pulse vanished for supply ramps slower than about
        0.5 us, which left the filtered VREF to settle over microseconds.
      - serious
-     - Not fixed. The filter's timer starts when the turn-on mirror runs,
-       so on a ramp longer than about 0.3 us it releases before VDD is
-       final, and VREFF then settles over several microseconds (at tt
-       -186 mV at the end of a 1 us ramp, -10.3 mV 6 us later). The clock
-       runs fast, bounded by the tail, meanwhile. Stated in the datasheet's
-       operating conditions. Open.
-     - Runs of a copy of vtoi_start.sp with 0.1, 1 and 10 us ramps at tt,
-       outside the project's testbenches (V-to-I note, section 6.1). No
-       CI bench covers a slow ramp.
+     - The filter's timer starts when RSTB rises and is held at its start
+       while RSTB is low, so a slow ramp under a power-on reset precharges
+       fully. RSTB released before VDD is final still gives an early
+       release, which the datasheet's operating conditions rule out.
+     - vtoi_start with 1 us ramps (ss_lv_cold, ff_lv_hot) and a 10 us ramp
+       (tt), RSTB released 6 ns after the ramp (V-to-I note, section 6.1).
    * - V3
      - The plan's device table gave branch currents that did not add up
        between rows.
@@ -465,3 +462,63 @@ following table.
      - vtoi_mc (bench/vtoi.toml, 2.93% of IIN at 0.5 V), and mc on the
        extracted core (mc_sigma 0.0291). rhigh is used only for RF, the
        turn-on filter's resistor, which carries no current.
+
+6. Findings of the turn-on filter's review
+------------------------------------------
+
+The turn-on filter and its precharge, added to the converter after its
+second cut, were worked through by a reviewer with no part in them, from
+the requirements and the change alone, with runs of the reviewer's own at
+the four corners. The cases are given in the following table, with the
+fixes made after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Nothing discharged the timer's capacitor when VDD fell. After 200 ns
+       at 0 V at ss_lv_cold the second power-up had no precharge, and VREFF
+       stayed 19 mV low (IIN 1.7% high at VCTRL 0.55 V).
+     - serious
+     - MR holds TMR at VSS while RSTB is low, and RSTB must fall before
+       VDD does.
+     - vtoi_restart (bench/vtoi.toml) at four corners, VREFF within
+       0.21 mV of VREF.
+   * - T2
+     - The timer started when the mirror ran, so ramps from about 150 ns
+       released early: 33 mV low after a 300 ns ramp at ss_lv_cold, and
+       IIN 19% high at the end of a 1 us ramp at ff_lv_hot.
+     - serious
+     - As V2. The timer starts at RSTB's rise.
+     - As V2.
+   * - T3
+     - RF's own noise (-82.5 dBc/Hz at tt) was counted in the bias path's
+       total but missing from its table, and the note overstated the
+       filter's gain.
+     - minor
+     - Listed. CF is not raised, because the precharge would slow.
+     - biasnoise (bench/vtoi.toml, fm_rf_dbc).
+   * - T4
+     - Each sweep step couples into VREFF, which climbs 11 to 14 mV by
+       0.8 V, so the sweep's step slopes are 0.98 to 1.11 times an
+       unfiltered converter's at ff_lv_hot, not only lower.
+     - minor
+     - The converter note says so. No row fails.
+     - vtoi (doublet_pct), sweep and model_fit in the macro's sign-off.
+   * - T5
+     - The timer drew about 2 uA in the benches' power window, not the
+       0.7 uA that the note gave.
+     - minor
+     - Corrected. power_1g8 includes it.
+     - tune at 1.8 GHz in the macro's sign-off.
+   * - T6
+     - The release falls inside the sweep's first plateau, not before it.
+     - minor
+     - Corrected. The release moves VREFF by under 1 mV for a few ns.
+     - sweep in the macro's sign-off.

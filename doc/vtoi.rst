@@ -37,8 +37,9 @@ does not take VREF directly. It takes VREFF, VREF through RF (rhigh,
 4.4 MOhm at tt) and CF (0.3 pF MIM), a pole below 120 kHz, so the mirror
 chain's noise no longer reaches IIN at 1 MHz (section 8). At power-up the
 switch SW shorts RF until a timer releases it, about 100 to 115 ns after
-a fast supply ramp (section 6). The bank holds MOS decoupling on VBP and VBN
-(section 5).
+RSTB rises. RSTB, the macro's reset, holds the timer at its start, so the
+precharge runs again after every power-up under reset (section 6). The
+bank holds MOS decoupling on VBP and VBN (section 5).
 
 1.1 Pins
 --------
@@ -50,6 +51,7 @@ Pin      Direction  Description
 =======  =========  ================================================
 vctrl    input      control voltage, gate load only
 iref     input      10 uA sunk into the MN2 diode
+rstb     input      low holds the turn-on filter's precharge
 iin      output     IIN less the floor, sunk from the P0a drain
 ifloor   output     floor current, 10 uA, sunk from VBP
 vdd      supply     1.08 to 1.32 V
@@ -91,7 +93,8 @@ RF          VREF filter, rhigh, 19 bends      0.5 / 67.5, 4.4 MOhm
 CF          VREF filter, cap_cmim             14.2 / 14.2, 0.3 pF
 SW, SWD     precharge switch and dummy        1 / 0.13, 0.5 / 0.13
 MPT, RPT    timer, 1.2 uA only at start-up    0.5 / 1; 0.5 / 320    0.5       0
-CT          timer capacitor, NMOS             5 / 9.3               46.5
+CT          timer capacitor, NMOS             5 / 7.9               39.5
+MR          timer reset, on RSTB inverted     0.5 / 0.13                      0
 T1, T2, T3  timer inverters, T1 long          0.5 / 4, then 0.13              0
 MK, MS, CK  start-up kick                     4 / 0.13, 2 / 2,
                                               140 fF MIM
@@ -248,10 +251,15 @@ VCTRL (V)  Range  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 
 The static Kvco is therefore up to 3% above the Kvco seen by the PLL above
 about 1 MHz, and the difference settles with the filter's time constant of
-about 1.3 us. The sweep's 32 ns steps read the faster slope. The model takes
-its converter table from a DC run, so model_fit, which compares it with
-the sweep's plateaus, sees up to about 1% more error than before the
-filter (1.08% at tt and 1.38% at ff_lv_hot against 0.48% and 0.65%). A
+about 1.3 us. In a stepped sweep each 25 mV step couples into VREFF again
+before it relaxes, so VREFF climbs. A review of this design, with the
+filtered converter and a copy without RF and CF on one supply, found
+VREFF 11 to 14 mV up by 0.8 V (ss_lv_cold to ff_lv_hot), IIN on the
+plateaus up to 1.3% low, and step slopes 0.98 to 1.11 times the unfiltered
+ones at ff_lv_hot, the peak step 1.8% low. The model takes its converter
+table from a DC run, so model_fit, which compares it with stepped
+plateaus, sees up to about 1% more error than before the filter (1.08% at
+tt and 1.38% at ff_lv_hot against 0.48% and 0.65%). A
 larger CF would shrink the doublet but slow the precharge (failure note on
 the turn-on filter's precharge).
 
@@ -269,8 +277,8 @@ ripple was taken with the following command.
 
 bench/vtoi_start.sp ramps VDD and IREF from 0 in 2 ns with no initial
 condition and sinks IIN into the real bank with 0.2 pF on VBP for the
-ring's gates. It runs to 300 ns, past the release of the turn-on filter's
-precharge. The settling time is the last time IIN leaves a 2% band around
+ring's gates, with RSTB released 6 ns after the start. It runs to 300 ns,
+past the release of the turn-on filter's precharge. The settling time is the last time IIN leaves a 2% band around
 its value at 280 to 300 ns, less the ramp. The runs were made with the
 following command, and the settling times in ns are given in the
 following table.
@@ -286,7 +294,7 @@ VCTRL (V)  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 =========  ======  ==========  ==========  =========
 
 IIN settles within 45 ns everywhere, inside the macro's 60 ns. Its value
-at 60 ns differs from the one at 280 to 300 ns by at most 0.83%
+at 60 ns differs from the one at 280 to 300 ns by at most 0.84%
 (ss_lv_cold, VCTRL 0.3 V), against 0.05% before the filter. Between the
 two, the precharge releases and VREFF is left within 1 mV of VREF.
 
@@ -295,57 +303,68 @@ two, the precharge releases and VREFF is left within 1 mV of VREF.
 
 While PC is high, SW shorts RF, so CF and MNR's gate charge with the RREF
 node, whose time constant with CF is about 10 ns, instead of through RF
-(about 1.3 us). MPT, a copy of half of MP1 with its own source resistor,
-charges CT at about 1.2 uA from the moment the turn-on mirror runs. A
-long inverter on TMR, which draws little while TMR rises slowly, drives
-two small ones in turn, PCB and then PC. PC falls when TMR passes about
-mid-rail, and PCB drives the dummy SWD, which takes back SW's channel
-charge and gate coupling. At DC, TMR sits at VDD, PC is low and SW is off, so every
-operating point and .noise run sees the filter. MPT carries current only
-while TMR rises, and the inverters carry none at rest. The converter's
-VDD current from 60 to 100 ns, the window in which the macro's benches
-read power, is 0.7 uA above its value after the release at tt.
+(about 1.3 us). MR holds TMR at VSS while RSTB is low. Once RSTB rises,
+MPT, an eighth of MP1 with its own source resistor, charges CT at about
+1.2 uA. A long inverter on TMR, which draws little while TMR rises slowly,
+drives two small ones in turn, PCB and then PC. PC falls when TMR passes
+about mid-rail, and PCB drives the dummy SWD, which takes back SW's channel
+charge and gate coupling. At DC with RSTB high, TMR sits at VDD, PC is low
+and SW is off, so every operating point and .noise run sees the filter.
+The timer draws about 2 uA until TMR nears VDD, about 0.5 us after RSTB
+rises, and nothing at rest. At tt the converter draws 41.5 uA from 60 to
+100 ns, the window in which the macro's benches read power, against
+39.7 uA at DC.
 
-The release times and the error of VREFF against its DC value at 300 ns
-were read from runs of a copy of vtoi_start.sp that saves the filter's
-nodes, made outside the project's testbenches at VCTRL 0.55 V. They are
+vtoi_start prints VREFF less VREF at 280 to 300 ns (filter_error_mv). It
+is -0.30 to +0.01 mV over the four corners and three VCTRL points of
+section 6. The release times at VCTRL 0.55 V were read from a copy of
+vtoi_start.sp that saves PC, outside the project's testbenches. They are
 given in the following table.
 
 ==================================  ======  ==========  ==========  =========
 Figure                              tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 ==================================  ======  ==========  ==========  =========
-Release of PC (ns after t = 0)      110     98          115         108
-VREFF less its DC value (mV)        -0.41   -0.56       -0.34       -0.56
+Release of PC (ns after t = 0)      111     100         117         108
 ==================================  ======  ==========  ==========  =========
 
-The release lies before the
-sweep's first plateau at 140 ns at every corner. The release itself moves
-VREFF by -0.34 mV at tt, where an earlier sizing without the dummy moved
-it by -1.7 mV. The first timer sizes released too
-early, and a larger CF settled too slowly at ss_lv_cold (failure note on
-the turn-on filter's precharge).
+The release falls inside the sweep's first plateau, which its figures
+read from 87 to 172 ns, and inside the start-up bench's window of 72 to
+120 ns. The release itself moves VREFF by about -0.3 mV, where an earlier
+sizing without the dummy moved it by -1.7 mV. The first timer sizes
+released too early, a larger CF settled too slowly at ss_lv_cold, and a
+timer that started when the mirror ran failed on a power cycle and on
+slow ramps (failure note on the turn-on filter's precharge).
 
-A slow supply ramp defeats the timer. The timer starts as soon as the
-mirror runs, so on a ramp longer than about 0.3 us it releases before VDD
-is final, and VREFF then follows VREF through RF and CF with a lag. The
-following table gives VREFF less its DC value at tt after ramps of three
-lengths, from the same copy of the testbench with its ramp and run length
-changed. The columns after the second give the time after the ramp's end.
+RSTB must therefore stay low until VDD is within its range, as a
+power-on reset holds it, and fall before VDD falls. The following table
+gives the runs that show it. vtoi_restart ramps VDD up, holds it for
+400 ns, takes it and IREF to 0 for 200 ns with RSTB low, and ramps again,
+and vtoi_start was run with slow ramps and RSTB released 6 ns after each
+ramp's end. Both print VREFF less VREF at 280 to 300 ns after the last
+ramp's end.
 
-==========  ===========  =================  =========  =========  =========
-Ramp        PC released  0.1 us after end   +1 us      +2 us      +6 us
-==========  ===========  =================  =========  =========  =========
-100 ns      183 ns       -0.44 mV           -0.30 mV   -0.18 mV   -0.02 mV
-1 us        497 ns       -186 mV            -120 mV    -74 mV     -10.3 mV
-10 us       3.00 us      -71 mV             -46 mV     -28 mV     -3.9 mV
-==========  ===========  =================  =========  =========  =========
+=====================================  ==========  ==================  ===============
+Run                                    Corner      filter_error_mv     IIN settled
+=====================================  ==========  ==================  ===============
+vtoi_restart, 200 ns off               tt          -0.13               39 ns
+vtoi_restart, 200 ns off               ss_lv_cold  -0.19               21 ns
+vtoi_restart, 200 ns off               ss_hv_cold  -0.21               26 ns
+vtoi_restart, 200 ns off               ff_lv_hot   -0.12               42 ns
+vtoi_start, 1 us ramp                  ss_lv_cold  +0.06               before the end
+vtoi_start, 1 us ramp                  ff_lv_hot   -0.12               before the end
+vtoi_start, 10 us ramp                 tt          -0.14               before the end
+=====================================  ==========  ==================  ===============
 
-After such a ramp the turn-on sits low for several microseconds, so the
-clock runs fast, bounded by the tail at the top of the range, until VREFF
-settles. Design review item V2 asked for settling at every ramp rate. It
-settles at every rate, but not within the macro's 60 ns on ramps longer
-than about 0.3 us. This is recorded in the datasheet's operating
-conditions and stays open.
+    signoff sim bench/vtoi.toml vtoi_restart --corner tt,ss_lv_cold,ff_lv_hot,ss_hv_cold --out DIR
+    signoff sim bench/vtoi.toml vtoi_start --corner ss_lv_cold,ff_lv_hot --at tramp=1e-6 --at trelease=1.006e-6 --out DIR
+
+IIN settled is the last time IIN leaves its 2% band, after the last
+ramp's end. If RSTB rises before VDD is final, the timer can release
+early. With RSTB released 6 ns into the ramp, a review of this design
+found VREFF 1.5 mV low after a 150 ns ramp and 33 mV low after a 300 ns
+ramp at ss_lv_cold, and 201 mV low at the end of a 1 us ramp, settling
+over microseconds. Without RSTB, a power-down of 200 ns left VREFF 19 mV
+low at ss_lv_cold, because nothing discharged CT.
 
 7. Mismatch
 ===========
@@ -396,7 +415,9 @@ this cut. The run was made with the following command.
 The bias path gives -74.0 dBc/Hz at 1 MHz from 1.25 GHz with the turn-on
 filter, against -71.6 dBc/Hz from the same testbench before it. The
 shares are given in the following table, each as the FM of that device
-alone, from the run before the filter and the run with it.
+alone, from the run before the filter and the run with it. The -86.9 and
+-74.4 dBc/Hz for a CF of 0.6 pF below are from a run of the review in
+section 5.
 
 ========  ==============  ==============  ==========================
 Device    Unfiltered      Filtered        Branch
@@ -407,6 +428,7 @@ MP1       -83.3           -105.3          VREF chain, 10 uA
 RP1       -83.6           -105.7          VREF chain
 MN2       -83.9           -83.8           IREF diode
 RREF      -84.4           -106.5          VREF
+RF        none            -82.5           VREF filter
 MP2       -85.4           -107.5          VREF chain, 20 uA
 RP2       -85.8           -107.9          VREF chain
 MN3       not listed      -87.1           floor
@@ -420,7 +442,10 @@ copy of current I through a device or resistor that spends V carries a
 relative noise of about sqrt(4kT / (I V)) a device, and VREF passes to the
 input one for one, so VREF's noise is about VREF sqrt(4kT (n + 1) / (I V))
 with n mirror devices. -82 dBc/Hz unfiltered would need about 100 uA in the
-branch. The filter takes the chain 20 dB below P0a for no supply current.
+branch. The filter takes the chain's devices 20 dB below P0a for no supply
+current, but RF's own noise, -82.5 dBc/Hz, is the second share after P0a.
+A CF of 0.6 pF would bring RF to about -86.9 dBc/Hz and the bias path to
+-74.4 dBc/Hz, at the cost of a slower precharge.
 
 P0a is now the bias path's largest share by 8 dB. Its share is flicker
 noise, about 14 dB above its thermal noise at 1 MHz, because the device is

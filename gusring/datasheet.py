@@ -35,7 +35,7 @@ PINS = {
     "vctrl": ("analog input", "Control voltage"),
     "iref": ("analog input", "Reference current of 10 uA, sunk by the macro"),
     "rng": ("digital input", "Range select, high for the high range"),
-    "rstb": ("digital input", "Asynchronous reset of the divider, active low"),
+    "rstb": ("digital input", "Asynchronous reset of the divider, active low; low also restarts the converter's precharge"),
     "ckout": ("output", "Clock, specified into 20 fF plus the divider"),
     "ckdiv2": ("output", "CKOUT divided by two, on VDDD"),
 }
@@ -419,6 +419,7 @@ def operating_conditions(run):
         ["VCTRL", "0.3 to 0.8", "V", "tuning window of both ranges"],
         ["CKOUT load", "20", "fF", "plus the divider's input"],
         ["Supply ramp", "2", "ns", "from zero, as every start-up bench"],
+        ["RSTB release", "6", "ns", "after the start of the ramp"],
     ]
     return section(3, "Operating conditions") + para(
         "The macro is specified at the corners in the following table. Process is",
@@ -428,13 +429,13 @@ def operating_conditions(run):
         "Every corner is simulated with the bias and load in the following table.",
     ) + table(["Quantity", "Value", "Unit", "Note"], bias) + para(
         "The turn-on reference is filtered below 120 kHz and precharged by a timer",
-        "that releases about 100 to 115 ns after a fast supply ramp. On a ramp longer than",
-        "about 0.3 us the timer releases before VDD is final, and the turn-on then",
-        "settles over several microseconds after the ramp, with the clock fast and",
-        "bounded by the top of its range meanwhile (at tt, 10 mV of the turn-on 6 us",
-        "after a 1 us ramp). These figures come from runs of a copy of the",
-        "converter's start-up testbench at tt, outside the sign-off run",
-        "(V-to-I note, section 6.1).",
+        "that RSTB holds at its start and that releases about 100 to 115 ns after RSTB",
+        "rises. RSTB must stay low until VDD is within its range and must fall before",
+        "VDD falls, as a power-on reset drives it. Held so, the turn-on is within 0.3 mV",
+        "of its input after 1 and 10 us ramps and after a power cycle of 200 ns, in the",
+        "converter's vtoi_start and vtoi_restart testbenches, outside the sign-off run.",
+        "Released early, the timer can release before VDD is final, and the turn-on",
+        "then settles over microseconds with the clock fast (V-to-I note, section 6.1).",
     )
 
 

@@ -4,7 +4,7 @@ vtoi: precharge of the turn-on filter
 
 What failed
 -----------
-Four sizings of the turn-on filter and its timer failed before the one
+Five forms of the turn-on filter and its timer failed before the one
 that the converter holds. The runs were made with a copy of
 vtoi_start.sp that saves the filter's nodes, outside the project's
 testbenches, at VCTRL 0.55 V.
@@ -20,6 +20,11 @@ testbenches, at VCTRL 0.55 V.
 4. With the dummy added, a timer of 5 uA into 1.5 pF and a plain inverter
    on TMR raised power_1g8 from 492.5 to 502.3 uW in the CI run of the
    macro at tt, against the limit of 500 uW.
+5. A timer that started when the turn-on mirror ran kept CT charged over a
+   power-down, so a second power-up 200 ns later had no precharge and left
+   VREFF 19 mV low at ss_lv_cold. On a supply ramp of 300 ns it released
+   before VDD was final and left VREFF 33 mV low. Both were found by a
+   review of the design, with runs made outside the project's testbenches.
 
 Cause
 -----
@@ -30,20 +35,26 @@ it releases earliest at 1.08 V. At release, SW's channel charge and its
 gate coupling fall on CF alone. The tune testbench reads power from 60 to
 100 ns, before the release, so the timer's charging current and the
 current through the inverter while TMR crossed its threshold slowly were
-counted.
+counted. A timer started by the mirror cannot tell a final VDD from a
+rising one, and nothing discharged CT when VDD fell.
 
 Fix
 ---
 CF is 0.3 pF, which costs 0.4 dB of the filter's gain against 0.5 pF in
-the model at tt (bias term -74.4 against -74.9 dBc/Hz with 0.5 pF). CT releases PC at 98 ns at ss_lv_cold and 110 ns at tt, before the
-sweep's first plateau. The dummy SWD, half of SW with both ends on VREFF, is driven by PCB and takes back SW's charge, so
-the release moves VREFF by under 0.5 mV. The timer runs at about 1.2 uA
+the model at tt (bias term -74.4 against -74.9 dBc/Hz with 0.5 pF). CT
+releases PC at 100 ns at ss_lv_cold and 111 ns at tt, once the RREF node
+with CF has settled. The dummy SWD, half of SW with both ends on VREFF,
+is driven by PCB and takes back SW's charge, so
+the release moves VREFF by about 0.3 mV. The timer runs at about 1.2 uA
 into a smaller CT, and TMR drives a long inverter that draws little while
 TMR crosses its threshold, followed by two small ones for sharp PC and
-PCB edges. The converter then draws 0.7 uA more from 60 to 100 ns than
-after the release, and power_1g8 is 494.8 uW at tt
+PCB edges. The converter then draws about 2 uA more from 60 to 100 ns
+than at DC, and power_1g8 is 494.8 uW at tt
 (``signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.8e9
 --at rng=1``).
 
-A timer that starts when the mirror runs still releases early on a slow
-supply ramp (V-to-I note, section 6.1). That is not fixed.
+The timer now starts when RSTB rises, and MR holds CT empty while RSTB
+is low. With RSTB held low until VDD is final, as a power-on reset holds
+it, vtoi_restart and slow-ramp runs of vtoi_start leave VREFF within
+0.21 mV of VREF (V-to-I note, section 6.1). RSTB released before VDD is
+final still gives an early release.
