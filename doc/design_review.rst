@@ -203,7 +203,7 @@ note of its own in doc/failures/.
        low-headroom converter output. The second cut's bias path, a lighter
        buffer, a VREF mirror of ratio 2 and a drawn core with short ring
        wires bring the power to 492.5 uW with the routed divider, and
-       494.8 uW with the turn-on filter.
+       494.7 uW with the turn-on filter.
      - Ring-only bench at four corners; tune at 1.8 GHz on the extracted
        core (power_1g8, met).
    * - F3
@@ -212,7 +212,7 @@ note of its own in doc/failures/.
      - serious
      - The converter's second cut (V-to-I note), with VREF from 20 uA
        through a PMOS mirror on 0.2 V of rppd degeneration and no fold.
-     - mc on the extracted core (mc_sigma 0.0291 over 30 samples at tt,
+     - mc on the extracted core (mc_sigma 0.0279 over 30 samples at tt,
        Vctrl 0.4587 V, against 0.03; before the turn-on filter 0.0270, and
        0.0266 with every block from its schematic), and the converter's own mismatch bench (vtoi_mc, 2.93%
        of IIN at 0.5 V).
@@ -316,7 +316,7 @@ netlists.
        0.4587 V, which tune found for 1.25 GHz at tt in the high range on
        the extracted core with the bias decoupling, and their headers name
        the tune command.
-     - mc (signoff/gusring.toml), with mc_sigma 0.0291 at that point.
+     - mc (signoff/gusring.toml), with mc_sigma 0.0279 at that point.
    * - C6
      - P0a (0.23 um2) sets every stage current, so its threshold mismatch
        alone is worth about 2% of frequency. It needs its own share of the
@@ -325,7 +325,7 @@ netlists.
      - P0a is 3.6/0.3 um, ng=2 (1.08 um2), which halves its threshold
        sigma.
      - core_mc (bench/core.toml) counts P0a in the core's share (2.19%),
-       and mc gives mc_sigma 0.0291. P0a's own share is not run apart.
+       and mc gives mc_sigma 0.0279. P0a's own share is not run apart.
    * - C7
      - The bank's N branch, P1 (0.036 um2) and N0 (0.075 um2) at about
        3 uA, is copied 40 times into the NMOS sources of both inverter
@@ -337,7 +337,7 @@ netlists.
      - P1 is 2/1 um (2 um2) at about 0.2 of P0a's current, and N0 is
        1.6/2 um (3.2 um2).
      - core_mc (bench/core.toml, 2.19%), and mc on the extracted core
-       (mc_sigma 0.0291).
+       (mc_sigma 0.0279).
    * - C8
      - The meter between the converter and the bank reads only the
        converter's noise, because P0a, P1 and N0 put their noise on VBP and
@@ -460,7 +460,7 @@ following table.
      - rppd is kept, with long references (RREF 0.5/35 um, RP1 and RP2
        0.5/20 and 0.5/40 um). R1 (1/3.5 um) is the shortest.
      - vtoi_mc (bench/vtoi.toml, 2.93% of IIN at 0.5 V), and mc on the
-       extracted core (mc_sigma 0.0291). rhigh is used only for RF, the
+       extracted core (mc_sigma 0.0279). rhigh is used only for RF, the
        turn-on filter's resistor, which carries no current.
 
 6. Findings of the turn-on filter's review

@@ -1,6 +1,6 @@
-==========================================
+=============================================
 vco_core: bias too slow with large capacitors
-==========================================
+=============================================
 
 What failed
 -----------

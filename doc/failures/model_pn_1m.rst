@@ -103,7 +103,7 @@ hold, would take its share to about -80 dBc/Hz and the sum to about
 is large because their rising edge (260 to 330 ps) is much slower than
 their falling edge (34 to 83 ps). It falls only with more charge per edge
 or more gate area on the loads, and either raises the current at 1.8 GHz,
-where the power row has 5.2 uW of margin after the filter. Phase noise falls as 1/P when the ring and its bias are
+where the power row has 5.3 uW of margin after the filter. Phase noise falls as 1/P when the ring and its bias are
 scaled together at the same design, so the 7 dB still missing would take
 about five times their power. The row is therefore out of reach within the power row
 of the specification, and stays pending with its best figure.

@@ -23,4 +23,4 @@ Fix
 Fixed by the second cut's bias path, a lighter buffer, a VREF mirror of
 ratio 2 and a drawn core with short ring wires. The sign-off run on the
 extracted core and the routed divider gives 492.5 uW at tt (converter and bias bank note,
-section 10, for the split), and 494.8 uW with the turn-on filter.
+section 10, for the split), and 494.7 uW with the turn-on filter.

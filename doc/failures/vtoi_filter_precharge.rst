@@ -49,7 +49,7 @@ the release moves VREFF by about 0.3 mV. The timer runs at about 1.2 uA
 into a smaller CT, and TMR drives a long inverter that draws little while
 TMR crosses its threshold, followed by two small ones for sharp PC and
 PCB edges. The converter then draws about 2 uA more from 60 to 100 ns
-than at DC, and power_1g8 is 494.8 uW at tt
+than at DC, and power_1g8 is 494.7 uW at tt
 (``signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.8e9
 --at rng=1``).
 

@@ -51,16 +51,16 @@ signoff/pending with its reason.
 | hi_covers_bottom, high range at 0.3 V | at most 0.95 GHz | 0.600 GHz | 0.820 GHz (ff_lv_hot) | extracted core | met |
 | hi_at_0v3, high range at 0.3 V | at most 0.85 GHz | 0.600 GHz | 0.820 GHz (ff_lv_hot) | extracted core | met |
 | lo_monotonic, least Kvco across the low band | at least 0.001 GHz/V | 2.63 | 1.60 (ss_lv_cold) | extracted core | met |
-| hi_monotonic, least Kvco across the high band | at least 0.001 GHz/V | 4.66 | 0.297 (ss_lv_cold) | extracted core | met |
+| hi_monotonic, least Kvco across the high band | at least 0.001 GHz/V | 4.66 | 0.299 (ss_lv_cold) | extracted core | met |
 | lo_kvco_max, peak Kvco, low band | at most 8 GHz/V | 3.35 | 3.55 (ss_hv_cold) | extracted core | met |
-| hi_kvco_max, peak Kvco, high band | at most 8 GHz/V | 5.83 | 5.99 (ss_hv_cold) | extracted core | met |
+| hi_kvco_max, peak Kvco, high band | at most 8 GHz/V | 5.84 | 5.99 (ss_hv_cold) | extracted core | met |
 | hi_reaches_1g25, Vctrl for 1.25 GHz | 0.3 to 0.8 V | 0.4589 V | | extracted core | met |
 | hi_reaches_1g25, the same on the schematic, before the turn-on filter | 0.3 to 0.8 V | 0.4560 V | | schematic | met |
 | hi_swing, CKOUT swing at 1.25 GHz | at least 90% of VDD | 103.1% | | extracted core | met |
 | duty_1g25, CKOUT duty at 1.25 GHz | 40 to 60% | 57.5% | 58.5% (ff_lv_hot) | extracted core | met |
-| power_1g8, VDD power at 1.8 GHz | at most 500 uW | 494.8 uW | | extracted core | met |
-| power_1g8_stretch | at most 300 uW | 494.8 uW | | extracted core | missed (stretch) |
-| mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.0291 | | extracted core | met |
+| power_1g8, VDD power at 1.8 GHz | at most 500 uW | 494.7 uW | | extracted core | met |
+| power_1g8_stretch | at most 300 uW | 494.7 uW | | extracted core | missed (stretch) |
+| mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.0279 | | extracted core | met |
 | div2_bench, div2_reset, RTL failures and unknowns | 0 | 0, 0 | | RTL in Icarus | met |
 | div2_setup, div2_hold, worst slack at slow and fast, 5% derate | at least 0 ns | | 0.032 ns setup (slow), 0.120 ns hold (fast) | routed gates | met |
 | div2_route, violations after the flow | 0 | 0 | | routed gates | met |
@@ -82,26 +82,26 @@ The schematic figure of hi_reaches_1g25 comes from `signoff sim signoff/gusring.
 gave 0.0266 before the turn-on filter (`signoff sim signoff/gusring.toml mc
 --corner tt --samples 30 --schematic`). The filter's devices come ahead of
 the core in the netlist and so change every sample's mismatch draws, which
-moved the 30-sample figure from 0.0270 to 0.0291 (converter note,
+moved the 30-sample figure from 0.0270 to 0.0279 (converter note,
 section 10).
 
 The VDD current at 1.8 GHz and tt splits as given in the following table,
 from `signoff sim bench/macro.toml split --corner tt` on the extracted core
-and the routed divider at Vctrl 0.5577 V (1.797 GHz, 494.7 uW).
+and the routed divider at Vctrl 0.5577 V (1.797 GHz, 494.5 uW).
 
 | Block | Current (uA) |
 |-------|--------------|
-| Converter, with IREF's 10 uA | 50.7 |
+| Converter, with IREF's 10 uA | 50.6 |
 | Bank, IIN and the floor through P0a and P0b | 44.3 |
 | Ring, with the bank's N branch | 217.3 |
 | Buffer | 99.8 |
-| Total | 412.2 |
+| Total | 412.1 |
 
-The converter's share is 1.9 uA above the same run before the turn-on
-filter (48.8 uA). A copy of the run read from 160 to 200 ns, after the
-precharge's release, gives 50.4 uA, and the converter's DC current at
-VCTRL 0.55 V is unchanged within 0.1 uA, so about 0.4 uA is the timer's
-and the rest was not traced.
+The converter's share is 1.8 uA above the same run before the turn-on
+filter (48.8 uA). The precharge timer draws about 2 uA from RSTB's rise
+until TMR nears VDD, about 0.5 us later, so it falls inside the window,
+while the converter's DC current at VCTRL 0.55 V is unchanged within
+0.1 uA (converter note, section 6.1).
 
 The core signs off alone in `signoff run signoff/core.toml` (SIGNOFF PASS):
 DRC and LVS are clean, core_starts is met in both ranges at the four
@@ -111,7 +111,7 @@ hi_covers_top at ss_lv_cold_bcs (1.773 GHz), which is on signoff/pending.
 The block notes in doc/ hold the crossing tables.
 
 Continuous integration (`bash .ci/run` on a clean clone, with an empty
-HOME) took 1178 s of wall time and 81 minutes of CPU time on 8 cores, the
+HOME) took 1189 s of wall time and 82 minutes of CPU time on 8 cores, the
 planted faults' reruns included. It gave the figures above, and each of the
 four planted faults (the ring's stage 5 input, the core's P0b gate in the
 layout, the divider's reset polarity and the node 2 wire load) was caught.
