@@ -5,10 +5,19 @@
 .param tramp = 2n
 .param trelease = 6n
 .param rng   = 1
-.csparam ramp_end = {tramp}
-.csparam t_60n = {tramp + 58n}
-.csparam t_final = {tramp + 278n}
-.csparam t_end = {tramp + 298n}
+
+* With cycle = 1 the supply and IREF fall after ton, stay off for toff and
+* ramp again at tagain, and RSTB is low from the fall until trelease after
+* tagain.
+.param cycle = 0
+.param ton   = 400n
+.param toff  = 200n
+.param tagain = {2*tramp + ton + toff}
+.param on    = {1 - cycle}
+.csparam ramp_end = {cycle*tagain + tramp}
+.csparam t_60n = {cycle*tagain + tramp + 58n}
+.csparam t_final = {cycle*tagain + tramp + 278n}
+.csparam t_end = {cycle*tagain + tramp + 298n}
 
 .include ../spice/vtoi.sp
 .include ../spice/bank.sp
@@ -16,19 +25,24 @@
 * ------------------------------------------------------------------------------
 * Supply and reference, ramped together
 * ------------------------------------------------------------------------------
-vsupply   vdd_src   0        pwl(0 0 {tramp} {vdd})
+* RSTB falls before the supply and rises after it, as a power-on reset drives
+* it.
+vsupply   vdd_src   0        pwl(0 0 {tramp} {vdd} {tramp + ton} {vdd} {2*tramp + ton} {on*vdd}
++                                {tagain} {on*vdd} {tagain + tramp} {vdd})
 rsupply   vdd_src   vdd      0.5
 csupply   vdd       0        10p
 vconv     vdd       vdd_conv 0
 vrange    rng       0        pwl(0 0 {tramp} {rng*vdd})
 
 * Reference output resistance of 20 MOhm
-ireference vdd      iref     pwl(0 0 {tramp} 10u)
+ireference vdd      iref     pwl(0 0 {tramp} 10u {tramp + ton} 10u {2*tramp + ton} {on*10u}
++                                {tagain} {on*10u} {tagain + tramp} 10u)
 rreference vdd      iref     20meg
 creference iref     0        0.2p
 
 * Reset released after the ramp, as in the macro's testbenches
-vreset    rstb_src  0        pwl(0 0 {trelease} 0 {trelease + 50p} {vdd})
+vreset    rstb_src  0        pwl(0 0 {trelease} 0 {trelease + 50p} {vdd} {tramp + ton} {vdd} {tramp + ton + 50p} {on*vdd}
++                                {tagain + trelease} {on*vdd} {tagain + trelease + 50p} {vdd})
 rreset    rstb_src  rstb     1k
 
 * ------------------------------------------------------------------------------

@@ -488,8 +488,8 @@ fixes made after it.
      - serious
      - MR holds TMR at VSS while RSTB is low, and RSTB must fall before
        VDD does.
-     - vtoi_restart (bench/vtoi.toml) at four corners, VREFF within
-       0.21 mV of VREF.
+     - vtoi_start with cycle = 1 (bench/vtoi.toml) at four corners,
+       VREFF within 0.20 mV of VREF.
    * - T2
      - The timer started when the mirror ran, so ramps from about 150 ns
        released early: 33 mV low after a 300 ns ramp at ss_lv_cold, and

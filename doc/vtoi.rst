@@ -337,25 +337,25 @@ slow ramps (failure note on the turn-on filter's precharge).
 
 RSTB must therefore stay low until VDD is within its range, as a
 power-on reset holds it, and fall before VDD falls. The following table
-gives the runs that show it. vtoi_restart ramps VDD up, holds it for
-400 ns, takes it and IREF to 0 for 200 ns with RSTB low, and ramps again,
-and vtoi_start was run with slow ramps and RSTB released 6 ns after each
-ramp's end. Both print VREFF less VREF at 280 to 300 ns after the last
+gives the runs that show it. vtoi_start with cycle = 1 ramps VDD up,
+holds it for 400 ns, takes it and IREF to 0 for 200 ns with RSTB low, and
+ramps again. It was also run with slow ramps and RSTB released 6 ns after
+the ramp's end. Both print VREFF less VREF at 280 to 300 ns after the last
 ramp's end.
 
 =====================================  ==========  ==================  ===============
 Run                                    Corner      filter_error_mv     IIN settled
 =====================================  ==========  ==================  ===============
-vtoi_restart, 200 ns off               tt          -0.13               39 ns
-vtoi_restart, 200 ns off               ss_lv_cold  -0.19               21 ns
-vtoi_restart, 200 ns off               ss_hv_cold  -0.21               26 ns
-vtoi_restart, 200 ns off               ff_lv_hot   -0.12               42 ns
+vtoi_start, 200 ns off                 tt          -0.12               38 ns
+vtoi_start, 200 ns off                 ss_lv_cold  -0.19               19 ns
+vtoi_start, 200 ns off                 ss_hv_cold  -0.20               26 ns
+vtoi_start, 200 ns off                 ff_lv_hot   -0.12               40 ns
 vtoi_start, 1 us ramp                  ss_lv_cold  +0.06               before the end
 vtoi_start, 1 us ramp                  ff_lv_hot   -0.12               before the end
 vtoi_start, 10 us ramp                 tt          -0.14               before the end
 =====================================  ==========  ==================  ===============
 
-    signoff sim bench/vtoi.toml vtoi_restart --corner tt,ss_lv_cold,ff_lv_hot,ss_hv_cold --out DIR
+    signoff sim bench/vtoi.toml vtoi_start --corner tt,ss_lv_cold,ff_lv_hot,ss_hv_cold --at cycle=1 --out DIR
     signoff sim bench/vtoi.toml vtoi_start --corner ss_lv_cold,ff_lv_hot --at tramp=1e-6 --at trelease=1.006e-6 --out DIR
 
 IIN settled is the last time IIN leaves its 2% band, after the last

@@ -433,7 +433,7 @@ def operating_conditions(run):
         "rises. RSTB must stay low until VDD is within its range and must fall before",
         "VDD falls, as a power-on reset drives it. Held so, the turn-on is within 0.3 mV",
         "of its input after 1 and 10 us ramps and after a power cycle of 200 ns, in the",
-        "converter's vtoi_start and vtoi_restart testbenches, outside the sign-off run.",
+        "converter's start-up testbench, outside the sign-off run.",
         "Released early, the timer can release before VDD is final, and the turn-on",
         "then settles over microseconds with the clock fast (V-to-I note, section 6.1).",
     )

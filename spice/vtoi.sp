@@ -39,8 +39,8 @@ xrref     vref      vss    vss      rppd w=0.5u l=35u b=0                  ; set
 * ------------------------------------------------------------------------------
 * Degenerated pair
 * ------------------------------------------------------------------------------
-* MNR is wide, so the tail node follows the filtered VREF. MN1 sinks IIN from the bank's
-* P0a drain and takes the whole tail at the top.
+* MNR is wide, so the tail node follows the filtered VREF. MN1 sinks IIN
+* from the bank's P0a drain and takes the whole tail at the top.
 xmn1      iin       vctrl  source1  vss  sg13_lv_nmos w=8u   l=0.5u ng=2   ; 4 um2, short and narrow for headroom
 xr1       source1   tail   vss      rppd w=1u   l=3.5u b=0                 ; sets the slope
 xmnr      vdd       vreff  tail     vss  sg13_lv_nmos w=64u  l=0.5u ng=16  ; wide for a sharp top, gate on the filtered VREF

@@ -55,6 +55,6 @@ than at DC, and power_1g8 is 494.7 uW at tt
 
 The timer now starts when RSTB rises, and MR holds CT empty while RSTB
 is low. With RSTB held low until VDD is final, as a power-on reset holds
-it, vtoi_restart and slow-ramp runs of vtoi_start leave VREFF within
-0.21 mV of VREF (V-to-I note, section 6.1). RSTB released before VDD is
+it, power-cycle and slow-ramp runs of vtoi_start leave VREFF within
+0.20 mV of VREF (V-to-I note, section 6.1). RSTB released before VDD is
 final still gives an early release.
