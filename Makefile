@@ -30,21 +30,21 @@ $(DEPS): requirements.txt
 # ------------------------------------------------------------------------------
 # Each plots what it ran, then exits with signoff's status, which is non-zero
 # when a row is missed.
-sim: $(DEPS)
+sim: $(DEPS) layout
 	@test -n "$(RNG)" || { echo "RANGE must be hi or lo"; exit 2; }
 	signoff sim $(CONFIG) tune --corner $(CORNER) --at ftarget=1.25e9 --at rng=$(RNG) \
 	    --out build/sim/$(CORNER)_$(RANGE); status=$$?; \
 	$(PYTHON) -m gusring.plots wave build/sim/$(CORNER)_$(RANGE) build/sim_$(CORNER)_$(RANGE).png \
 	    && exit $$status
 
-sweep: $(DEPS)
+sweep: $(DEPS) layout
 	@test -n "$(RNG)" || { echo "RANGE must be hi or lo"; exit 2; }
 	signoff sim $(CONFIG) sweep --corner $(shell echo $(CORNERS) | tr ' ' ',') \
 	    --at rng=$(RNG) -j $(JOBS) --out build/sweep/$(RANGE); status=$$?; \
 	$(PYTHON) -m gusring.plots sweep build/sweep/$(RANGE) $(RNG) build/sweep_$(RANGE) \
 	    && exit $$status
 
-mc: $(DEPS)
+mc: $(DEPS) layout
 	signoff sim $(CONFIG) mc --corner tt --samples 30 -j $(JOBS) --out build/mc
 
 # Model at tt: frequency, Kvco and the estimated L(f) with its two terms at
@@ -52,7 +52,7 @@ mc: $(DEPS)
 VCTRL  ?= 0.55
 OFFSET ?= 1e6
 
-model: $(DEPS)
+model: $(DEPS) layout
 	@test -n "$(RNG)" || { echo "RANGE must be hi or lo"; exit 2; }
 	signoff sim $(CONFIG) model --corner tt --at rng=$(RNG) --at vctrl=$(VCTRL) \
 	    --at offset=$(OFFSET) --out build/model; status=$$?; \

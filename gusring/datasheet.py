@@ -24,6 +24,9 @@ MACRO_RUN = "signoff/gusring.toml"
 CORE_RUN = "signoff/core.toml"
 CORNERS = ("tt", "ss_lv_cold", "ss_hv_cold", "ff_lv_hot")
 MODEL_BENCHES = ("model", "model_fit")
+
+# The divider's rows come from its RTL and its routed gates, not from SPICE
+LOGIC_BENCHES = {"div2_rtl": "RTL in Icarus", "div2_flow": "routed gates"}
 POWER_ROWS = ("power_1g8", "power_1g8_stretch")
 MISMATCH_ROW = "mc_sigma"
 NOT_MEASURED = "not measured in this run"
@@ -158,6 +161,8 @@ def run_folders(spec_dir, bench):
 def bench_netlist(spec_dir, bench):
     if bench in MODEL_BENCHES:
         return "model"
+    if bench in LOGIC_BENCHES:
+        return LOGIC_BENCHES[bench]
     cells = need(run_folders(spec_dir, bench)[0] / "cells.spice")
     for line in cells.read_text(errors="replace").splitlines():
         if re.match(r"\*\s*vco_core, extracted", line):

@@ -72,3 +72,13 @@ def test_inputs_that_differ_between_runs_are_named_once():
     core = {"inputs": {"bench/../spice/bank.sp": "a", "spice/bank.sp": "a", "spice/ring.sp": "r"}}
     macro = {"inputs": {"bench/../spice/bank.sp": "b", "spice/bank.sp": "b", "spice/ring.sp": "r"}}
     assert datasheet.stale_inputs(core, macro) == ["spice/bank.sp"]
+
+
+@pytest.mark.parametrize("bench, netlist", [("div2_rtl", "RTL in Icarus"), ("div2_flow", "routed gates")])
+def test_divider_rows_name_their_own_netlist(tmp_path, bench, netlist):
+    assert datasheet.bench_netlist(tmp_path, bench) == netlist
+
+
+def test_a_spice_bench_without_its_run_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no run folder"):
+        datasheet.bench_netlist(tmp_path, "tune")
