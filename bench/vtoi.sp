@@ -65,6 +65,11 @@ meas dc gm_max_ua_v max slope
 let idd_ua = 1e6*i(vconv) + 10
 meas dc idd_0v80_ua find idd_ua at=0.8
 meas dc vref_v find v(xdut.vref) at=0
+let load_ua = 1e6*i(vmeter)
+let load_floor_ua = load_ua[0]
+let load_top_ua = load_ua[points - 1]
+meas dc load_0v30_ua find load_ua at=0.3
+meas dc load_0v80_ua find load_ua at=0.8
 echo "iin_floor_ua = $&iin_floor_ua"
 echo "iin_top_ua = $&iin_top_ua"
 echo "v_on_v = $&v_on_v"
@@ -74,6 +79,10 @@ echo "iin_0v80_ua = $&iin_0v80_ua"
 echo "gm_max_ua_v = $&gm_max_ua_v"
 echo "idd_0v80_ua = $&idd_0v80_ua"
 echo "vref_v = $&vref_v"
+echo "load_floor_ua = $&load_floor_ua"
+echo "load_0v30_ua = $&load_0v30_ua"
+echo "load_0v80_ua = $&load_0v80_ua"
+echo "load_top_ua = $&load_top_ua"
 
 * ------------------------------------------------------------------------------
 * Margins

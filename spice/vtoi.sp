@@ -11,8 +11,8 @@
 * ------------------------------------------------------------------------------
 * NMOS unit w=0.5u l=2u, 2.5 uA
 xmn2      iref      iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; IREF diode, 4 units, 4 um2
-xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; floor 10 uA, sunk from VBP
-xmnt      tail      iref   vss      vss  sg13_lv_nmos w=11u  l=2u   ng=22  ; tail bounds the top, 22 units
+xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=3u   l=2u   ng=6   ; floor 15 uA, sunk from VBP
+xmnt      tail      iref   vss      vss  sg13_lv_nmos w=16.5u l=2u  ng=33  ; tail bounds the top, 33 units
 xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; 10 uA into the PMOS mirror
 
 * ------------------------------------------------------------------------------
@@ -42,7 +42,7 @@ xrref     vref      vss    vss      rppd w=0.5u l=35u b=0                  ; set
 * MNR is wide, so the tail node follows the filtered VREF. MN1 sinks IIN
 * from the bank's P0a drain and takes the whole tail at the top.
 xmn1      iin       vctrl  source1  vss  sg13_lv_nmos w=8u   l=0.5u ng=2   ; 4 um2, short and narrow for headroom
-xr1       source1   tail   vss      rppd w=1u   l=3.5u b=0                 ; sets the slope
+xr1       source1   tail   vss      rppd w=1u   l=2.3u b=0                 ; sets the slope
 xmnr      vdd       vreff  tail     vss  sg13_lv_nmos w=64u  l=0.5u ng=16  ; wide for a sharp top, gate on the filtered VREF
 
 * ------------------------------------------------------------------------------
