@@ -64,7 +64,7 @@ cgates    vbp       vdd      0.2p
 
 .option method=gear reltol=1e-4
 .control
-save i(vsense) i(vfloor) v(xdut.vref) v(xdut.vreff)
+save i(vsense) i(vfloor) v(xdut.vref) v(xdut.vreff) v(xdut.pc) v(vdd)
 tran 10p $&t_end 0 20p
 
 * Final value: mean over the last 20 ns, after the turn-on filter's release.
@@ -79,6 +79,15 @@ let filter_mv = 1e3 * (v(xdut.vreff) - v(xdut.vref))
 meas tran filter_error_mv avg filter_mv from=$&t_final to=$&t_end
 let drift_pct = 100 * (iin_final_ua - iin_60n_ua) / iin_final_ua
 
+* Release of the precharge, and the filter's error just before it, against
+* the chain's own VREF, in mV
+let pc_level = v(xdut.pc) - 0.5*v(vdd)
+let pc_high = pc_level gt 0
+let release_at = vecmax(pc_high * time)
+let release_ns = (release_at - ramp_end) * 1e9
+let before = release_at - 0.5n
+meas tran release_error_mv find filter_mv at=$&before
+
 * Last excursion outside the 2% band
 let band_error = abs(iin_ua - iin_final_ua) / iin_final_ua
 let outside = band_error gt 0.02
@@ -89,6 +98,8 @@ echo "settle_ns = $&settle_ns"
 echo "iin_final_ua = $&iin_final_ua"
 echo "drift_pct = $&drift_pct"
 echo "filter_error_mv = $&filter_error_mv"
+echo "release_ns = $&release_ns"
+echo "release_error_mv = $&release_error_mv"
 .endc
 
 .end

@@ -10,10 +10,10 @@
 * Reference mirror
 * ------------------------------------------------------------------------------
 * NMOS unit w=0.5u l=2u, 2.5 uA
-xmn2      iref      iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; IREF diode, 4 units, 4 um2
-xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=3u   l=2u   ng=6   ; floor 15 uA, sunk from VBP
-xmnt      tail      iref   vss      vss  sg13_lv_nmos w=16.5u l=2u  ng=33  ; tail bounds the top, 33 units
-xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; 10 uA into the PMOS mirror
+xmn2      iref      iref   vss      vss  sg13_lv_nmos w=2u   l=3u   ng=4   ; IREF diode, 4 units, 4 um2
+xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=3u   l=3u   ng=6   ; floor 15 uA, sunk from VBP
+xmnt      tail      iref   vss      vss  sg13_lv_nmos w=16.5u l=3u  ng=33  ; tail bounds the top, 33 units
+xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=2u   l=3u   ng=4   ; 10 uA into the PMOS mirror
 
 * ------------------------------------------------------------------------------
 * Start-up kick
@@ -24,7 +24,7 @@ xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4   ; 10 
 * none.
 xck       vdd       kick   cap_cmim w=10u l=10u                            ; about 140 fF
 xmk       vdd       kick   iref     vss  sg13_lv_nmos w=4u   l=0.13u ng=1  ; tens of uA while KICK is high
-xms       kick      iref   vss      vss  sg13_lv_nmos w=2u   l=2u   ng=4
+xms       kick      iref   vss      vss  sg13_lv_nmos w=2u   l=3u   ng=4
 
 * ------------------------------------------------------------------------------
 * Turn-on reference
