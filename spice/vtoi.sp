@@ -11,9 +11,9 @@
 * ------------------------------------------------------------------------------
 * NMOS unit w=0.5u l=2u, 2.5 uA
 xmn2      iref      iref   vss      vss  sg13_lv_nmos w=2u   l=3u   ng=4   ; IREF diode, 4 units, 4 um2
-xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=3u   l=3u   ng=6   ; floor 15 uA, sunk from VBP
-xmnt      tail      iref   vss      vss  sg13_lv_nmos w=16.5u l=3u  ng=33  ; tail bounds the top, 33 units
-xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=2u   l=3u   ng=4   ; 10 uA into the PMOS mirror
+xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=2.5u l=3u   ng=5   ; floor 12.5 uA, sunk from VBP
+xmnt      tail      iref   vss      vss  sg13_lv_nmos w=14.5u l=3u  ng=29  ; tail bounds the top, 29 units
+xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=1u   l=3u   ng=2   ; 5 uA into the PMOS mirror
 
 * ------------------------------------------------------------------------------
 * Start-up kick
@@ -30,10 +30,10 @@ xms       kick      iref   vss      vss  sg13_lv_nmos w=2u   l=3u   ng=4
 * Turn-on reference
 * ------------------------------------------------------------------------------
 * Source resistors take 0.2 V, which cuts the mirror's noise and offset.
-xrp1      vdd       sp1    vss      rppd w=0.5u l=40u b=0                  ; 21 kOhm
-xmp1      pgate     pgate  sp1      vdd  sg13_lv_pmos w=4u   l=1u   ng=1   ; 10 uA diode, half of MP2
+xrp1      vdd       sp1    vss      rppd w=0.5u l=80.8u b=0                ; 41 kOhm, four times RP2
+xmp1      pgate     pgate  sp1      vdd  sg13_lv_pmos w=2u   l=1u   ng=1   ; 5 uA diode, a quarter of MP2
 xrp2      vdd       sp2    vss      rppd w=0.5u l=20u b=0
-xmp2      vref      pgate  sp2      vdd  sg13_lv_pmos w=8u   l=1u   ng=2   ; 20 uA into RREF, twice MP1
+xmp2      vref      pgate  sp2      vdd  sg13_lv_pmos w=8u   l=1u   ng=2   ; 20 uA into RREF, four times MP1
 xrref     vref      vss    vss      rppd w=0.5u l=35u b=0                  ; sets the turn-on
 
 * ------------------------------------------------------------------------------
@@ -64,8 +64,8 @@ xrf       vref      vreff  vss      rhigh w=0.5u l=67.5u b=19            ; 4.4 M
 xcf       vreff     vss    cap_cmim w=14.2u l=14.2u                      ; 0.3 pF, CF; more slows the precharge
 xsw       vref      pc     vreff    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; a few kOhm beside RREF's 20 kOhm
 xswd      vreff     pcb    vreff    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   ; half of SW, both ends on VREFF
-xrpt      vdd       spt    vss      rppd w=0.5u l=32u b=9                  ; about eight times RP1
-xmpt      tmr       pgate  spt      vdd  sg13_lv_pmos w=0.5u l=1u   ng=1   ; an eighth of MP1, about 1.2 uA while TMR rises
+xrpt      vdd       spt    vss      rppd w=0.5u l=32u b=9                  ; about four times RP1
+xmpt      tmr       pgate  spt      vdd  sg13_lv_pmos w=0.5u l=1u   ng=1   ; a quarter of MP1, about 1.2 uA while TMR rises
 xct       vss       tmr    vss      vss  sg13_lv_nmos w=5u   l=7.9u  ng=1  ; CT, sets the release
 xmr       tmr       rsn    vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ; MR, resets TMR
 xrs_n     rsn       rstb   vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
