@@ -1,9 +1,9 @@
 * ==============================================================================
 * biasnoise.sp - bias-path FM noise on copies of the stage currents
 * ==============================================================================
-* vctrl is the 1.25 GHz point of the tune bench at tt in the high range on the
-* extracted core with the bias decoupling, as in the mismatch bench.
-.param vctrl   = 0.4587
+* vctrl is the 1.25 GHz point of the tune bench at tt in the high range with
+* the core's schematic (pn_1m attempt record, fourth attempt).
+.param vctrl   = 0.4723
 .param f0      = 1.25e9
 
 * Partial sensitivities d ln f / d ln I of the ring to the common-source loads'

@@ -3,7 +3,7 @@
 * ==============================================================================
 * The model's command bench sets vctrl to its point and the alphas to the
 * ring's partial sensitivities d ln f / d ln I at that point.
-.param vctrl   = 0.4587
+.param vctrl   = 0.4723
 .param rng     = 1
 .param alpha_l = 0.733
 .param alpha_p = 0.043

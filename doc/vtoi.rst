@@ -14,13 +14,14 @@ bounds the top current (design review, R1). The floor, a 1:1 copy of IREF,
 is sunk from VBP.
 
 The bank's P0a diode is not a plain diode. Its gate (VBP) is taken from its
-drain (the iin net) through RS, 26 kOhm of rppd, and the converter's floor
+drain (the iin net) through RS, 21 kOhm of rppd, and the converter's floor
 flows through RS. The drain therefore sits 0.23 to 0.29 V above VBP at every
 current, and that is the headroom MN1 needs at VCTRL 0.8 V. P0a keeps its
 high overdrive (VSG up to 0.85 V at the slow top), so the loads on VBP stay
 small. A 0.2 pF MIM capacitor (CS) bypasses RS. Without it the diode is a
 two-pole loop with a damping factor of 0.5 sqrt(C_D / (gm R C_VBP)), about
-0.07 here (gm 0.3 mS, R 26 kOhm, 40 fF on the drain, 0.25 pF on VBP). With
+0.07 for the first cut's P0a (gm 0.3 mS, R 26 kOhm, 40 fF on the drain,
+0.25 pF on VBP). With
 CS the zero at 1/(RS CS) cancels the second pole as long as CS is several
 times the drain's own capacitance, and the diode behaves as a single pole
 at gm over the capacitance of VBP and the drain together (section 5).
@@ -31,8 +32,8 @@ and ran away in the low range (failure note on the level-shift current
 copied from VBN). Sinking the floor from VBP costs no current and closes no
 loop, but it needs one pin more on each block.
 
-RREF carries 20 uA, twice IREF, from a PMOS mirror of ratio 2 with 0.2 V
-of source degeneration on rppd, whose diode MP1 runs at 10 uA. MNR's gate
+RREF carries 20 uA, twice IREF, from a PMOS mirror of ratio 4 with 0.2 V
+of source degeneration on rppd, whose diode MP1 runs at 5 uA. MNR's gate
 does not take VREF directly. It takes VREFF, VREF through RF (rhigh,
 4.4 MOhm at tt) and CF (0.3 pF MIM), a pole below 120 kHz, so the mirror
 chain's noise no longer reaches IIN at 1 MHz (section 8). At power-up the
@@ -53,7 +54,7 @@ vctrl    input      control voltage, gate load only
 iref     input      10 uA sunk into the MN2 diode
 rstb     input      low holds the turn-on filter's precharge
 iin      output     IIN less the floor, sunk from the P0a drain
-ifloor   output     floor current, 10 uA, sunk from VBP
+ifloor   output     floor current, 12.5 uA, sunk from VBP
 vdd      supply     1.08 to 1.32 V
 vss      ground
 =======  =========  ================================================
