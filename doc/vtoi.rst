@@ -72,24 +72,25 @@ from iin and the core runs there with no shift.
 ==========
 
 Every MOS is sg13_lv. The devices are listed in the following table, with
-their currents at tt in the high range at 1.25 GHz (VCTRL 0.4587 V, IIN
-about 27 uA with the floor).
+their currents at tt in the high range at 1.25 GHz (VCTRL 0.4723 V on the
+core's schematic, IIN 34.9 uA with the floor, from the bias-noise run of
+section 8).
 
 ==========  ================================  ====================  ========  =======
 Device      Role                              W / L (um)            Gate um2  I (uA)
 ==========  ================================  ====================  ========  =======
-MN2         IREF diode, 4 units               2 / 2, ng=4           4         10
-MN3         floor, 4 units                    2 / 2, ng=4           4         10
-MNT         tail, 22 units                    11 / 2, ng=22         22        55
-MN4         into the PMOS mirror, 4 units     2 / 2, ng=4           4         10
-MP1         VREF mirror diode                 4 / 1, ng=1           4         10
-RP1         MP1 source, rppd                  0.5 / 40, 21 kOhm               10
+MN2         IREF diode, 4 units               2 / 3, ng=4           6         10
+MN3         floor, 5 units                    2.5 / 3, ng=5         7.5       12.5
+MNT         tail, 28 units                    14 / 3, ng=28         42        70
+MN4         into the PMOS mirror, 2 units     1 / 3, ng=2           3         5
+MP1         VREF mirror diode                 2 / 1, ng=1           2         5
+RP1         MP1 source, rppd                  0.5 / 80.8, 41 kOhm             5
 MP2         VREF mirror output                8 / 1, ng=2           8         20
 RP2         MP2 source, rppd                  0.5 / 20, 10.5 kOhm             20
 RREF        VREF, rppd                        0.5 / 35, 18.5 kOhm             20
-MN1         input, sinks IIN from P0a         8 / 0.5, ng=2         4         17
-R1          slope, rppd                       1 / 3.5, 0.9 kOhm               17
-MNR         reference side, gate on VREFF     64 / 0.5, ng=16       32        38
+MN1         input, sinks IIN from P0a         8 / 0.5, ng=2         4         22
+R1          slope, rppd                       1 / 2.3, 0.66 kOhm              22
+MNR         reference side, gate on VREFF     64 / 0.5, ng=16       32        48
 RF          VREF filter, rhigh, 19 bends      0.5 / 67.5, 4.4 MOhm
 CF          VREF filter, cap_cmim             14.2 / 14.2, 0.3 pF
 SW, SWD     precharge switch and dummy        1 / 0.13, 0.5 / 0.13
@@ -97,11 +98,11 @@ MPT, RPT    timer, 1.2 uA only at start-up    0.5 / 1; 0.5 / 320    0.5       0
 CT          timer capacitor, NMOS             5 / 7.9               39.5
 MR          timer reset, on RSTB inverted     0.5 / 0.13                      0
 T1, T2, T3  timer inverters, T1 long          0.5 / 4, then 0.13              0
-MK, MS, CK  start-up kick                     4 / 0.13, 2 / 2,
+MK, MS, CK  start-up kick                     4 / 0.13, 2 / 3,
                                               140 fF MIM
-P0a         IIN diode                         3.6 / 0.3, ng=2       1.08      27
+P0a         IIN diode                         10 / 1.4, ng=8        14        35
 P0b         range switch, short               2.6 / 0.13, ng=2      0.34
-RS          level shift, rppd, 2 segments     0.5 / 25 each, 26k              10
+RS          level shift, rppd, 2 segments     0.5 / 20.2 each, 21k            12.5
 CS          RS bypass, cap_cmim               12 / 12, 0.2 pF
 P1          N branch, about 0.2 of P0a        2 / 1                 2
 N0          VBN diode                         1.6 / 2               3.2
@@ -109,23 +110,34 @@ CP          VBP decoupling, PMOS              20 / 1, ng=4          20
 CN          VBN decoupling, NMOS              10 / 1, ng=2          10
 ==========  ================================  ====================  ========  =======
 
-The mirror units are w=0.5 um, l=2 um, a quarter of the area first planned,
-because 170 um2 on the IREF node settled too slowly after power-up (failure
-note on the IREF node). MN1 is short and narrow because its threshold sets
-its own headroom (section 4). MNR is wide so the top is reached quickly.
-P0a is l=0.3 um, not the loads' 0.18 um, because 1 um2 at 0.18 um would
-carry four times the first cut's IIN. Its ratio to the loads then moves by
-about 18% between the slow and fast corners (failure note on P0a length).
-P0b is short on purpose. Its higher threshold leaves it little of the
-floor in weak inversion, so the low range keeps about 0.3 GHz on the floor
-at the slow corners, and near the top it takes a share close to its width
-(failure note on the low range's floor). N0 and P1 are long and at least
-1 um2 (design review, C7). Their ratio to the inverter stages' sources
-(l=0.25 um) moves with corner as well, but the ring follows the NMOS
-sources with an alpha of only about 0.05.
+The CS loads on VBP (stage_cs) are w=3.4 um, l=0.36 um, ng=2, twice the
+first cut's length for their flicker noise, at the same width so that the
+ring nodes carry no more drain capacitance. They need about 70 mV more
+VSG at the same current, which comes out of MN1's headroom (section 4).
+P0a is 14 um2 at l=1.4 um for its own flicker noise, and its W/L sets a
+load-to-IIN ratio of 1.03 to 1.13 at the top (0.92 to 1.04 on the floor),
+so the converter runs at about 1.3 times the first cut's IIN. Its ratio to
+the loads moves by only about 10% over the corners, because both are now
+long enough to be clear of the short-channel roll-off.
 
-MP1 runs at half of MP2's current, which saves 10 uA of supply current at
-every frequency and costs about 0.8 dB of bias-path FM (section 8).
+The mirror units are w=0.5 um, l=3 um. The length gives MN2 more area and
+overdrive, which lowers its share of the FM (section 8). l=4 um lowered it
+further but left IIN settling for 59 ns at ss_lv_cold, because the IREF
+node carries more gate area (failure note on the wider input device). MN1
+is short and narrow because its threshold sets its own headroom, and a
+wider MN1 raised the pair's slope and with it the FM of everything
+before it. MNR is wide so the top is reached quickly. P0b is short on
+purpose. Its higher threshold leaves it little of the floor in weak
+inversion, so the low range keeps about 0.3 GHz on the floor at the slow
+corners, and near the top it takes a share close to its width (failure
+note on the low range's floor). N0 and P1 are long and at least 1 um2
+(design review, C7).
+
+MP1 runs at a quarter of MP2's current, which saves 15 uA of supply
+current against the first cut at every frequency and leaves RREF's
+current, and so the precharge of section 6.1, as it was. A chain at a
+quarter of its output current as well did not settle in time (failure
+note on the turn-on chain at a quarter with a replica).
 
 2.1 Trim counts
 ---------------
@@ -136,18 +148,38 @@ table.
 ===========================  =======================================  =============
 Figure                       Set by                                   Now
 ===========================  =======================================  =============
-Floor, and the shift         MN3 units against 4 in MN2               4 (10 uA)
-Top above the floor          MNT units, 2.5 uA each                   22
+Floor, and the shift         MN3 units against 4 in MN2               5 (12.5 uA)
+Top above the floor          MNT units, 2.5 uA each                   28
 Turn-on                      RREF length                              35 um
-Slope                        R1 length                                3.5 um
-Shift                        RS length                                2 x 25 um
+Slope                        R1 length                                2.3 um
+Shift                        RS length                                2 x 20.2 um
 Range ratio                  P0b width, l=0.13 um                     2.6 um
 ===========================  =======================================  =============
 
-The tail count is set on the macro at ss_lv_cold with the extracted core.
-There the clock at VCTRL = VDD must stay below the divider's limit of about
-1.85 GHz, and 22 units give 1.811 GHz at VDD and 1.760 GHz at 0.8 V
-(section 11).
+The tail count is set on the macro at ss_lv_cold, where the clock at
+VCTRL = VDD must stay inside what the divider counts. The runs on the
+core's schematic in the high range are given in the following table, in
+GHz, with the divider's ratio in parentheses.
+
+======  ==================  ==================  ==================
+Units   0.8 V, ss_lv_cold   VDD, ss_lv_cold     VDD, ss_lv_hot
+======  ==================  ==================  ==================
+28      1.806               1.840 (2)           1.851 (2)
+29      1.830               1.864 (2.12)        1.868 (2)
+30      1.852               1.887 (2.62)        not run
+31      1.874               1.909 (3)           1.895 (2)
+======  ==================  ==================  ==================
+
+    signoff sim signoff/gusring.toml sweep --corner ss_lv_cold --at rng=1 --schematic --out DIR
+    signoff sim signoff/gusring.toml startup --corner ss_lv_cold --at rng=1 --at vctrl=vdd --schematic --out DIR
+    signoff sim signoff/gusring.toml startup --corner ss_lv_cold --at temp=85 --at rng=1 --at vctrl=vdd --schematic --out DIR
+
+The clock at VDD runs 1.9% above the one at 0.8 V at ss_lv_cold, against
+2.9% before, and the divider at ss_lv_cold, not at ss_lv_hot, sets the
+bound. 28 units keep startup_all met and reach 1.806 GHz at 0.8 V on the
+schematic. The extracted core ran 2.3% slower than its schematic before
+this cut at the same corner (1.760 against 1.802 GHz), so about 1.76 GHz
+is expected once the core is drawn again (section 11).
 
 3. Transfer
 ===========
@@ -159,27 +191,24 @@ the following command.
     signoff sim bench/vtoi.toml vtoi --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --at rng=0,1 --out DIR
 
 IIN counts the floor. V_on and v_95 are the VCTRL at which IIN has risen 5%
-and 95% of the way from VCTRL = 0 to VCTRL = VDD. The high range is given in
-the following table. In the low range V_on is within 2 mV and IIN within
-1 uA of these figures, and v_95 is 12 to 37 mV higher.
+and 95% of the way from VCTRL = 0 to VCTRL = VDD. The high range is given
+in the following table, with the current of one load copy at 0.8 V. In the
+low range V_on is within 1 mV and IIN within 3 uA of these figures, and
+v_95 is 29 to 54 mV higher.
 
 ======================  ======  ==========  ==========  =========
 Figure                  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 ======================  ======  ==========  ==========  =========
-VREF (V)                0.349   0.352       0.379       0.319
-Floor (uA)              10.4    9.9         10.4        10.4
-V_on (V)                0.344   0.375       0.390       0.302
-IIN at 0.3 V (uA)       11.3    10.1        10.5        13.1
-IIN at 0.8 V (uA)       62.5    59.9        60.7        64.0
-IIN at VDD, top (uA)    66.1    63.1        66.4        65.9
-v_95 (V)                0.864   0.836       1.024       0.750
-Peak slope (uA/V)       179     172         187         167
+VREF (V)                0.344   0.351       0.376       0.312
+Floor (uA)              12.7    12.3        12.8        12.7
+V_on (V)                0.345   0.380       0.393       0.301
+IIN at 0.3 V (uA)       13.9    12.5        12.9        16.1
+IIN at 0.8 V (uA)       78.6    75.9        77.0        79.1
+IIN at VDD, top (uA)    81.8    79.0        82.7        80.7
+v_95 (V)                0.791   0.793       0.935       0.737
+Peak slope (uA/V)       209     199         218         194
+Load copy at 0.8 V (uA) 86.0    77.8        80.6        89.7
 ======================  ======  ==========  ==========  =========
-
-V_on moves by 88 mV over the corners, 60 mV of it from VREF (rppd and the
-mirror) and the rest from MN1 against MNR. The top is the tail plus the
-floor and moves by 5%. IIN still rises by 2 to 6 uA from 0.8 V to VDD,
-because the tail node sits near MNT's VDSAT at 0.8 V (section 11).
 
 4. Headroom
 ===========
@@ -191,22 +220,26 @@ They are given in volts in the following table.
 ==============================  ======  ==========  ==========  =========
 Margin                          tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 ==============================  ======  ==========  ==========  =========
-Shift, iin less VBP, high       0.256   0.263       0.280       0.232
-MN1 at 0.8 V, high range        0.197   0.141       0.391       0.028
-MN1 at 0.8 V, low range         0.323   0.234       0.484       0.179
-P0a at the top, high range      0.174   0.246       0.230       0.110
-P0a at the top, low range       0.125   0.210       0.195       0.048
-P0a at the floor, high range    0.076   0.159       0.148       -0.001
-P0a at the floor, low range     0.051   0.147       0.135       -0.038
+Shift, iin less VBP, high       0.252   0.261       0.277       0.222
+MN1 at 0.8 V, high range        0.094   0.064       0.313       -0.094
+MN1 at 0.8 V, low range         0.292   0.209       0.456       0.147
+P0a at the top, high range      0.194   0.255       0.239       0.147
+P0a at the top, low range       0.125   0.202       0.190       0.053
+P0a at the floor, high range    0.078   0.150       0.141       0.008
+P0a at the floor, low range     0.050   0.137       0.128       -0.033
 ==============================  ======  ==========  ==========  =========
 
-MN1 keeps 141 mV at ss, 1.08 V, -40 C, against 50 mV. At ff_lv_hot in the
-high range it keeps 28 mV. At that corner MN1's threshold and P0a's VSG
-fall together, so more shift would help MN1 but would push P0a at the floor
-further in. P0a at the floor at ff_lv_hot sits on its VDSAT in the high
-range and 38 mV inside it in the low range, where it carries 5 uA in weak
-inversion. The effect is a small rise of the mirror gain on the floor, which
-the sweep's figure at 0.3 V includes.
+MN1 keeps 64 mV at ss, 1.08 V, -40 C, against 50 mV. It leaves saturation
+at 0.8 V in the high range at ff_lv_hot, by 94 mV, because at 85 C a load
+needs more VSG at the top current while MN1's threshold falls. There the
+top is reached at 0.74 V, so MN1 in triode only flattens the transfer
+above v_95, and IIN at 0.8 V is still 98% of the top. The crossings show
+the same at ss_lv_hot and ff_lv_hot_wcs (section 9). P0a at the floor at
+ff_lv_hot keeps 8 mV in the high range and sits 33 mV inside its VDSAT in
+the low range, where it carries about 5 uA in weak inversion. A level
+shift that follows the PMOS threshold would move margin from P0a at the
+floor to MN1 at the hot top (architecture, section 14.3), and was not
+built.
 
 5. Bandwidth and decoupling
 ===========================
@@ -219,19 +252,23 @@ table.
 =========  =====  ======  ==========  ==========  =========
 VCTRL (V)  Range  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 =========  =====  ======  ==========  ==========  =========
-0.40       high   62      66          63          59
-0.50       high   87      100         94          78
-0.60       high   129     157         149         110
-0.40       low    93      101         90          84
-0.50       low    138     158         146         121
-0.60       low    223     266         252         190
+0.40       high   49      53          52          45
+0.50       high   65      76          73          57
+0.60       high   93      112         110         78
+0.40       low    79      84          77          71
+0.50       low    114     129         122         99
+0.60       low    182     209         203         159
 =========  =====  ======  ==========  ==========  =========
 
 On the floor and top plateaus the response has no -3 dB point of its own,
 and the bench stops short of them. The response from VCTRL to IIN has none
 below 100 GHz, because IIN is MN1's drain current and P0a is not in its
-path. The load copy shows no peaking over its 1 kHz value, so the P0a
-diode is damped by CS.
+path. The larger P0a adds about 0.1 pF to VBP, so the bandwidth is about
+20% below the first cut's. The load copy peaks by up to 7.5% over its
+1 kHz value at 0.60 V (ss_lv_cold, low range), and by 2.4% at tt in the
+high range, where the P0a diode's pole and CS's zero no longer cancel
+exactly. The least bandwidth over the crossings is 34.8 MHz at 0.40 V at
+ff_lv_hot_wcs, against the 30 MHz target (section 9).
 
 The turn-on filter adds a doublet. MNR's gate capacitance, comparable to
 CF, couples the tail node's movement with VCTRL into VREFF, which then
@@ -242,15 +279,15 @@ falls by the percentage in the following table between 1 kHz and 1 MHz.
 =========  =====  ======  ==========  ==========  =========
 VCTRL (V)  Range  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 =========  =====  ======  ==========  ==========  =========
-0.40       high   1.1     0.6         0.6         1.7
-0.50       high   1.8     0.8         1.1         2.5
-0.60       high   2.0     0.4         0.9         3.0
+0.40       high   1.1     0.5         0.6         1.7
+0.50       high   1.7     0.7         1.1         2.4
+0.60       high   1.6     0.3         0.7         2.4
 0.40       low    1.2     0.6         0.6         1.8
-0.50       low    1.8     0.8         1.1         2.6
-0.60       low    2.0     0.4         0.9         3.0
+0.50       low    1.8     0.7         1.1         2.4
+0.60       low    1.6     0.3         0.6         2.4
 =========  =====  ======  ==========  ==========  =========
 
-The static Kvco is therefore up to 3% above the Kvco seen by the PLL above
+The static Kvco is therefore up to 2.5% above the Kvco seen by the PLL above
 about 1 MHz, and the difference settles with the filter's time constant of
 about 1.3 us. In a stepped sweep each 25 mV step couples into VREFF again
 before it relaxes, so VREFF climbs. A review of this design, with the
@@ -289,15 +326,17 @@ following table.
 =========  ======  ==========  ==========  =========
 VCTRL (V)  tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 =========  ======  ==========  ==========  =========
-0.30       27.4    44.3        29.0        44.4
-0.55       23.9    18.8        34.9        37.4
-0.80       23.3    29.1        17.4        29.3
+0.30       40.7    38.3        44.7        34.1
+0.55       33.8    34.9        39.8        30.5
+0.80       38.3    41.8        26.7        46.4
 =========  ======  ==========  ==========  =========
 
-IIN settles within 45 ns everywhere, inside the macro's 60 ns. Its value
-at 60 ns differs from the one at 280 to 300 ns by at most 0.84%
-(ss_lv_cold, VCTRL 0.3 V), against 0.05% before the filter. Between the
-two, the precharge releases and VREFF is left within 1 mV of VREF.
+IIN settles within 47 ns everywhere, inside the macro's 60 ns. Its value
+at 60 ns differs from the one at 280 to 300 ns by at most 1.84%
+(ff_lv_hot, VCTRL 0.3 V), against 0.84% before the mirror units were
+lengthened to l=3 um, because the IREF node now carries 1.5 times the
+gate area. Between the two, the precharge releases and VREFF is left
+within 0.6 mV of VREF.
 
 6.1 Precharge of the turn-on filter
 -----------------------------------
@@ -305,7 +344,7 @@ two, the precharge releases and VREFF is left within 1 mV of VREF.
 While PC is high, SW shorts RF, so CF and MNR's gate charge with the RREF
 node, whose time constant with CF is about 10 ns, instead of through RF
 (about 1.3 us). MR holds TMR at VSS while RSTB is low. Once RSTB rises,
-MPT, an eighth of MP1 with its own source resistor, charges CT at about
+MPT, a quarter of MP1 with its own source resistor, charges CT at about
 1.2 uA. A long inverter on TMR, which draws little while TMR rises slowly,
 drives two small ones in turn, PCB and then PC. PC falls when TMR passes
 about mid-rail, and PCB drives the dummy SWD, which takes back SW's channel
@@ -316,16 +355,17 @@ rises, and nothing at rest. At tt the converter draws 41.5 uA from 60 to
 100 ns, the window in which the macro's benches read power, against
 39.7 uA at DC.
 
-vtoi_start prints VREFF less VREF at 280 to 300 ns (filter_error_mv). It
-is -0.30 to +0.01 mV over the four corners and three VCTRL points of
-section 6. The release times at VCTRL 0.55 V were read from a copy of
-vtoi_start.sp that saves PC, outside the project's testbenches. They are
-given in the following table.
+vtoi_start prints VREFF less VREF at 280 to 300 ns (filter_error_mv),
+the release of PC after the ramp (release_ns) and VREFF less VREF 0.5 ns
+before it (release_error_mv). Over the four corners and three VCTRL
+points of section 6 the first is -0.52 to +0.59 mV and the last +0.15 to
++0.43 mV. The release times at VCTRL 0.55 V are given in the following
+table, from the same runs.
 
 ==================================  ======  ==========  ==========  =========
 Figure                              tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 ==================================  ======  ==========  ==========  =========
-Release of PC (ns after t = 0)      111     100         117         108
+Release of PC (ns after t = 0)      114     107         119         112
 ==================================  ======  ==========  ==========  =========
 
 The release falls inside the sweep's first plateau, which its figures
@@ -396,67 +436,87 @@ project's own block limits of 1.5%. The macro's row is given in section 10.
 
 bench/biasnoise.sp holds the converter sinking IIN from the bank's own P0a
 drain through a 0 V meter and the floor from VBP, with RNG high. IREF is a
-bench source with 20 MOhm and 0.2 pF beside it, and VCTRL (0.4587 V, the
-1.25 GHz point) comes through 1 kOhm and 1 pF. Three stage copies at
-mid-rail give the stage currents: a CS stage with its input low (its load
-on VBP) and two inverter stages with their inputs low and high. The FM
-output is the sum of the three senses, each weighted by its alpha over its
-DC current, so the correlation between them is kept (design review, C8).
-The copies' own devices, the 1 kOhm control resistor and the bench
-reference's 20 MOhm are left out of every figure.
+bench source with 20 MOhm and 0.2 pF beside it, and VCTRL (0.4723 V, the
+1.25 GHz point of the tune testbench at tt on the core's schematic) comes
+through 1 kOhm and 1 pF. Three stage copies at mid-rail give the stage
+currents: a CS stage with its input low (its load on VBP) and two
+inverter stages with their inputs low and high. The FM output is the sum
+of the three senses, each weighted by its alpha over its DC current, so
+the correlation between them is kept (design review, C8). The copies' own
+devices, the 1 kOhm control resistor and the bench reference's 20 MOhm
+are left out of every figure. The CS loads' own flicker noise is
+therefore not in this figure but in the model's ring term.
 
 The alphas sum to 0.83, the ring testbench's slope of ln f against ln IIN
 between 18 and 30 uA at tt in the high range. They are split as in the
 first cut's ring run (0.733 loads, 0.043 and 0.054 sources), in which the
 three banks were stepped one at a time. That split was not run again on
-this cut. The run was made with the following command.
+this cut, and the model uses its own (0.58, 0.04 and 0.13 at this cut).
+The runs were made with the following commands.
 
+    signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.25e9 --at rng=1 --schematic --out DIR
     signoff sim bench/vtoi.toml biasnoise --corner tt --out DIR
+    signoff sim signoff/gusring.toml model --corner tt --schematic --at rng=1 --out DIR
 
-The bias path gives -74.0 dBc/Hz at 1 MHz from 1.25 GHz with the turn-on
-filter, against -71.6 dBc/Hz from the same testbench before it. The
-shares are given in the following table, each as the FM of that device
-alone, from the run before the filter and the run with it. The -86.9 and
--74.4 dBc/Hz for a CF of 0.6 pF below are from a run of the review in
-section 5.
+The bias path gives -78.7 dBc/Hz at 1 MHz from 1.25 GHz, with IIN at
+22.2 uA above the floor and the load copy at 36.7 uA, against -74.0
+dBc/Hz before the loads, P0a and the mirrors were resized. The shares are
+given in the following table, each as the FM of that device alone, with
+the previous cut's figures from the same testbench at its own 1.25 GHz
+point (VCTRL 0.4587 V on the extracted core).
 
 ========  ==============  ==============  ==========================
-Device    Unfiltered      Filtered        Branch
+Device    Previous cut    This cut        Branch
 ========  ==============  ==============  ==========================
-P0a       -76.0           -76.0           IIN diode
-MN4       -77.6           -99.7           VREF chain, 10 uA
-MP1       -83.3           -105.3          VREF chain, 10 uA
-RP1       -83.6           -105.7          VREF chain
-MN2       -83.9           -83.8           IREF diode
-RREF      -84.4           -106.5          VREF
-RF        none            -82.5           VREF filter
-MP2       -85.4           -107.5          VREF chain, 20 uA
-RP2       -85.8           -107.9          VREF chain
-MN3       not listed      -87.1           floor
-MN1       not listed      -87.6           input
-R1        not listed      -93.7           slope
+P0a       -76.0           -84.6           IIN diode, 14 um2
+RF        -82.5           -83.7           VREF filter
+MN2       -83.8           -86.2           IREF diode, l=3 um
+MN1       -87.6           -88.3           input
+MN3       -87.1           -90.6           floor
+R1        -93.7           -95.8           slope
+MNT       -95.9           -96.6           tail
+MNR       -95.5           -96.7           reference side
+P1        -97.4           -99.9           N branch
+MN4       -99.7           -99.1           VREF chain, 5 uA
+MP1       -105.3          -103.5          VREF chain, 5 uA
+RP1       -105.7          -103.8          VREF chain
+RREF      -106.5          -107.7          VREF
+MP2       -107.5          -108.7          VREF chain, 20 uA
 ========  ==============  ==============  ==========================
 
-Before the filter the VREF chain together gave about -75 dBc/Hz. The noise
-of an unfiltered VREF is set by the current and the voltage spent on it. A
-copy of current I through a device or resistor that spends V carries a
-relative noise of about sqrt(4kT / (I V)) a device, and VREF passes to the
-input one for one, so VREF's noise is about VREF sqrt(4kT (n + 1) / (I V))
-with n mirror devices. -82 dBc/Hz unfiltered would need about 100 uA in the
-branch. The filter takes the chain's devices 20 dB below P0a for no supply
-current, but RF's own noise, -82.5 dBc/Hz, is the second share after P0a.
-A CF of 0.6 pF would bring RF to about -86.9 dBc/Hz and the bias path to
--74.4 dBc/Hz, at the cost of a slower precharge.
-
-P0a is now the bias path's largest share by 8 dB. Its share is flicker
-noise, about 14 dB above its thermal noise at 1 MHz, because the device is
-1.08 um2. Its relative noise reaches every stage, and it cannot be
-filtered, because VBP carries the control signal. Cutting it needs more
-gate area at the same W/L, which the drawn bank does not hold yet (failure
-note on the model's phase noise).
+The model gives -76.67 dBc/Hz at this point, a bias term of -79.07 and a
+ring term of -80.38 dBc/Hz, against -72.83 dBc/Hz (-74.20 and -78.51)
+for the previous cut on the core's schematic. The ring term fell by
+1.9 dB because the loads are twice as long. P0a's share is now mostly
+set by its current, and RF and MN2 follow within 2 dB. RF's share falls
+only with more CF or a longer RF, and more CF slowed the precharge past
+the macro's 60 ns (failure note on the turn-on chain at a quarter with a
+replica). The levers tried and their figures are recorded in the failure
+note on the fourth attempt at pn_1m.
 
 9. Crossings
 ============
+
+The crossings have not been run again in full on this cut, and the two
+tables below are the previous cut's. The converter's DC bench was run on
+this cut at three crossings with the following command, and gave the
+figures in the following table (high range).
+
+    signoff sim bench/crossings.toml vtoi --corner ff_lv_hot_wcs,ss_lv_hot,ss_lv_cold_bcs --out DIR
+
+=================  ======  ======  =====  ==========  ==========  ========  =========
+Crossing           V_on    v_95    Slope  IIN 0.8 V   MN1 0.8 V   P0a       Load BW
+                   (V)     (V)     uA/V   (uA)        (mV)        floor     0.40 V
+                                                                  (mV)      (MHz)
+=================  ======  ======  =====  ==========  ==========  ========  =========
+ss_lv_hot          0.348   0.822   167    71.2        -83         +63       43.0
+ss_lv_cold_bcs     0.359   0.777   185    76.0        +18         +200      59.8
+ff_lv_hot_wcs      0.354   0.778   197    78.5        -49         -42       34.8
+=================  ======  ======  =====  ==========  ==========  ========  =========
+
+MN1 leaves saturation at 0.8 V at the hot crossings, as at ff_lv_hot
+(section 4), and keeps only 18 mV at ss_lv_cold_bcs, where the short RS
+gives a shift of 0.214 V. The previous cut's figures follow.
 
 The converter's DC bench and the macro sweep were run at the crossings of
 the supply and temperature ranges, and with each process corner's passives
@@ -531,60 +591,68 @@ samples of the macro by up to 1%. A 30-sample sigma has a relative spread
 of about 13%. The filter's earlier forms gave 2.34% and 2.91%, and the
 move from 2.70% is within the estimate's own spread.
 
-==========================================  =============  ==================
+The figures of this cut in the following table were run on the core's
+schematic, because the core has not been drawn again with the longer
+loads. The mismatch figure is the previous cut's, and was not run again.
+
+==========================================  =============  ===========================
 Figure                                      Target         Result
-==========================================  =============  ==================
-Bias-path FM at 1 MHz, tt (section 8)       -82 dBc/Hz     -74.0, missed
-Peak Kvco, each band, four corners          7.2 GHz/V      6.05, met
-Peak Kvco at every crossing                 7.2 GHz/V      7.15, see sec. 9
-Frequency sigma over mean, 30 samples       2%             2.79%, missed
-Vctrl to load-copy bandwidth, 0.4 to 0.6 V  30 MHz         55 MHz or more
-VDD power at 1.8 GHz, tt                    485 uW         494.7, missed
-==========================================  =============  ==================
+==========================================  =============  ===========================
+Bias-path FM at 1 MHz, tt (section 8)       -82 dBc/Hz     -78.7, missed
+Model pn_1m, tt (section 8)                 -80 dBc/Hz     -76.67, missed
+Peak Kvco, high range, ss_lv_cold           7.2 GHz/V      5.01, met
+Peak Kvco, high range, ff_lv_hot            7.2 GHz/V      5.30, met
+Frequency sigma over mean, 30 samples       2%             2.79% (previous cut)
+Vctrl to load-copy bandwidth, 0.4 to 0.6 V  30 MHz         34.8 MHz or more
+VDD power at 1.8 GHz, tt                    475 uW         498.15 uW, missed
+==========================================  =============  ===========================
+
+    signoff sim signoff/gusring.toml sweep --corner ss_lv_cold --at rng=1 --schematic --out DIR
+    signoff sim signoff/gusring.toml sweep --corner ff_lv_hot --at rng=1 --schematic --out DIR
+    signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.8e9 --at rng=1 --schematic --out DIR
 
 The power at 1.8 GHz splits as given in the following table, from the
-split bench at tt on the extracted core and the divider's routed netlist,
-at VCTRL 0.5577 V (1.797 GHz).
-The currents are from VDD at 1.2 V.
+split bench at tt with the core's schematic, at VCTRL 0.5787 V (1.811 GHz),
+beside the previous cut's split from the same run on the schematic
+(VCTRL 0.5523 V, 1.797 GHz). The currents are from VDD at 1.2 V.
 
-    signoff sim bench/macro.toml split --corner tt --out DIR
+    signoff sim bench/macro.toml split --corner tt --schematic --at vctrl=0.57865 --out DIR
 
-===============================================  ========
-Block                                            uA
-===============================================  ========
-Converter, with IREF's 10 uA                     50.6
-Bank, IIN and the floor through P0a and P0b      44.3
-Ring, with the bank's N branch                   217.3
-Buffer                                           99.8
-Total (494.5 uW)                                 412.1
-===============================================  ========
+===============================================  ========  ===========
+Block                                            This cut  Previous
+                                                 (uA)      cut (uA)
+===============================================  ========  ===========
+Converter, with IREF's 10 uA                     43.9      51.3
+Bank, IIN and the floor through P0a and P0b      56.3      43.4
+Ring, with the bank's N branch                   215.0     212.1
+Buffer                                           99.9      99.9
+Total                                            415.1     406.6
+===============================================  ========  ===========
 
-The converter's share holds MNR's part of the tail, which it sinks from
-VDD below the top (about 15 uA at 1.8 GHz and 33 uA at 1.25 GHz).
-
-The converter's share is 1.8 uA above the same run before the turn-on
-filter (48.8 uA). The precharge timer draws about 2 uA from RSTB's rise
-until TMR nears VDD, about 0.5 us later, so it falls inside the window,
-while the converter's DC current at VCTRL 0.55 V is unchanged within
-0.1 uA (converter note, section 6.1).
+The bank carries 1.3 times its previous IIN for P0a's noise, and the
+converter gives back 5 uA in MP1 and about 2 uA in MNR's part of the
+tail. The ring draws 3 uA more, because the longer loads set VBP lower
+and the inverter stages' PMOS sources on VBP take more current. The
+extracted core drew 6.8 uW more than its schematic on the previous cut.
 
 11. Not met and open points
 ===========================
 
-The bias-path FM misses its target by 8 dB. With the turn-on filter, P0a's
-flicker noise is its largest share, and P0a needs several times its area at
-the same W/L in the drawn bank. The phase-noise row of the specification,
-judged by the model, is missed at -73.0 dBc/Hz after three recorded
-attempts (failure note on the model's phase noise). The filter leaves a
-doublet of up to 3% in the gain from VCTRL to IIN (section 5), and the
-turn-on settles over microseconds after a supply ramp longer than about
-0.3 us (section 6.1).
+The bias-path FM misses its target by 3.3 dB, and pn_1m, judged by the
+model, is missed at -76.67 dBc/Hz on the schematic after four recorded
+attempts (failure notes on the model's phase noise and on the fourth
+attempt). P0a and RF are its largest shares. RF falls only with more CF,
+whose precharge the macro's 60 ns do not allow with this turn-on chain,
+or with a longer RF. A fold that takes MN1's drain off VBP was priced and
+meets neither pn_1m nor power_1g8 (failure note on the folded input).
 
-The high range reaches 1.760 GHz at 0.8 V at ss_lv_cold against the
-specification's 1.8 GHz, because the top current keeps rising by 5% from
-0.8 V to VDD while the divider limits the clock at VDD (failure notes on
-the slow-corner window). Both block mismatch figures miss the project's own
-limits of 1.5%, the macro's mismatch misses the converter's own target of
-2% while it meets the specification's 3%, and the power misses the
-converter's own target by 9.7 uW, most of it the routed divider's clock
-pin and wire on the buffer, while it meets the specification's 500 uW.
+The high range reaches 1.806 GHz at 0.8 V at ss_lv_cold on the schematic,
+and the 28 tail units that keep the divider dividing at VCTRL = VDD at
+that corner leave about 1.76 GHz on a drawn core, against the
+specification's 1.8 GHz (section 2.1). A faster divider would allow 30 or
+31 units. MN1 leaves saturation at 0.8 V at the hot low-voltage corners
+(section 4). The power at 1.8 GHz is 498.15 uW on the schematic, inside
+500 uW only as long as the buffer's crowbar current falls as planned
+(architecture, section 14.4), and the macro's mismatch was not run on
+this cut. Both block mismatch figures missed the project's own limits of
+1.5% on the previous cut.

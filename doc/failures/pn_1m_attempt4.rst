@@ -61,7 +61,7 @@ No.    Change                     Share       Bias    Model   MN1    P0a    BW  
 5      MP1 at 5 uA, P0a 10/1.4    P0a -84.6   -78.6   -76.6   58     +8     35.0   not     P0a 14 um2
        um at 1.3 times IIN                                                         run
        (floor 5, tail 29 units)
-6      tail 28 units, the cut     P0a -84.6   -78.7   -76.7   64     +8     34.8   415.2   as row 5
+6      tail 28 units, the cut     P0a -84.6   -78.7   -76.7   64     +8     34.8   415.1   as row 5
 =====  =========================  ==========  ======  ======  =====  =====  =====  ======  =================
 
 (a) Lever 1 alone leaves IIN as before, so the loads carry about 0.6
