@@ -651,8 +651,8 @@ and the 28 tail units that keep the divider dividing at VCTRL = VDD at
 that corner leave about 1.76 GHz on a drawn core, against the
 specification's 1.8 GHz (section 2.1). A faster divider would allow 30 or
 31 units. MN1 leaves saturation at 0.8 V at the hot low-voltage corners
-(section 4). The power at 1.8 GHz is 498.15 uW on the schematic, inside
-500 uW only as long as the buffer's crowbar current falls as planned
-(architecture, section 14.4), and the macro's mismatch was not run on
-this cut. Both block mismatch figures missed the project's own limits of
+(section 4). The power at 1.8 GHz is 498.15 uW on the schematic, and the
+drawn core added 6.8 uW on the previous cut, so power_1g8 holds on a
+drawn core only with the buffer's current cut as planned (architecture,
+section 14.4). The macro's mismatch was not run on this cut. Both block mismatch figures missed the project's own limits of
 1.5% on the previous cut.
