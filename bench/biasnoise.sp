@@ -2,7 +2,7 @@
 * biasnoise.sp - bias-path FM noise on copies of the stage currents
 * ==============================================================================
 * vctrl is the 1.25 GHz point of the tune bench at tt in the high range with
-* the core's schematic (pn_1m attempt record, fourth attempt).
+* the core's schematic (failure note on the fourth attempt at pn_1m).
 .param vctrl   = 0.4723
 .param f0      = 1.25e9
 

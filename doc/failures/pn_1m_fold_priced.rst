@@ -8,8 +8,8 @@ Column B of the plan's phase-noise table (architecture, section 14.1)
 takes MN1's drain off the bank's input node with a fold at full current,
 so that P0a and the CS loads can take the degeneration and length that
 their shares need. It was priced on a scratch copy of the converter, not
-in the project's netlists, on the converter as built in the fourth attempt
-(pn_1m attempt record). MN1's drain went to a PMOS diode MPF, whose mirror
+in the project's netlists, on the converter of the fourth attempt with 30
+tail units (failure note on the fourth attempt at pn_1m). MN1's drain went to a PMOS diode MPF, whose mirror
 MPG fed an NMOS diode MNF, and MNF's mirror MNG sank IIN from P0a's drain.
 Each device carried a source resistor of rppd. The sizes and figures are
 given in the following table, from the converter testbench at three
@@ -50,10 +50,11 @@ Power
 A fold of this polarity needs two mirror branches, each at IIN: MPF to
 MPG and MNF to MNG, beside the P0a branch that MNG sinks. A single folded
 branch at full current gives IIN = I_B - I_MN1, whose slope has the wrong
-sign. The bank's branch at 1.8 GHz, tt, is 56.4 uA (split testbench,
+sign. The bank's branch at 1.8 GHz, tt, is 56.3 uA (split testbench,
 ``signoff sim bench/macro.toml split --corner tt --schematic --at
-vctrl=0.56783``), so the fold adds about 113 uA, or 135 uW, to the
-502.2 uW of the tune testbench at 1.8 GHz on the schematic.
+vctrl=0.57865``, on the cut with 28 tail units), so the fold adds about
+113 uA, or 135 uW, to the 498.15 uW of the tune testbench at 1.8 GHz on
+the schematic.
 
 Result
 ------

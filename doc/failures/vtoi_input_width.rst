@@ -18,8 +18,8 @@ ss_lv_cold and VREFF 3.3 mV below VREF at 280 to 300 ns.
     signoff sim bench/vtoi.toml vtoi_start --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --out DIR
 
 VCTRL_1G25 is the model's 1.25 GHz point of each run. The model was run
-on a copy of the project whose ring table reaches further in IIN (pn_1m
-attempt record, section 2).
+on a copy of the project whose ring table reaches further in IIN
+(failure note on the fourth attempt at pn_1m, section 1).
 
 Cause
 -----
