@@ -29,11 +29,12 @@ MNG, sinks IIN         8 / 2, ng=4; 4.1 kOhm      -93.7 (resistor -93.0)
 Fold in all                                       -82.0
 =====================  =========================  ===========================
 
-The bias path gave -77.0 dBc/Hz with the fold against -78.6 dBc/Hz
-without it, at the same P0a, loads and converter. MN1's margin at VCTRL
-0.8 V fell to -53 mV at ss_lv_cold (68 mV without the fold), MNG's own
-margin was -6 mV there, and the load copy's bandwidth at 0.40 V fell to
-17.2 MHz at ss_lv_cold and 20.5 MHz at ff_lv_hot, against 30 MHz.
+The bias path gave -77.0 dBc/Hz with the fold against -78.6 dBc/Hz without
+it (29 tail units), at the same P0a, loads and converter. MN1's margin at
+VCTRL 0.8 V fell to -53 mV at ss_lv_cold (58 and 64 mV without the fold at
+29 and 28 tail units), MNG's own margin was -6 mV there, and the load
+copy's bandwidth at 0.40 V fell to 17.2 MHz at ss_lv_cold and 20.5 MHz at
+ff_lv_hot, against 30 MHz.
 
 Estimate with column A
 ----------------------
