@@ -419,7 +419,7 @@ the following table.
 ==================================  ===========  =======================
 Figure                              Sigma/mean   Own bench limit
 ==================================  ===========  =======================
-IIN at 0.5 V (vtoi_mc)              2.93%        1.5%
+IIN at 0.5 V (vtoi_mc)              2.43%        1.5%
 Core frequency (core_mc)            2.19%        1.5%
 Macro frequency at 0.4587 V (mc)    see below    3% (specification)
 ==================================  ===========  =======================
@@ -427,9 +427,12 @@ Macro frequency at 0.4587 V (mc)    see below    3% (specification)
     signoff sim bench/vtoi.toml vtoi_mc --corner tt --samples 30 --out DIR
     signoff sim bench/core.toml core_mc --corner tt --samples 30 --out DIR
 
-VREF's sigma is 8.6 mV, which at the pair's slope of about 180 uA/V is
-worth 1.5 uA, most of IIN's 1 uA sigma on 34 uA. Both block figures miss the
-project's own block limits of 1.5%. The macro's row is given in section 10.
+The converter's figure is from this cut (2.93% on the previous cut), and
+the core's and the macro's were not run again with the longer loads. VREF's
+sigma is 7.6 mV, which at the pair's slope of about 200 uA/V is worth
+1.5 uA, more than IIN's 0.98 uA sigma on 40 uA, because the floor and the
+tail share part of it. Both block figures miss the project's own block
+limits of 1.5%. The macro's row is given in section 10.
 
 8. Bias-path FM
 ===============
