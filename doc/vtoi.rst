@@ -429,9 +429,7 @@ Macro frequency at 0.4587 V (mc)    see below    3% (specification)
 
 The converter's figure is from this cut (2.93% on the previous cut), and
 the core's and the macro's were not run again with the longer loads. VREF's
-sigma is 7.6 mV, which at the pair's slope of about 200 uA/V is worth
-1.5 uA, more than IIN's 0.98 uA sigma on 40 uA, because the floor and the
-tail share part of it. Both block figures miss the project's own block
+sigma is 7.6 mV (8.6 mV before), and IIN's sigma is 0.98 uA on 40 uA. Both block figures miss the project's own block
 limits of 1.5%. The macro's row is given in section 10.
 
 8. Bias-path FM
