@@ -207,7 +207,7 @@ IIN at 0.8 V (uA)       78.6    75.9        77.0        79.1
 IIN at VDD, top (uA)    81.8    79.0        82.7        80.7
 v_95 (V)                0.791   0.793       0.935       0.737
 Peak slope (uA/V)       209     199         218         194
-Load copy at 0.8 V (uA) 86.0    77.8        80.6        89.7
+Load at 0.8 V (uA)      86.0    77.8        80.6        89.7
 ======================  ======  ==========  ==========  =========
 
 4. Headroom
