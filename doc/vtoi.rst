@@ -299,7 +299,11 @@ table from a DC run, so model_fit, which compares it with stepped
 plateaus, sees up to about 1% more error than before the filter (1.08% at
 tt and 1.38% at ff_lv_hot against 0.48% and 0.65%). A
 larger CF would shrink the doublet but slow the precharge (failure note on
-the turn-on filter's precharge).
+the turn-on filter's precharge). On this cut model_fit gives 0.68% at tt,
+0.40% at ss_lv_cold and 0.95% at ff_lv_hot with the core's schematic,
+against 3%.
+
+    signoff sim signoff/gusring.toml model_fit --corner tt --schematic --out DIR
 
 The ring's edges kick VBP and VBN through the sources' gate-drain
 capacitance. In the macro at 1.25 GHz at tt, with the extracted core, the
