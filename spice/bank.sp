@@ -12,9 +12,9 @@
 * converter's floor current, sunk from VBP. IIN then sits about 0.22 V above
 * VBP, which is the converter's input headroom. CS bypasses RS, so the diode
 * keeps a single pole and does not ring.
-xp0a  iin   vbp   vdd  vdd  sg13_lv_pmos  w=3.6u  l=0.3u  ng=2   $ 1.08 um2 for matching, L close to the loads' for tracking
-xrs1  iin   rmid  vss  rppd  w=0.5u  l=25u  b=0                 $ 26 kOhm in all
-xrs2  rmid  vbp   vss  rppd  w=0.5u  l=25u  b=0
+xp0a  iin   vbp   vdd  vdd  sg13_lv_pmos  w=10u   l=1.4u  ng=8   $ 14 um2 for flicker, W/L for 1.3 times the IIN
+xrs1  iin   rmid  vss  rppd  w=0.5u  l=20.2u b=0                 $ 21 kOhm in all
+xrs2  rmid  vbp   vss  rppd  w=0.5u  l=20.2u b=0
 xcs   iin   vbp   cap_cmim  w=12u  l=12u                        $ about 0.2 pF, several times the IIN node's own
 
 * ------------------------------------------------------------------------------

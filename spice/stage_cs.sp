@@ -10,6 +10,6 @@
 
 * Input and load
 xmn  out  in   vss  vss  sg13_lv_nmos  w=1.8u  l=0.13u  ng=1   $ pulls under the load at full input, light gate
-xmp  out  vbp  vdd  vdd  sg13_lv_pmos  w=3.4u  l=0.18u  ng=2   $ 2.6 times P0a, 0.61 um2 for matching
+xmp  out  vbp  vdd  vdd  sg13_lv_pmos  w=3.4u  l=0.36u  ng=2   $ long for flicker, 1.22 um2; width kept so the ring nodes stay light
 
 .ends stage_cs
