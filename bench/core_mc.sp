@@ -6,8 +6,8 @@
 
 .param rng=1
 .param tramp=2n
-.param iin_mc=27.5u
-.param ifloor=10u
+.param iin_mc=33u
+.param ifloor=12.5u
 
 * ------------------------------------------------------------------------------
 * Supplies and range
@@ -35,10 +35,10 @@ cvbp  vbp  0    4f
 * ------------------------------------------------------------------------------
 xdut  iin  vbp  rng  n2  n4  vdd  vss  vco_core
 
-xbn2  b2  n2  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
-xbp2  b2  n2  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u
-xbn4  b4  n4  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
-xbp4  b4  n4  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u
+xbn2  b2  n2  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=2
+xbp2  b2  n2  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
+xbn4  b4  n4  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=2
+xbp4  b4  n4  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
 cb2   b2  0  2f
 cb4   b4  0  2f
 cw2   n2  0  1f
