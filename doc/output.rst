@@ -15,8 +15,10 @@ architecture, section 3). The divider (``ckdiv2``) is the kit flip-flop
 the blocks.
 
 Three inverters invert node 2, which does not matter for a free-running clock.
-The buffer's duty error at 1.25 GHz is about 1 point, so CKOUT keeps the error
-a_CS/2 that node 2 brings from the ring, and little else.
+On the buffer testbench, with symmetric input edges, the buffer's own duty
+error at 1.25 GHz is 0.6 to 2.3 points. In the macro CKOUT carries the error
+that node 2 brings from the ring as well, which puts the duty at 1.25 GHz at
+54.7 to 58.3% (section 4).
 
 2. Ports
 ========
@@ -48,20 +50,29 @@ from its configuration.
 3. Device sizes
 ===============
 
-All devices are sg13_lv at the minimum length of 0.13 um, as given in the
-following table. Inverter 1 is kept small because its gate and crowbar load
-ring node 2, and inverter 3 is as small as the divider's margin at
-ss_lv_cold allows (section 5).
+All devices are sg13_lv at the minimum length of 0.13 um, each on two
+fingers with a shared drain, as given in the following table. Inverter 1 is
+kept small because its gate and crowbar load ring node 2, and inverter 3 is
+as small as the divider's margin at ss allows (section 5).
 
 =============  =========  =========  ===========================================
 Inverter       NMOS w     PMOS w     Load
 =============  =========  =========  ===========================================
 1, node 2      0.3 um     0.6 um     fixed ring load
 2              0.3 um     0.6 um     kept small to load inverter 1 lightly
-3              0.8 um     1.6 um     20 fF, divider clock pin, 4 fF wire
+3              0.8 um     1.5 um     20 fF, divider clock pin, 4 fF wire
 1, node 4      0.3 um     0.6 um     equal to inverter 1
 gate pair      0.3 um     0.6 um     stands in for inverter 2 on the dummy
 =============  =========  =========  ===========================================
+
+Two fingers halve the drain junction on each switched node. The NMOS of
+inverters 1 and 2 then have 0.15 um fingers, whose threshold sits on the
+kit's narrow-width edge, so the finger count moves CKOUT's duty as well as
+the current. The PMOS of inverter 3 (1.5 um) is the trim between the
+divider, which needs CKOUT's duty near 50% at the top clock at ss, and the
+duty at 1.25 GHz at ff_lv_hot, which must stay under 59%. The cuts that
+were tried are listed in the design failure note on the buffer's third
+current cut.
 
 The dummy inverter drives a pair of MOS gates equal to inverter 2's input,
 with source and drain tied to the rails, in place of a switching copy of
@@ -99,39 +110,76 @@ The following table gives the schematic figures at the four corners.
 ====================  ======  ==========  ==========  =========
 Figure                tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
 ====================  ======  ==========  ==========  =========
-duty_pct, 1.25 GHz    50.7    51.1        50.8        51.2
-swing_pct, 1.25 GHz   99.6    97.6        99.8        99.5
-rise_ps               125     175         117         121
-fall_ps               117     173         110         127
-delay_ps              186     283         185         181
-idd_1g25_ua           61.3    54.8        67.2        55.7
-duty_1g8_pct          51.0    51.8        51.1        51.8
-swing_1g8_pct         97.2    91.8        98.1        96.6
-idd_1g8_ua            87.9    72.0        96.5        79.6
-cin_n2_ff             1.789   1.698       1.741       1.847
-cin_n4_ff             1.789   1.698       1.741       1.847
+duty_pct, 1.25 GHz    50.6    52.3        50.9        51.0
+swing_pct, 1.25 GHz   99.3    96.3        99.6        99.2
+rise_ps               135     193         128         127
+fall_ps               129     199         124         138
+delay_ps              164     253         167         156
+idd_1g25_ua           62.4    55.8        68.8        56.7
+duty_1g8_pct          50.7    53.4        51.1        51.4
+swing_1g8_pct         95.9    88.1        97.1        95.4
+idd_1g8_ua            89.2    72.5        98.6        81.0
+cin_n2_ff             1.6057  1.5089      1.5546      1.6682
+cin_n4_ff             1.6055  1.5091      1.5542      1.6680
 ====================  ======  ==========  ==========  =========
 
 The table was made by the following command.
 
 .. code-block:: sh
 
-   signoff sim bench/out.toml buffer --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot -j 2 --out DIR
+   signoff sim bench/out.toml buffer --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --out DIR
 
-The VDD current at 1.8 GHz is 87.9 uA at the typical corner, against a
-budget of 75 uA (gusring architecture, section 13). The load alone takes
-about 52 uA. The rest is inverter 3's own drains and the crowbar current of
-all three inverters, whose inputs move with edges of 100 ps or more. The
-first cut (inverters of 0.5/1.0, 0.5/1.0 and 1.0/2.0 um) drew 101.3 uA. A
-cut with inverter 1 and 2 at 0.4/0.8 um drew 92.4 uA. Inverter 3 cannot be
-made smaller without losing the divider at ss_lv_cold (section 5).
+The charge drawn from node 2 and from node 4 agrees to 0.03% at every
+corner, so the dummy loads node 4 as the real path loads node 2.
 
-In the macro, behind the extracted core, the buffer draws 94.4 uA from VDD
-at 1.8 GHz at tt, from the following command.
+Inside the macro, behind the extracted core of commit d7bbaf4, the figures
+at the tune bench's found VCTRL are given in the following table. Duty and
+swing are the tune bench's own, and the macro power is its VDD power at
+1.8 GHz.
+
+=========================  ======  ==========  ==========  =========
+Figure                     tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
+=========================  ======  ==========  ==========  =========
+duty_pct, 1.25 GHz         57.3    54.7        57.1        58.3
+swing_pct, 1.25 GHz        102.9   101.6       103.1       102.6
+macro power_uw, 1.8 GHz    488.2
+=========================  ======  ==========  ==========  =========
+
+They were made by the following commands, with F at 1.25e9 and 1.8e9, and
+C at each other corner.
 
 .. code-block:: sh
 
-   signoff sim bench/macro.toml split --corner tt --out DIR
+   signoff sim signoff/gusring.toml tune --corner tt --at ftarget=F --at rng=1 --out DIR
+   signoff sim signoff/gusring.toml tune --corner C --at ftarget=1.25e9 --at rng=1 --out DIR
+
+With the former buffer (all devices on one finger, inverter 3 at 0.8 and
+1.6 um) the same runs gave a duty of 57.5% at tt and 58.5% at ff_lv_hot,
+and 494.7 uW. The buffer itself draws
+95.4 uA at 1.8 GHz, tt, in the macro, against 99.8 uA before, measured by a
+zero-volt source in the buffer's supply on the deck of the tune bench's last
+point. That is 15 uA over the 80 uA of the plan (gusring architecture,
+section 14.4). The load alone (20 fF, the divider's clock pin and 4 fF of
+wire) takes about 60 uA, and the cuts that would close the rest stop the
+divider at ss (design failure note on the buffer's third current cut).
+
+With VCTRL at VDD the divider divides by two at every corner, behind the
+extracted core of commit d7bbaf4, as given in the following table.
+
+==========  ======  ========  =========
+Corner      VCTRL   CKOUT     div_ratio
+==========  ======  ========  =========
+tt          1.2 V   2.344 GHz 2
+ss_lv_cold  1.08 V  1.814 GHz 2
+ss_hv_cold  1.32 V  2.120 GHz 2
+ff_lv_hot   1.08 V  2.558 GHz 2
+==========  ======  ========  =========
+
+The table was made by the following command, with V at each corner's VDD.
+
+.. code-block:: sh
+
+   signoff sim signoff/gusring.toml startup --corner C --at vctrl=V --at rng=1 --out DIR
 
 5. Divider performance
 ======================
@@ -195,27 +243,26 @@ with the macro's sign-off results and are not repeated here.
 ============
 
 The buffer and divider testbenches were run at the crossings of the
-specification's ranges by ``make crossings`` (configuration
-bench/crossings.toml), on the schematic, with the divider's routed gate
-netlist. The crossings are ss at 1.08 V and
-85 C (ss_lv_hot), ff at 1.32 V and 85 C (ff_hv_hot), ff at 1.08 V and
--40 C (ff_lv_cold), tt at 1.08 and 1.32 V (tt_lv, tt_hv), and the passives
-swapped against the transistor corner (ss_lv_cold_bcs, ss_hv_cold_bcs,
-ff_lv_hot_wcs). VDDD equals VDD at each. The buffer's figures at 1.25 GHz
-are given in the following table, with duty and swing in percent, edges
-and delay in ps and the VDD current in uA.
+specification's ranges (configuration bench/crossings.toml), on the
+schematic, with the divider's routed gate netlist. The crossings are ss at
+1.08 V and 85 C (ss_lv_hot), ff at 1.32 V and 85 C (ff_hv_hot), ff at
+1.08 V and -40 C (ff_lv_cold), tt at 1.08 and 1.32 V (tt_lv, tt_hv), and
+the passives swapped against the transistor corner (ss_lv_cold_bcs,
+ss_hv_cold_bcs, ff_lv_hot_wcs). VDDD equals VDD at each. The buffer's
+figures at 1.25 GHz are given in the following table, with duty and swing
+in percent, edges and delay in ps and the VDD current in uA.
 
 ==============  =====  =====  =====  =====  =====  =====
 Crossing        Duty   Swing  Rise   Fall   Delay  IDD
 ==============  =====  =====  =====  =====  =====  =====
-ss_lv_hot       50.8   95.4   211    204    289    58.3
-ff_hv_hot       51.0   99.9   100    104    138    74.0
-ff_lv_cold      51.3   99.6   122    127    188    59.0
-tt_lv           51.0   98.3   164    158    233    59.0
-tt_hv           50.7   99.8   119    110    164    72.7
-ss_lv_cold_bcs  51.2   96.9   190    188    286    57.4
-ss_hv_cold_bcs  50.9   99.7   127    119    188    70.8
-ff_lv_hot_wcs   51.3   99.1   135    142    190    60.9
+ss_lv_hot       52.0   94.9   207    209    251    55.3
+ff_hv_hot       50.2   99.9   97     103    116    71.6
+ff_lv_cold      50.9   99.6   119    126    157    56.1
+tt_lv           51.3   98.3   161    159    199    55.9
+tt_hv           50.2   99.8   117    110    140    69.2
+ss_lv_cold_bcs  52.3   96.7   188    194    247    54.3
+ss_hv_cold_bcs  50.8   99.7   125    120    163    66.9
+ff_lv_hot_wcs   51.0   99.1   130    141    159    58.2
 ==============  =====  =====  =====  =====  =====  =====
 
 The figures at 1.8 GHz are given in the following table, in the same
@@ -225,20 +272,28 @@ in uW.
 ==============  ======  ======  ======  =========  ==========
 Crossing        Duty    Swing   IDD     div_ratio  VDDD power
 ==============  ======  ======  ======  =========  ==========
-ss_lv_hot       51.2    84.5    73.1    2          95.5
-ff_hv_hot       51.5    98.6    106.4   2          155.7
-ff_lv_cold      51.9    96.9    84.6    2          98.7
-tt_lv           51.2    93.6    81.5    2          96.7
-tt_hv           51.0    97.8    104.4   2          147.5
-ss_lv_cold_bcs  51.9    88.7    73.6    2          95.0
-ss_hv_cold_bcs  51.2    97.4    101.4   2          142.5
-ff_lv_hot_wcs   52.0    95.0    86.5    2          101.8
+ss_lv_hot       52.9    85.5    71.0    2          95.4
+ff_hv_hot       50.3    98.6    103.0   2          155.7
+ff_lv_cold      51.3    96.9    80.4    2          98.7
+tt_lv           51.6    92.2    78.0    2          96.6
+tt_hv           50.2    97.8    99.4    2          147.6
+ss_lv_cold_bcs  53.3    89.1    71.3    2          94.9
+ss_hv_cold_bcs  51.1    97.4    95.9    2          142.6
+ff_lv_hot_wcs   51.5    94.9    83.1    2          101.8
 ==============  ======  ======  ======  =========  ==========
 
-Every crossing meets the specification's duty limits of 40 to 60% at
-1.25 GHz, and the divider divides by two at 1.8 GHz at each. The swing at
-1.25 GHz is at least 95.4%, above the specification's 90% (a row set at
-the typical corner). At 1.8 GHz the swing falls to 84.5% at ss_lv_hot,
-which no row of the specification judges. At 1.8 GHz the buffer draws
-73.1 to 106.4 uA, the most at ff_hv_hot, against the budget of 75 uA
-(section 4).
+The two tables were made by the following commands, with X the list of the
+eight crossings.
+
+.. code-block:: sh
+
+   signoff sim bench/crossings.toml buffer --corner X -j 2 --out DIR
+   signoff sim bench/crossings.toml divider --corner X --at ftop=1.8e9 -j 2 --out DIR
+
+On the testbench the buffer's duty at 1.25 GHz is 50.2 to 52.3% at every
+crossing, and the divider divides by two at 1.8 GHz at each. The swing at
+1.25 GHz is at least 94.9%, above the specification's 90% (a row set at
+the typical corner). At 1.8 GHz the swing falls to 85.5% at ss_lv_hot,
+which no row of the specification judges. The macro's duty at the
+crossings, which carries node 2's own error, is recorded by ``make
+crossings`` with the macro's results and was not rerun for this buffer.
