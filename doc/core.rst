@@ -7,7 +7,7 @@ vco_core - bias bank and five-stage ring
 
 vco_core holds the bias bank and the ring. IIN is sunk from the drain of the
 P0a diode (pin iin). The gate of P0a, which is VBP (pin vbp), is taken from
-that drain through the level shift RS, and the converter's 10 uA floor is
+that drain through the level shift RS, and the converter's 12.5 uA floor is
 sunk from VBP through RS. CS bypasses RS. P0b is switched in parallel with
 P0a by RNG, with its gate taken to VBP (low range) or to VDD (high range)
 through transmission gates. P1 copies VBP into the N0 diode, which sets VBN.
@@ -17,8 +17,9 @@ the converter and bias bank note and are not repeated here.
 The ring is CS1, CSI2, CS3, CSI4 and CS5 in a loop. The common-source stages
 (1, 3, 5) have an NMOS input and a PMOS load on VBP. The current-starved
 inverters (2, 4) have a PMOS source on VBP and an NMOS source on VBN. Node 2
-feeds the buffer and node 4 its dummy input. The ring is unchanged since the
-first cut.
+feeds the buffer and node 4 its dummy input. The CS loads were lengthened to
+0.36 um for their flicker noise, and the rest of the ring is unchanged since
+the first cut.
 
 The pins are listed in the following table.
 
@@ -46,15 +47,15 @@ The device sizes are given in the following table. Every MOS is sg13_lv.
 ==============  ===============================  ===================  ========
 Device          Role                             W / L (um)           Gate um2
 ==============  ===============================  ===================  ========
-P0a             IIN diode                        3.6 / 0.3, ng=2      1.08
+P0a             IIN diode                        10 / 1.4, ng=8       14
 P0b             range switch                     2.6 / 0.13, ng=2     0.34
-RS              level shift, rppd, 26 kOhm       2 x 0.5 / 25
+RS              level shift, rppd, 21 kOhm       2 x 0.5 / 20.2
 CS              RS bypass, cap_cmim, 0.2 pF      12 / 12
 P1              copy into N0, 0.2 of P0a         2 / 1                2
 N0              VBN diode                        1.6 / 2              3.2
 CP              VBP decoupling, 0.2 pF           20 / 1, ng=4         20
 CN              VBN decoupling, 0.1 pF           10 / 1, ng=2         10
-CS load         PMOS on VBP                      3.4 / 0.18, ng=2     0.61
+CS load         PMOS on VBP                      3.4 / 0.36, ng=2     1.22
 CS input        NMOS                             1.8 / 0.13           0.23
 CSI source P    PMOS on VBP                      20 / 0.18, ng=2      3.6
 CSI source N    NMOS on VBN                      12 / 0.25, ng=4      3.0
@@ -67,10 +68,10 @@ inverter's NMOS) at 0.13 um. P0a, P1 and N0 are longer than the stage
 devices that they bias, so the mirror ratios move with corner. The ring
 testbench measures them at 75 uA (section 4). Every stage source is at least
 0.5 um2. The five sources average out, and at 0.4 V overdrive 0.5 um2 gives
-under 1% of frequency spread. P0a is well below the 5 um2 of the gusring
-architecture, section 7, so its offset against the stage sources is a larger
-share of the mismatch budget than planned, and the core's own mismatch is
-given in section 7. The inverter stages' sources are wide because their
+under 1% of frequency spread. P0a (14 um2) and the CS loads (0.36 um long)
+were made larger for their flicker noise (gusring architecture, section
+14.1), which also takes most of P0a's former share of the mismatch. The
+core's own mismatch is given in section 7. The inverter stages' sources are wide because their
 drains sit on the internal nodes, which act as charge reservoirs. The
 inverter pair's NMOS is 0.18 um long, because a 0.13 um NMOS carries much
 less current at -40 C and low gate drive in this kit.
@@ -114,20 +115,26 @@ condition.
 4. Frequency and current
 ========================
 
-The converter delivers IIN from its floor of about 10 uA up to 63 to 66 uA
-at VCTRL = VDD (converter and bias bank note, section 3). The high range
-(RNG = 1) is given in GHz in the following table.
+The converter delivers IIN from its floor of 12.5 uA up to its top at
+VCTRL = VDD (converter and bias bank note, section 3). The figures of this
+section and section 5 were made on the schematic by the following command.
+
+.. code-block:: sh
+
+   signoff sim bench/core.toml ring --corner tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --at rng=0,1 -j 2 --out DIR
+
+The high range (RNG = 1) is given in GHz in the following table.
 
 ======  =====  ==========  ==========  =========
 IIN uA  tt     ss_lv_cold  ss_hv_cold  ff_lv_hot
 ======  =====  ==========  ==========  =========
-12      0.612  0.494       0.486       0.732
-18      0.855  0.695       0.696       0.847
-30      1.280  1.071       1.096       1.447
-45      1.772  1.492       1.585       1.956
-60      2.198  1.803       1.990       2.385
-75      2.545  2.045       2.337       2.725
-90      2.825  2.222       2.634       2.991
+12      0.467  0.413       0.391       0.534
+18      0.655  0.583       0.562       0.729
+30      0.990  0.900       0.883       1.090
+45      1.441  1.278       1.311       1.557
+60      1.833  1.571       1.692       1.953
+75      2.141  1.802       2.002       2.263
+90      2.398  1.973       2.275       2.509
 ======  =====  ==========  ==========  =========
 
 The low range (RNG = 0) is given in GHz in the following table. The ring
@@ -136,20 +143,19 @@ started at every step at every corner in both ranges.
 ======  =====  ==========  ==========  =========
 IIN uA  tt     ss_lv_cold  ss_hv_cold  ff_lv_hot
 ======  =====  ==========  ==========  =========
-12      0.314  0.338       0.313       0.327
-18      0.459  0.472       0.465       0.467
-30      0.699  0.699       0.691       0.709
-45      0.978  0.953       0.965       1.008
-60      1.229  1.173       1.214       1.266
-75      1.451  1.362       1.432       1.496
-90      1.650  1.524       1.627       1.698
+12      0.220  0.278       0.245       0.220
+18      0.328  0.397       0.361       0.313
+30      0.508  0.580       0.552       0.477
+45      0.716  0.779       0.767       0.689
+60      0.904  0.956       0.959       0.879
+75      1.068  1.108       1.126       1.045
+90      1.215  1.239       1.279       1.191
 ======  =====  ==========  ==========  =========
 
-The high-to-low ratio at 60 uA is 1.79 at tt, 1.54 at ss_lv_cold, 1.64 at
-ss_hv_cold and 1.88 at ff_lv_hot. At ff_lv_hot in the high range the
-frequency per unit current is highest at 12 uA (0.061 GHz/uA, against
-0.047 at 18 uA). At that corner P0a sits at its VDSAT on the floor
-(converter and bias bank note, section 4).
+The CS loads copy a smaller share of P0a's current than before (W/L 9.4
+against P0a's 7.1, where it was 18.9 against 12), so every step runs
+slower than with the former bank. The high-to-low ratio at 60 uA is 2.03
+at tt, 1.64 at ss_lv_cold, 1.76 at ss_hv_cold and 2.22 at ff_lv_hot.
 
 The VDD current of the core, IIN included, is given in uA in the following
 table for the high range.
@@ -157,13 +163,13 @@ table for the high range.
 ======  ===  ==========  ==========  =========
 IIN uA  tt   ss_lv_cold  ss_hv_cold  ff_lv_hot
 ======  ===  ==========  ==========  =========
-12      84   66          72          94
-18      118  98          110         129
-30      185  158         179         196
-45      275  232         258         284
-60      357  298         345         364
-75      431  362         424         441
-90      505  422         493         510
+12      65   53          58          70
+18      93   82          85          99
+30      149  129         148         156
+45      223  196         225         224
+60      301  262         298         301
+75      364  319         364         368
+90      431  373         429         430
 ======  ===  ==========  ==========  =========
 
 The low range is given in uA in the following table.
@@ -171,18 +177,19 @@ The low range is given in uA in the following table.
 ======  ===  ==========  ==========  =========
 IIN uA  tt   ss_lv_cold  ss_hv_cold  ff_lv_hot
 ======  ===  ==========  ==========  =========
-12      50   48          50          50
-18      74   71          76          72
-30      110  105         124         106
-45      163  151         173         158
-60      210  200         223         209
-75      256  239         269         246
-90      299  277         313         288
+12      40   40          43          37
+18      58   59          63          51
+30      85   88          99          80
+45      131  131         140         124
+60      163  165         184         155
+75      201  203         225         190
+90      238  238         258         223
 ======  ===  ==========  ==========  =========
 
-At tt in the high range, 1.25 GHz is reached at about 29 uA and 1.8 GHz at
-about 46 uA, where the core draws about 280 uA (interpolated between the
-steps).
+At tt in the high range, 1.25 GHz is reached at about 39 uA and 1.8 GHz at
+about 59 uA, where the core draws about 295 uA (interpolated between the
+steps). The core's mismatch bench finds 1.25 GHz at 33 uA, because its
+buffer loads on node 2 and node 4 are lighter than this testbench's.
 
 The bias figures of the high range are given in the following table. VSG
 and the shift are in volts, the currents in uA at IIN = 75 uA. The load
@@ -191,18 +198,18 @@ current is that of one CS load with its output held at mid-supply.
 =======================  =====  ==========  ==========  =========
 Figure                   tt     ss_lv_cold  ss_hv_cold  ff_lv_hot
 =======================  =====  ==========  ==========  =========
-VSG of P0a at 12 uA      0.528  0.594       0.594       0.451
-VSG of P0a at 60 uA      0.729  0.776       0.776       0.664
-VSG of P0a at 90 uA      0.812  0.850       0.850       0.752
-Shift at 12 uA           0.239  0.251       0.252       0.224
-Shift at 60 uA           0.181  0.207       0.207       0.159
-N branch at 75 uA        15.4   16.1        16.4        14.7
-CS load at 75 uA         106.1  94.6        97.9        112.9
+VSG of P0a at 12 uA      0.533  0.592       0.593       0.460
+VSG of P0a at 60 uA      0.773  0.805       0.804       0.720
+VSG of P0a at 90 uA      0.880  0.897       0.897       0.838
+Shift at 12 uA           0.188  0.199       0.200       0.175
+Shift at 60 uA           0.102  0.128       0.128       0.081
+N branch at 75 uA        19.7   19.3        19.8        19.5
+CS load at 75 uA         81.7   76.8        78.2        84.7
 =======================  =====  ==========  ==========  =========
 
-In the low range P0b takes part of IIN. There the N branch carries 6.4 to
-9.1 uA and a CS load 44.1 to 48.9 uA at 75 uA, and VSG of P0a is at most
-0.735 V (ss_lv_cold and ss_hv_cold, 90 uA).
+In the low range P0b takes part of IIN. There the N branch carries 6.7 to
+9.4 uA and a CS load 26.9 to 35.5 uA at 75 uA, and VSG of P0a is at most
+0.741 V (ss_lv_cold and ss_hv_cold, 90 uA).
 
 5. Trip points
 ==============
@@ -217,24 +224,25 @@ in the following table.
 ==========  ========  =========  ========  ========  ========
 Corner      Load Vov  Sat. edge  CSI trip  CS trip   Margin
 ==========  ========  =========  ========  ========  ========
-tt          0.449     0.751      0.604     0.725     0.047
-ss_lv_cold  0.410     0.670      0.526     0.793     0.043
-ss_hv_cold  0.491     0.829      0.657     0.792     0.072
-ff_lv_hot   0.412     0.668      0.556     0.658     0.012
+tt          0.410     0.790      0.604     0.689     0.086
+ss_lv_cold  0.370     0.710      0.526     0.766     0.084
+ss_hv_cold  0.413     0.907      0.657     0.763     0.151
+ff_lv_hot   0.400     0.680      0.556     0.614     0.024
 ==========  ========  =========  ========  ========  ========
 
 The inverter stages meet the rule at every corner. In the low range the
-margins are 0.050 V (tt), 0.043 V (ss_lv_cold), 0.058 V (ss_hv_cold) and
-0.029 V (ff_lv_hot). The common-source input trips above the load's
-saturation edge at ss_lv_cold in both ranges (0.793 V and 0.713 V against
-0.670 V), and below it at the other corners.
+margins are 0.146 V (tt), 0.122 V (ss_lv_cold), 0.176 V (ss_hv_cold) and
+0.104 V (ff_lv_hot). The common-source input trips above the load's
+saturation edge at ss_lv_cold in the high range (0.766 V against 0.710 V),
+and below it at the other corners and in the low range.
 
 6. Crossings
 ============
 
 The ring testbench was run at the crossings of the specification's ranges
 by ``make crossings`` (configuration bench/crossings.toml), with the
-extracted core and both ranges. The crossings are ss at 1.08 V and 85 C
+extracted core and both ranges, on the former bank (P0a 3.6/0.3 um, loads
+at 0.18 um). It has not been run on the present sizes. The crossings are ss at 1.08 V and 85 C
 (ss_lv_hot), ff at 1.32 V and 85 C (ff_hv_hot), ff at 1.08 V and -40 C
 (ff_lv_cold), tt at 1.08 and 1.32 V (tt_lv, tt_hv), and the passives
 swapped against the transistor corner (ss_lv_cold_bcs, ss_hv_cold_bcs,
@@ -289,26 +297,29 @@ bank note, section 10).
 7. Against the plan
 ===================
 
-The high range reaches 1.803 GHz at 60 uA at ss_lv_cold on the schematic,
-and the extracted core runs within about 2% of it. The low range passes
-1.05 GHz at 60 uA at every corner. At 12 uA both ranges stay under the
-specification's 0.85 and 0.45 GHz at VCTRL 0.3 V, where the converter gives
-10 to 13 uA. The high-to-low ratio at 60 uA is 1.54 to 1.88, against the
-specification's ratio near 1.8.
+On the schematic the high range reaches 1.802 GHz at 75 uA at ss_lv_cold,
+where it reached 1.803 GHz at 60 uA with the former bank, so the converter's
+top current must rise with the bank. The low range passes 1.05 GHz at 75 uA
+at every corner but ff_lv_hot (1.045 GHz), and at 90 uA at every corner. At
+12 uA both ranges stay under the specification's 0.85 and 0.45 GHz at VCTRL
+0.3 V (0.534 and 0.278 GHz at most). The high-to-low ratio at 60 uA is 1.64
+to 2.22, against the specification's ratio near 1.8. Whether the converter
+reaches these currents is judged by the macro's sweep.
 
-Two targets are missed. At tt the core draws about 280 uA at 1.8 GHz on
+One target is missed. At tt the core draws about 295 uA at 1.8 GHz on
 the ring testbench, against 225 uA for ring and bank (gusring architecture,
 section 13). The macro's own split on the extracted core is given in the
-converter and bias bank note, section 9.
+converter and bias bank note.
 
-The frequency sigma over mean of the core alone is 2.19% over 30 fixed-seed
-samples at 27.5 uA (17.5 uA into iin and 10 uA from vbp), tt, high range,
-against the project's own block limit of 1.5% (row core_mc_sigma), so the
-core misses its share. The run was made with the following command.
+The frequency sigma over mean of the core alone is 0.92% over 30 fixed-seed
+samples at 33 uA (20.5 uA into iin and 12.5 uA from vbp, 1.25 GHz), tt, high
+range, which meets the project's own block limit of 1.5% (row
+core_mc_sigma). With P0a at 3.6/0.3 um and the loads at 0.18 um it was 2.19% at 27.5 uA.
+The run was made with the following command.
 
 .. code-block:: sh
 
-   signoff sim bench/core.toml core_mc --corner tt --samples 30 --out DIR
+   signoff sim bench/core.toml core_mc --corner tt --samples 30 -j 2 --out DIR
 
 The macro's loop gain (loop_gain), its start-up (macro_tt, startup_all) and
 the ring behind the real buffer are run on the extracted core in the
@@ -316,5 +327,6 @@ macro's sign-off, ``signoff run signoff/gusring.toml``. The start-up of the
 extracted core alone is given in the vco_core layout note, section 5.
 
 Not run: the core's mismatch at any corner but tt or in the low range, the
-ring testbench on the extracted core at the four corners, and the ring
-testbench behind the present buffer input size.
+ring testbench on the extracted core at the four corners, the ring
+testbench at the crossings on the present sizes, and the ring testbench
+behind the present buffer input size.

@@ -29,9 +29,9 @@ needs only ``make layout`` and the sign-off run.
 
 The layout is shown in doc/vco_core_layout.png, written by
 ``klayout -zz -r layout/picture.py`` with KLAYOUT_PATH set to the kit's
-KLayout folder. The figures below were made against spice/bank.sp of commit
-8894cbf (bias path second cut, P0b at 2.6/0.13 um), with the ring row at a
-pitch of 3.18 um and N0 under the common-source input devices.
+KLayout folder. The figures below were made with P0a at 10/1.4 um on eight
+fingers, the CS loads at 3.4/0.36 um and RS at two 20.2 um rppd, with the
+ring row at a pitch of 3.32 um and N0 under the common-source input devices.
 
 2. Floorplan
 ============
@@ -40,7 +40,7 @@ pitch of 3.18 um and N0 under the common-source input devices.
 -------------
 
 The stages sit in the order 1, 5, 2, 4, 3 with a dummy stage_cs at each end,
-at a pitch of 3.18 um and in one orientation. The columns are listed in the
+at a pitch of 3.32 um and in one orientation. The columns are listed in the
 following table.
 
 ========  ========  =======  ========  =================================
@@ -76,8 +76,8 @@ their input at VSS and their load gate and drain at VDD, as in the netlist.
 2.2 Bank
 --------
 
-P0a, P0b and P1 are split into two units each (P0a 1.8/0.3 um, P0b
-1.3/0.13 um, P1 1.0/1.0 um) and placed about a common centre in the order
+P0a, P0b and P1 are split into two units each (P0a 5/1.4 um on four
+fingers, P0b 1.3/0.13 um, P1 1.0/1.0 um) and placed about a common centre in the order
 P1 P0b P0a P0a P0b P1, with a dummy unit at each end whose gate, source and
 drain are on VDD. Each unit takes its gate up to its track (VBP, or the
 switched gate for P0b) and its drain down, to the IIN track for P0a and P0b
@@ -87,7 +87,7 @@ and so beside the NMOS sources of CSI2 and CSI4 and at their height. The
 switch pairs and the RNG inverter stand at the left end, each PMOS above
 its NMOS.
 
-The two rppd resistors (0.5 by 25 um each) stand upright in a column between
+The two rppd resistors (0.5 by 20.2 um each) stand upright in a column between
 the switches and the mirror array. The column is cut out of the NWell, so
 their bodies lie on the substrate like the netlist's third terminal. RS1's
 top contact drops beside the column to the IIN track, the bottom contacts
@@ -133,12 +133,16 @@ vss     Metal1   bottom rail
 3. Area
 =======
 
-The core is 53.39 by 29.29 um with the bias decoupling. signoff's bounding
-box, with the NWell's margin, is 1585 um2 against the 2,500 um2 target
-(vco_core.area_um2 of ``signoff run signoff/core.toml``). Without the
-decoupling it was 1397 um2, and the figures of section 4 were taken then. The height is set by the 25 um
-resistors and the width mostly by the stage pitch. The pitch is set by the
-2.68 um active of an N0 half, the widest device in any column.
+The core is 67.25 by 24.48 um with the bias decoupling. signoff's bounding
+box, with the NWell's margin, is 1673.5 um2 against the 2,500 um2 target
+(vco_core.area_um2 of ``signoff run signoff/core.toml -j 2``). It was
+1585 um2 with P0a at 3.6/0.3 um, the loads at 0.18 um and RS at 25 um. P0a's
+units are 1.25 um wide fingers in one row, so the mirror array grows in
+width by about 13 um and leaves the PMOS half under it partly empty. The
+shorter resistors took the height down by 4.8 um. The height is set by the
+20.2 um resistors and the width mostly by the stage pitch and the mirror
+array. The pitch is set by a CS column, whose load now has two 0.36 um
+fingers beside its gate spine.
 
 4. Verification
 ===============
@@ -147,7 +151,7 @@ resistors and the width mostly by the stage pitch. The pitch is set by the
 ---------------
 
 ``signoff run signoff/core.toml --only drc,lvs`` finds no violation in the
-kit's KLayout deck, antenna and density rules aside, and matches 31 devices
+kit's KLayout deck, antenna and density rules aside, and matches 36 devices
 and 7 ports after parallel units are merged and the shorted dummies
 dropped. LU.b and the spacing rules beside wide Metal1 and Metal2 lines are
 judged by the kit's KLayout deck inside signoff's drc check, and are not
@@ -156,28 +160,31 @@ measured again by a script of the project's own.
 4.2 Extraction
 --------------
 
-Magic extracts 77.9 fF of wiring capacitance in all (vco_core.wiring_fF of
-``signoff run signoff/core.toml``). The share of the ring, inverter source
-and bias nodes is given in the following table, summed over every capacitor
-on the node in the netlist of ``signoff extract signoff/core.toml vco_core``
-(to ground and to other nets).
+Magic extracts 91.7 fF of wiring capacitance in all (vco_core.wiring_fF of
+``signoff run signoff/core.toml -j 2``). The share of the ring, inverter
+source and bias nodes is given in the following table, summed over every
+capacitor on the node in the netlist of ``signoff extract signoff/core.toml
+vco_core`` (to ground and to other nets).
 
 ============  =========  ==============
 Node          Extracted  Largest part
 ============  =========  ==============
-n1            2.27 fF    0.87 fF to VSS
-n2            1.68 fF    0.62 fF to VSS
-n3            2.06 fF    0.89 fF to VSS
-n4            2.07 fF    0.67 fF to VSS
-n5            1.59 fF    0.79 fF to VSS
-CSI2 top      2.63 fF    2.03 fF to VDD
-CSI4 top      2.64 fF    2.03 fF to VDD
-CSI2 bottom   1.44 fF    1.04 fF to VSS
-CSI4 bottom   1.42 fF    1.06 fF to VSS
-iin           10.4 fF    4.24 fF to VDD
-vbp           25.9 fF    15.5 fF to VDD
-vbn           11.3 fF    7.97 fF to VSS
+n1            2.25 fF    0.88 fF to VSS
+n2            1.69 fF    0.56 fF to VSS
+n3            2.03 fF    0.89 fF to VSS
+n4            2.10 fF    0.66 fF to VSS
+n5            1.54 fF    0.77 fF to VSS
+CSI2 top      2.64 fF    2.03 fF to VDD
+CSI4 top      2.65 fF    2.03 fF to VDD
+CSI2 bottom   1.55 fF    1.08 fF to VSS
+CSI4 bottom   1.53 fF    1.10 fF to VSS
+iin           13.2 fF    6.29 fF to VDD
+vbp           35.0 fF    21.2 fF to VDD
+vbn           15.1 fF    11.8 fF to VSS
 ============  =========  ==============
+
+The larger P0a adds its Metal1 strips to IIN and VBP, which is where most
+of the extra wiring lies.
 
 Most of the capacitance on the inverter stages' source nodes lies between
 the PCells' own Metal1 strips across the gates of MPS and MNS, which the
@@ -193,12 +200,14 @@ bench/core_osc.sp runs the extracted core alone. The supply ramps from zero
 in 2 ns with no initial condition. The floor current is sunk as the
 converter sinks it, 10 uA from vbp and the rest of IIN (none at the floor)
 from iin, each ramping with the supply by a current sink with 20 MOhm
-beside it. RNG comes through a kit inverter, and nodes 2 and 4 carry the
-buffer (spice/buf.sp, node 2 on its input and node 4 on its dummy input,
-CKOUT into 20 fF) and 1 fF of tap wire each. The run is 60 ns long. The
-post script bench/core_osc.py prints started = 1 when node 2 runs from under
-20% to over 80% of VDD in each of its last three cycles, and fails the run
-when the raw file is missing or damaged.
+beside it. The converter's floor is now 12.5 uA, so the bench starts the
+core at a lower current than the macro ever gives it. RNG comes through a
+kit inverter, and nodes 2 and 4 carry the buffer (spice/buf.sp, node 2 on
+its input and node 4 on its dummy input, CKOUT into 20 fF) and 1 fF of tap
+wire each. The run is 60 ns long. The post script bench/core_osc.py prints
+started = 1 when node 2 runs from under 20% to over 80% of VDD in each of
+its last three cycles, and fails the run when the raw file is missing or
+damaged.
 
 The results of ``signoff run signoff/core.toml -j 2`` are given in the
 following table, with the frequency over the last three cycles and node 2's
@@ -207,20 +216,24 @@ lowest peak and highest trough in them.
 ==========  =====  ==========  ==========  ==========  =======
 Corner      RNG    f (GHz)     Peak        Trough      started
 ==========  =====  ==========  ==========  ==========  =======
-tt          0      0.309       100% VDD    -2.4% VDD   1
-tt          1      0.555       101% VDD    -2.5% VDD   1
-ss_lv_cold  0      0.311       101% VDD    -4.1% VDD   1
-ss_lv_cold  1      0.435       101% VDD    -4.5% VDD   1
-ss_hv_cold  0      0.307       100% VDD    -2.8% VDD   1
-ss_hv_cold  1      0.438       101% VDD    -2.8% VDD   1
-ff_lv_hot   0      0.323       100% VDD    -1.9% VDD   1
-ff_lv_hot   1      0.671       101% VDD    -2.0% VDD   1
+tt          0      0.221       100% VDD    -2.0% VDD   1
+tt          1      0.410       101% VDD    -2.0% VDD   1
+ss_lv_cold  0      0.265       101% VDD    -4.0% VDD   1
+ss_lv_cold  1      0.358       101% VDD    -4.3% VDD   1
+ss_hv_cold  0      0.248       100% VDD    -2.6% VDD   1
+ss_hv_cold  1      0.343       101% VDD    -2.6% VDD   1
+ff_lv_hot   0      0.208       100% VDD    -1.3% VDD   1
+ff_lv_hot   1      0.475       101% VDD    -1.5% VDD   1
 ==========  =====  ==========  ==========  ==========  =======
 
+At the same 10 uA the ring runs slower than with the former bank (0.555 GHz
+at tt in the high range), because the CS loads now copy a smaller share of
+P0a's current (W/L 9.4 against P0a's 7.1, before 18.9 against 12).
+
 The same bench on the schematic (``signoff sim signoff/core.toml core_osc
---schematic -j 2``) ran at 0.561 GHz (high range) and 0.313 GHz (low range)
-at tt. The extracted core runs within 2% of the schematic at every corner
-in both ranges.
+--schematic -j 2``) ran at 0.414 GHz (high range) and 0.223 GHz (low range)
+at tt. The extracted core runs between 1.9% slower and 0.4% faster than the
+schematic at every corner in both ranges.
 
 The whole ``signoff run signoff/core.toml -j 2`` took 41 s of wall time and
 1.2 CPU minutes.
