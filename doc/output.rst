@@ -229,6 +229,18 @@ The figures of this section were made with the former hand netlist of the
 divider. The macro benches now simulate the flow's routed gate netlist,
 whose figures are given in the divider note.
 
+Behind the present buffer the routed divider divides by two at 1.85 GHz at
+ss_lv_cold on this testbench and not at 1.9 GHz (ratio 2.73), where behind
+the former buffer it divided at 1.9 GHz and not at 1.95 GHz (ratio 2.73).
+Inside the macro it still divides by two at VCTRL = VDD at every corner
+(section 4), because there CKOUT's duty at the top clock at ss is set by
+node 2 as well and sits nearer 50% than before. The runs were made by the
+following command.
+
+.. code-block:: sh
+
+   signoff sim bench/out.toml divider --corner ss_lv_cold --at ftop=1.85e9,1.9e9,1.95e9 -j 2 --out DIR
+
 6. Top-level check
 ==================
 
