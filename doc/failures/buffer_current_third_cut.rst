@@ -77,6 +77,11 @@ current of inverter 3 is small beside its load, and was dropped.
 Every device was put on two fingers with a shared drain, which cuts the
 drain junction on each switched node, and xp3 was trimmed to 1.5 um to
 hold the duty at ss near 50%. The current at 1.8 GHz, tt, fell by 5.4 uA
-and the macro's power by 6.5 uW. The remaining 15 uA to the plan's 80 uA
+and the macro's power by 6.5 uW. On the divider's own testbench, whose
+symmetric drive gives a different duty at ss, the divider's limit at
+ss_lv_cold fell from between 1.9 and 1.95 GHz to between 1.85 and 1.9 GHz
+(``signoff sim bench/out.toml divider --corner ss_lv_cold --at
+ftop=1.85e9,1.9e9,1.95e9``), so the macro's start-up at VCTRL = VDD at ss is
+the check that must be watched when the top clock rises. The remaining 15 uA to the plan's 80 uA
 is not fixed. It needs a divider that counts at the top clock with a
 softer clock edge, or a smaller clock load on CKOUT.
