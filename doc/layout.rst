@@ -77,9 +77,11 @@ their input at VSS and their load gate and drain at VDD, as in the netlist.
 --------
 
 P0a, P0b and P1 are split into two units each (P0a 5/1.4 um on four
-fingers, P0b 1.3/0.13 um, P1 1.0/1.0 um) and placed about a common centre in the order
-P1 P0b P0a P0a P0b P1, with a dummy unit at each end whose gate, source and
-drain are on VDD. Each unit takes its gate up to its track (VBP, or the
+fingers, P0b 1.3/0.13 um, P1 1.0/1.0 um) and placed about a common centre
+in the order P1 P0b P0a P0a P0b P1, with a dummy unit at each end whose
+gate, source and drain are on VDD. A unit wider than 5 um folds into rows
+of equal fingers, so each P0a unit stands as two rows of two fingers, with
+its fingers and strips joined across the gap between the rows. Each unit takes its gate up to its track (VBP, or the
 switched gate for P0b) and its drain down, to the IIN track for P0a and P0b
 and to the VBN track for P1. N0 is split into two halves of 0.8/2.0 um,
 placed at the foot of the CS5 and CS3 columns, under their input devices,
@@ -133,12 +135,11 @@ vss     Metal1   bottom rail
 3. Area
 =======
 
-The core is 67.25 by 24.48 um with the bias decoupling. signoff's bounding
-box, with the NWell's margin, is 1673.5 um2 against the 2,500 um2 target
+The core is 60.13 by 24.48 um with the bias decoupling. signoff's bounding
+box, with the NWell's margin, is 1496.3 um2 against the 2,500 um2 target
 (vco_core.area_um2 of ``signoff run signoff/core.toml -j 2``). It was
-1585 um2 with P0a at 3.6/0.3 um, the loads at 0.18 um and RS at 25 um. P0a's
-units are 1.25 um wide fingers in one row, so the mirror array grows in
-width by about 13 um and leaves the PMOS half under it partly empty. The
+1585 um2 with P0a at 3.6/0.3 um, the loads at 0.18 um and RS at 25 um, and
+1673.5 um2 with the present sizes before P0a's units were folded. The
 shorter resistors took the height down by 4.8 um. The height is set by the
 20.2 um resistors and the width mostly by the stage pitch and the mirror
 array. The pitch is set by a CS column, whose load now has two 0.36 um
@@ -160,7 +161,7 @@ measured again by a script of the project's own.
 4.2 Extraction
 --------------
 
-Magic extracts 91.7 fF of wiring capacitance in all (vco_core.wiring_fF of
+Magic extracts 85.6 fF of wiring capacitance in all (vco_core.wiring_fF of
 ``signoff run signoff/core.toml -j 2``). The share of the ring, inverter
 source and bias nodes is given in the following table, summed over every
 capacitor on the node in the netlist of ``signoff extract signoff/core.toml
@@ -178,13 +179,13 @@ CSI2 top      2.64 fF    2.03 fF to VDD
 CSI4 top      2.65 fF    2.03 fF to VDD
 CSI2 bottom   1.55 fF    1.08 fF to VSS
 CSI4 bottom   1.53 fF    1.10 fF to VSS
-iin           13.2 fF    6.29 fF to VDD
-vbp           35.0 fF    21.2 fF to VDD
-vbn           15.1 fF    11.8 fF to VSS
+iin           11.1 fF    4.52 fF to VDD
+vbp           32.4 fF    20.1 fF to VDD
+vbn           14.5 fF    11.1 fF to VSS
 ============  =========  ==============
 
 The larger P0a adds its Metal1 strips to IIN and VBP, which is where most
-of the extra wiring lies.
+of the extra wiring against the former bank (77.9 fF) lies.
 
 Most of the capacitance on the inverter stages' source nodes lies between
 the PCells' own Metal1 strips across the gates of MPS and MNS, which the
@@ -219,11 +220,11 @@ Corner      RNG    f (GHz)     Peak        Trough      started
 tt          0      0.221       100% VDD    -2.0% VDD   1
 tt          1      0.410       101% VDD    -2.0% VDD   1
 ss_lv_cold  0      0.265       101% VDD    -4.0% VDD   1
-ss_lv_cold  1      0.358       101% VDD    -4.3% VDD   1
+ss_lv_cold  1      0.359       101% VDD    -4.2% VDD   1
 ss_hv_cold  0      0.248       100% VDD    -2.6% VDD   1
 ss_hv_cold  1      0.343       101% VDD    -2.6% VDD   1
 ff_lv_hot   0      0.208       100% VDD    -1.3% VDD   1
-ff_lv_hot   1      0.475       101% VDD    -1.5% VDD   1
+ff_lv_hot   1      0.476       101% VDD    -1.5% VDD   1
 ==========  =====  ==========  ==========  ==========  =======
 
 At the same 10 uA the ring runs slower than with the former bank (0.555 GHz

@@ -43,6 +43,7 @@ UNIT_GAP     = 0.40    # active to active inside the bank array
 COLUMN_GAP   = 0.50    # between columns
 STACK_GAP    = 0.50    # N0 under a CS input device to that device's substrate tie
 DECAP_WIDTH  = 6.2     # decoupling folds into rows no wider
+MIRROR_WIDTH = 5.0     # and a mirror unit
 TAP_PITCH    = 4.0
 TIE_DROP     = 1.0     # substrate tie centre under an input device
 TIE_HALF     = 0.39    # half of a ptap1
@@ -444,7 +445,7 @@ for one in mirror_devices:
     drain, gate, source, _ = bank_nets(one)
     if source != "vdd" or (drain != VBN and drain not in SLOTS and drain != gate):
         raise LayoutError(f"{one.name}: no track for its drain {drain} or source {source}")
-units = {one.name: [Mos(unit) for unit in split(one)] for one in mirror_devices}
+units = {one.name: [fold(unit, MIRROR_WIDTH) for unit in split(one)] for one in mirror_devices}
 order = centroid({name: len(parts) for name, parts in units.items()})
 taken = {name: iter(parts) for name, parts in units.items()}
 bank_row = [(name, next(taken[name])) for name in order]
