@@ -90,7 +90,7 @@ no wiring. At the crossings it runs on the extracted core (section 6).
 3. Testbench
 ============
 
-bench/ring.sp drives vco_core as the converter does. The 10 uA floor is sunk
+bench/ring.sp drives vco_core as the converter does. A 10 uA floor is sunk
 from vbp and the rest of IIN from iin, by two sinks that ramp with the
 supply. IIN then steps through 12, 18, 30, 45, 60, 75 and 90 uA in one
 transient of 76 ns, and each step is measured in its own window after it
@@ -242,8 +242,8 @@ and below it at the other corners and in the low range.
 The ring testbench was run at the crossings of the specification's ranges
 by ``make crossings`` (configuration bench/crossings.toml), with the
 extracted core and both ranges, on the former bank (P0a 3.6/0.3 um, loads
-at 0.18 um). It has not been run on the present sizes. The crossings are ss at 1.08 V and 85 C
-(ss_lv_hot), ff at 1.32 V and 85 C (ff_hv_hot), ff at 1.08 V and -40 C
+at 0.18 um). It has not been run on the present sizes. The crossings are ss
+at 1.08 V and 85 C (ss_lv_hot), ff at 1.32 V and 85 C (ff_hv_hot), ff at 1.08 V and -40 C
 (ff_lv_cold), tt at 1.08 and 1.32 V (tt_lv, tt_hv), and the passives
 swapped against the transistor corner (ss_lv_cold_bcs, ss_hv_cold_bcs,
 ff_lv_hot_wcs). The DC copies that give the trip margin are schematic.
@@ -314,8 +314,8 @@ converter and bias bank note.
 The frequency sigma over mean of the core alone is 0.92% over 30 fixed-seed
 samples at 33 uA (20.5 uA into iin and 12.5 uA from vbp, 1.25 GHz), tt, high
 range, which meets the project's own block limit of 1.5% (row
-core_mc_sigma). With P0a at 3.6/0.3 um and the loads at 0.18 um it was 2.19% at 27.5 uA.
-The run was made with the following command.
+core_mc_sigma). With P0a at 3.6/0.3 um and the loads at 0.18 um it was
+2.19% at 27.5 uA. The run was made with the following command.
 
 .. code-block:: sh
 
