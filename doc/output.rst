@@ -163,6 +163,30 @@ section 14.4). The load alone (20 fF, the divider's clock pin and 4 fF of
 wire) takes about 60 uA, and the cuts that would close the rest stop the
 divider at ss (design failure note on the buffer's third current cut).
 
+With the resized bias path (P0a 10/1.4 um, CS loads at 0.36 um, converter
+tail at 28 units and a 12.5 uA floor), on a copy of the project holding
+that converter, the tune bench gives a duty at 1.25 GHz of 58.0% at tt,
+55.9% at ss_lv_cold and 58.8% at ff_lv_hot. At the eight crossings it
+gives 56.0 to 59.1%, except 60.6% at ff_hv_hot, which is recorded in the
+design failure note on the duty at high supply. There the macro draws
+498.9 uW at 1.8 GHz, tt, split as given in the following table.
+
+=================================  ========
+Branch                             Current
+=================================  ========
+converter with IREF's 10 uA        43.4 uA
+bank, IIN and floor through P0a    57.3 uA
+ring with the N branch             219.6 uA
+buffer                             95.4 uA
+total                              415.8 uA
+=================================  ========
+
+The split was made with ``signoff sim bench/macro.toml split --corner tt
+--at vctrl=0.58388``, at the VCTRL that the tune bench found for 1.8 GHz
+(1.811 GHz in the split run). In the same copy the divider divides by two
+at VCTRL = VDD at ss_lv_cold (1.804 GHz) and at the crossing ss_lv_hot
+(1.815 GHz).
+
 With VCTRL at VDD the divider divides by two at every corner, behind the
 extracted core of commit d7bbaf4, as given in the following table.
 
