@@ -23,9 +23,9 @@ ring's node 2 and not from the buffer.
 
 Every buffer trim that lowers the duty at ff also lowers it at the top
 clock at ss, where the divider needs it near 47% or more. On the decks of
-the same runs, with each variant in place of buf, the changes at
-ff_hv_hot and at VCTRL = VDD at ss_lv_cold and ss_lv_hot are given in the
-following table.
+the same runs and of the start-up bench at VCTRL = 1.08 V, with each
+variant in place of buf, the changes at ff_hv_hot and the divider at
+ss_lv_cold and ss_lv_hot are given in the following table.
 
 ====================================  ===========  ========================
 Variant against the present buffer    ff_hv_hot    ss at VCTRL = VDD
