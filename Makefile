@@ -44,8 +44,12 @@ sweep: $(DEPS) layout
 	$(PYTHON) -m gusring.plots sweep build/sweep/$(RANGE) $(RNG) build/sweep_$(RANGE) \
 	    && exit $$status
 
+# The sign-off takes 30 samples. A longer record is made with, for example,
+# make mc SAMPLES=300, which writes to its own folder.
+SAMPLES ?= 30
+
 mc: $(DEPS) layout
-	signoff sim $(CONFIG) mc --corner tt --samples 30 -j $(JOBS) --out build/mc
+	signoff sim $(CONFIG) mc --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mc_$(SAMPLES)
 
 # Model at tt: frequency, Kvco and the estimated L(f) with its two terms at
 # one point, and the plot of L(f) from 10 kHz to 100 MHz.
@@ -58,23 +62,39 @@ model: $(DEPS) layout
 	    --at offset=$(OFFSET) --out build/model; status=$$?; \
 	$(PYTHON) -m gusring.plots noise build/model build/model_$(RANGE)_pn.png && exit $$status
 
-# Block benches and the macro sweep at the crossings of bench/crossings.toml.
+# Every bench at the crossings of bench/crossings.toml. The block benches run
+# as one call each. Each macro run (sweep, tune, startup) is a call of its own,
+# because signoff prints a row line for one run only when the call made one run.
 # Every run is made even when one fails, and the tables list the failures.
 XCONFIG  := bench/crossings.toml
-XCORNERS := ss_lv_hot,ff_hv_hot,ff_lv_cold,tt_lv,tt_hv,ss_lv_cold_bcs,ss_hv_cold_bcs,ff_lv_hot_wcs
-XRUNS    := vtoi:vtoi: ring:ring:rng=0,1 buffer:buffer: divider:divider:ftop=1.8e9 \
-            sweep:sweep:rng=0,1
+XLIMITS  := signoff/gusring.limits.toml
+XCORNERS := ss_lv_hot ff_hv_hot ff_lv_cold tt_lv tt_hv ss_lv_cold_bcs ss_hv_cold_bcs ff_lv_hot_wcs
+XBLOCKS  := vtoi:vtoi: ring:ring:rng=0,1 buffer:buffer: divider:divider:ftop=1.8e9
+XMACRO   := tune:ftarget=1.25e9,rng=1 tune:ftarget=1.25e9,rng=0 \
+            sweep:rng=1 sweep:rng=0 \
+            startup:vctrl=0.3,rng=0 startup:vctrl=vdd,rng=0 \
+            startup:vctrl=0.3,rng=1 startup:vctrl=vdd,rng=1
+XOUT     := build/crossings
 
 crossings: $(DEPS) layout
-	@mkdir -p build/crossings; status=0; \
-	for run in $(XRUNS); do \
+	@rm -rf $(XOUT); mkdir -p $(XOUT)/runs; status=0; \
+	for run in $(XBLOCKS); do \
 	    name=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; at=$${rest#*:}; \
 	    echo "== $$name"; \
-	    signoff sim $(XCONFIG) $$bench --corner $(XCORNERS) $${at:+--at $$at} -j $(JOBS) \
-	        --out build/crossings/$$name > build/crossings/$$name.log 2>&1 || status=1; \
+	    signoff sim $(XCONFIG) $$bench --corner $$(echo $(XCORNERS) | tr ' ' ',') \
+	        $${at:+--at $$at} -j $(JOBS) --out $(XOUT)/$$name > $(XOUT)/$$name.log 2>&1 || status=1; \
 	done; \
-	$(PYTHON) -m gusring.crossings build/crossings/*.log > build/crossings/crossings.rst || status=1; \
-	echo "tables in build/crossings/crossings.rst"; exit $$status
+	echo "== macro runs"; count=0; \
+	for macro in $(XMACRO); do for corner in $(XCORNERS); do \
+	    count=$$((count + 1)); printf '%03d %s %s %s\n' $$count $${macro%%:*} $$corner $${macro#*:}; \
+	done; done | xargs -P $(JOBS) -L 1 sh -c \
+	    'name=$${0}_$${1}_$${2}_$$(echo $$3 | tr ",=" "__"); \
+	     signoff sim $(XCONFIG) $$1 --corner $$2 --at $$(echo $$3 | sed "s/,/ --at /g") -j 1 \
+	         --out $(XOUT)/runs/$$name > $(XOUT)/runs/$$name.log 2>&1; code=$$?; \
+	     echo "$$name exit $$code"; exit $$code' || status=1; \
+	$(PYTHON) -m gusring.crossings $(XLIMITS) $(XOUT)/*.log $(XOUT)/runs/*.log \
+	    > $(XOUT)/crossings.rst || status=1; \
+	echo "tables in $(XOUT)/crossings.rst"; exit $$status
 
 # Divider through the stock flow. The routed netlist is written to
 # spice/ckdiv2.sp, which the macro benches simulate and which is committed.
