@@ -63,13 +63,14 @@ model: $(DEPS) layout
 	$(PYTHON) -m gusring.plots noise build/model build/model_$(RANGE)_pn.png && exit $$status
 
 # Every bench at the crossings of bench/crossings.toml. The block benches run
-# as one call each. Each macro run (sweep, tune, startup) is a call of its own,
+# as one call each, and the divider's top toggle rate is searched at the
+# corners as well. Each macro run (sweep, tune, startup) is a call of its own,
 # because signoff prints a row line for one run only when the call made one run.
 # Every run is made even when one fails, and the tables list the failures.
 XCONFIG  := bench/crossings.toml
 XLIMITS  := signoff/gusring.limits.toml
 XCORNERS := ss_lv_hot ff_hv_hot ff_lv_cold tt_lv tt_hv ss_lv_cold_bcs ss_hv_cold_bcs ff_lv_hot_wcs
-XBLOCKS  := vtoi:vtoi: ring:ring:rng=0,1 buffer:buffer: divider:divider:ftop=1.8e9
+XBLOCKS  := vtoi:vtoi: ring:ring:rng=0,1 buffer:buffer:
 XMACRO   := tune:ftarget=1.25e9,rng=1 tune:ftarget=1.25e9,rng=0 \
             sweep:rng=1 sweep:rng=0 \
             startup:vctrl=0.3,rng=0 startup:vctrl=vdd,rng=0 \
@@ -84,6 +85,9 @@ crossings: $(DEPS) layout
 	    signoff sim $(XCONFIG) $$bench --corner $$(echo $(XCORNERS) | tr ' ' ',') \
 	        $${at:+--at $$at} -j $(JOBS) --out $(XOUT)/$$name > $(XOUT)/$$name.log 2>&1 || status=1; \
 	done; \
+	echo "== divider"; \
+	signoff sim $(XCONFIG) divider --corner $$(echo $(CORNERS) $(XCORNERS) | tr ' ' ',') \
+	    --at ftop=1.8e9 -j $(JOBS) --out $(XOUT)/divider > $(XOUT)/divider.log 2>&1 || status=1; \
 	echo "== macro runs"; count=0; \
 	for macro in $(XMACRO); do for corner in $(XCORNERS); do \
 	    count=$$((count + 1)); printf '%03d %s %s %s\n' $$count $${macro%%:*} $$corner $${macro#*:}; \

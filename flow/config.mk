@@ -51,5 +51,13 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
-# Output moved onto Q before the floorplan
-export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/output_pin.tcl
+# Output moved onto Q, and a buffer put between ck and the flip-flop, before
+# the floorplan
+export PRE_FLOORPLAN_TCL     = $(PROJECT_ROOT)/flow/pre_floorplan.tcl
+export POST_GLOBAL_PLACE_TCL = $(PROJECT_ROOT)/flow/clock_buffer_release.tcl
+export CLOCK_BUFFER_CELL     = sg13g2_buf_2
+
+# The clock buffer's delay comes before CLK to Q on the path to the q port, so
+# a port buffer behind Q would leave that path 64 ps short of its period at
+# the slow corner. The ports are therefore left unbuffered.
+export DONT_BUFFER_PORTS = 1
