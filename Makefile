@@ -66,7 +66,9 @@ model: $(DEPS) layout
 # as one call each, and the divider's top toggle rate is searched at the
 # corners as well. Each macro run (sweep, tune, startup) is a call of its own,
 # because signoff prints a row line for one run only when the call made one run.
-# Every run is made even when one fails, and the tables list the failures.
+# signoff's exit status of a macro run also counts rows set at other
+# conditions, so the tables' own status stands for those runs. Every run is
+# made even when one fails, and the tables list the failures.
 XCONFIG  := bench/crossings.toml
 XLIMITS  := signoff/gusring.limits.toml
 XCORNERS := ss_lv_hot ff_hv_hot ff_lv_cold tt_lv tt_hv ss_lv_cold_bcs ss_hv_cold_bcs ff_lv_hot_wcs
@@ -95,7 +97,7 @@ crossings: $(DEPS) layout
 	    'name=$${0}_$${1}_$${2}_$$(echo $$3 | tr ",=" "__"); \
 	     signoff sim $(XCONFIG) $$1 --corner $$2 --at $$(echo $$3 | sed "s/,/ --at /g") -j 1 \
 	         --out $(XOUT)/runs/$$name > $(XOUT)/runs/$$name.log 2>&1; code=$$?; \
-	     echo "$$name exit $$code"; exit $$code' || status=1; \
+	     echo "$$name exit $$code"' || status=1; \
 	$(PYTHON) -m gusring.crossings $(XLIMITS) $(XOUT)/*.log $(XOUT)/runs/*.log \
 	    > $(XOUT)/crossings.rst || status=1; \
 	echo "tables in $(XOUT)/crossings.rst"; exit $$status

@@ -12,8 +12,9 @@ conditions the run was given. A macro run must therefore be one call of
 `signoff sim`, so that each row line belongs to one run; a line that sums up
 several runs is refused.
 
-A run that printed an error, or a log with no result, is listed as such, and
-the command then exits non-zero after writing the tables.
+A run that printed an error, a log with no result, and a row that signoff
+did not find met at a run where it applies are listed, and the command then
+exits non-zero after writing the tables.
 """
 
 import math
@@ -266,6 +267,13 @@ def failed(tables):
             for corner, run in runs.items() if run["error"] is not None]
 
 
+def missed(tables):
+    """Rows that signoff did not find met, at the runs where they apply."""
+    return [f"{name} at {corner} {where}".strip() for (bench, where), runs in tables.items()
+            for corner, run in runs.items() for name, (verdict, _) in run["rows"].items()
+            if verdict != "met"]
+
+
 def main(arguments):
     limits = read_limits(arguments[0])
     lines, empty = [], []
@@ -281,6 +289,10 @@ def main(arguments):
         print(f"{path}: no bench result; the run did not finish")
         status = 1
     if failed(tables):
+        status = 1
+    rows = missed(tables)
+    if rows:
+        print(f"Rows not met: {'; '.join(rows)}.")
         status = 1
     return status
 

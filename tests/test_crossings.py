@@ -110,3 +110,11 @@ def test_a_shortened_line_keeps_its_figures_and_counts_the_rest():
     figures = crossings.parse([line])[("ring", "rng=1.0")]["tt_lv"]["figures"]
     assert figures["shift_12_v"] == "0.25"
     assert figures["not_shown"] == "16"
+
+
+def test_a_missed_row_is_listed_and_a_dropped_one_is_not():
+    lines = STARTUP[:1] + [STARTUP[1],
+                           "row startup_all, missed on the schematic: 3.5 (at least 1.999, at most 2.001) "
+                           "at ss_lv_hot rng=1.0 vctrl=vdd\n"]
+    tables = crossings.parse(lines, LIMITS)
+    assert crossings.missed(tables) == ["startup_all at ss_lv_hot rng=1.0 vctrl=vdd"]
