@@ -32,15 +32,15 @@ The subcircuit adds the supplies after these, as ``ck rstb q vddd vss``.
 2. Routed netlist
 =================
 
-The routed divider holds the three kit cells in the following table.
+The routed divider holds the two kit cells in the following table.
 
-==================  ================  ==================================
-Instance            Cell              Function
-==================  ================  ==================================
-``q$_DFF_PN0_``     sg13g2_dfrbp_1    toggle flip-flop, Q_N fed back to D
-``input1``          sg13g2_buf_1      RSTB port buffer
-``output2``         sg13g2_buf_2      CKDIV2 port buffer, driven from Q
-==================  ================  ==================================
+===================  ================  ======================================
+Instance             Cell              Function
+===================  ================  ======================================
+``q$_DFF_PN0_``      sg13g2_dfrbp_1    toggle flip-flop, Q_N fed back to D,
+                                       CKDIV2 from Q
+``clock_buffer``     sg13g2_buf_2      sharpens CKOUT at the flip-flop's CLK
+===================  ================  ======================================
 
 Yosys maps a toggle flip-flop to a register's Q with an inverter back to D,
 which loads the loop with the inverter's delay and input. The flow therefore
@@ -51,24 +51,35 @@ the same flow without the two changes, the setup slack at the slow corner
 was -27 ps (Q through an inverter, on sg13g2_dfrbpq_2) and -5 ps (Q_N to D
 with the output inverter also on Q_N).
 
-The extracted total capacitance of each routed net is placed as one
-``cparasitic`` to VSS, as given in the following table beside the estimates
-of the former hand netlist.
+CKOUT reaches the divider with edges of about 200 ps at ss and 1.08 V, and
+the flip-flop's slave latch then passes its node late in every cycle. A
+kit buffer is therefore placed between the ck pin and CLK
+(``flow/clock_buffer.tcl``, before the floorplan). Its delay is common to
+launch and capture, so the toggle loop gains the sharper edge and loses
+nothing. The buffer is marked do not touch until global placement is over,
+because the floorplan and global placement remove buffers, and the mark is
+then lifted and its supplies connected (``flow/clock_buffer_release.tcl``).
+The ports are left without buffers (``DONT_BUFFER_PORTS``), because the
+clock buffer's delay comes ahead of CLK to Q on the path to the q port, and
+a port buffer behind Q left that path 64 ps short of its period at the slow
+corner. Q drives the q pin, and RSTB drives RESET_B, directly.
 
-======================  =======  ============
-Net                     Routed   Hand netlist
-======================  =======  ============
-Q_N to D (``_0_``)      0.98 fF  2.4 fF
-ck, pin to CLK          2.99 fF  none
-rstb, pin to buffer     2.57 fF  1.0 fF
-RESET_B (``net1``)      0.42 fF  (in rstb)
-Q to buffer (``net2``)  1.24 fF  2.0 fF
-q, buffer to pin        3.30 fF  (in Q)
-======================  =======  ============
+The extracted total capacitance of each routed net is placed as one
+``cparasitic`` to VSS, as given in the following table.
+
+===============================  =======
+Net                              Routed
+===============================  =======
+Q_N to D (``_0_``)               1.40 fF
+ck, pin to the clock buffer      2.71 fF
+buffer to CLK (``ck_buffered``)  0.88 fF
+rstb, pin to RESET_B             2.28 fF
+q, Q to pin                      3.91 fF
+===============================  =======
 
 The pins sit within 10 um of each other on the die's left edge, and the
 cells are placed beside them, but the stock power ring keeps the core 20 um
-from the pins. The ck wire therefore adds 3 fF to CKOUT in the macro.
+from the pins. The ck wire therefore adds 2.7 fF to CKOUT in the macro.
 
 3. RTL bench
 ============
@@ -128,6 +139,8 @@ Die and core                  100 um by 100 um, core 20 to 80 um
 Clock tree                    clusters of 8, buffers every 100 um
 Tracks                        0.48 um by 0.42 um on Metal1 to Metal5
 Fill cells                    sg13g2_fill_1 and sg13g2_fill_2, no decaps
+Clock buffer                  sg13g2_buf_2 between ck and CLK
+Port buffers                  none
 ============================  ==============================================
 
 The SDC period of 0.50 ns is the band's top of 1.8 GHz with 10% margin. At
@@ -138,21 +151,22 @@ release near a clock edge is a valid divider phase. CKDIV2 must settle within
 one period of the edge that launched it.
 
 The results are given in the following table, from ``signoff sim
-signoff/gusring.toml div2_flow --out DIR``, timed on the routed design with
-its OpenRCX parasitics.
+signoff/gusring.toml div2_flow --corner tt --out DIR``, timed on the routed
+design with its OpenRCX parasitics.
 
 =============================  ======  ======
 Figure                         slow    fast
 =============================  ======  ======
-setup slack (ns)               0.032   0.306
-hold slack (ns)                0.290   0.120
+setup slack (ns)               0.032   0.305
+hold slack (ns)                0.293   0.122
 =============================  ======  ======
 
-The worst setup path is the toggle loop at the slow corner, with 0.296 ns
-from CLK to Q_N against a setup time of 0.208 ns. The worst hold path is the
-same loop at the fast corner. The detailed router, check_antennas, the
-slew, capacitance and fanout checks and check_placement find no violation.
-The cells cover 68.95 um2. The run takes about 50 s of CPU time.
+The worst setup path runs from the flip-flop to the q port at the slow
+corner, with 0.118 ns of clock buffer and 0.350 ns from CLK to Q into the
+pin's load. The worst hold path is the toggle loop at the fast corner. The
+detailed router, check_antennas, the slew, capacitance and fanout checks
+and check_placement find no violation. The cells cover 61.69 um2. The run
+takes about 45 s of CPU time.
 
 The bench compares the netlist that it writes with ``spice/ckdiv2.sp`` and
 fails on any difference, so the committed netlist is always the routed one.
@@ -161,33 +175,96 @@ fails on any difference, so the committed netlist is always the routed one.
 5. Divider in the macro
 =======================
 
+5.1 Top toggle rate
+-------------------
+
+The divider testbench (``bench/divider.sp``) drives the buffer from two
+pulse sources through 3 kOhm, with edges of a fifth of the period as the
+ring's own near its top, and clocks the routed divider from the buffer's
+output into 20 fF. It first runs at the clock given by ``ftop`` for the
+ratio and the VDDD power, and then searches the top toggle rate
+(``ftoggle_ghz``). The search steps the clock up by 8% from 1.5 GHz until
+the divider misses, and then halves the bracket down to 0.2%. A clock
+passes when the mean CKDIV2 period over ten periods is twice the mean
+CKOUT period over twenty within 1%. Every trial is echoed in the run's log
+(``search=0`` skips the search).
+
+The top toggle rate at each corner and crossing is given in the following
+table, before the clock buffer (the netlist of the previous flow run) and
+after it, from ``signoff sim CONFIG divider --corner ALL --at ftop=1.8e9
+-j 1 --out DIR``. CONFIG is bench/crossings.toml for the divider as built,
+and a copy that includes it and names the previous netlist for ckdiv2 for
+the one before. ALL is the four corners and the eight crossings. The high
+range's top at Vctrl 0.8 V must be 1.818 GHz at ss_lv_cold, which puts the
+clock at Vctrl = VDD near 1.97 GHz at ss, 1.08 V and 85 C (gusring
+architecture, section 14.5). Figures are in GHz.
+
+==============  ======  =====
+Corner          Before  After
+==============  ======  =====
+tt              3.319   3.441
+ss_lv_cold      1.913   1.939
+ss_hv_cold      3.437   3.524
+ff_lv_hot       3.267   3.404
+ss_lv_hot       1.989   2.046
+ff_hv_hot       4.758   4.758
+ff_lv_cold      3.197   3.291
+tt_lv           2.550   2.622
+tt_hv           4.100   4.273
+ss_lv_cold_bcs  1.932   1.953
+ss_hv_cold_bcs  3.473   3.559
+ff_lv_hot_wcs   -       3.368
+==============  ======  =====
+
+The search stops above 5 GHz, so the 4.758 GHz at ff_hv_hot is a lower
+bound both before and after. The divider is slowest at ss and 1.08 V when
+cold, where the ring is slowest as well. At ss_lv_hot it counts to
+2.046 GHz, 3.9% above the 1.97 GHz asked, and at ss_lv_cold to 1.939 GHz.
+The buffer gains between 1.1% (ss_lv_cold_bcs) and 4.2% (ff_lv_hot and
+tt_hv), and 2.9% at ss_lv_hot.
+
+5.2 Start-up with the divider
+-----------------------------
+
 The startup bench divides by two with the routed divider at every corner,
 as given in the following table for the high range at Vctrl = VDD, from
 ``signoff sim signoff/gusring.toml startup --corner
-tt,ss_lv_cold,ss_hv_cold,ff_lv_hot -j 2 --out DIR``. startup_all holds in
-all 16 of its runs.
+tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --at vctrl=vdd --at rng=1 -j 1 --out
+DIR`` and, at ss_lv_hot, from ``signoff sim bench/crossings.toml startup
+--corner ss_lv_hot --at vctrl=vdd --at rng=1 -j 1 --out DIR``, both on the
+divider as built. The start-up runs of ``make crossings`` that stand as the
+crossings' baseline were made on the divider before the clock buffer.
 
 ==========  =======  =========
 Corner      f_ghz    div_ratio
 ==========  =======  =========
-tt          2.340    2
+tt          2.339    2
 ss_lv_cold  1.811    2
 ss_hv_cold  2.118    2
-ff_lv_hot   2.554    2
+ff_lv_hot   2.553    2
 ==========  =======  =========
 
-Behind the buffer at ss_lv_cold, the routed divider divides by two at
-1.9 GHz and not at 1.95 GHz (ratio 2.73), from ``signoff sim bench/out.toml
-divider --corner ss_lv_cold --at ftop=1.85e9,1.9e9,1.95e9,2.0e9 -j 2 --out
-DIR``. The hand netlist failed at 1.9 GHz, so the shorter Q_N wire gains
-about 50 MHz.
+5.3 VDDD power
+--------------
 
-The port buffer and the pin wires raise the VDDD power at 1.8 GHz, as given
-in the following table, from ``signoff sim bench/out.toml divider --corner
-tt,ss_lv_cold,ss_hv_cold,ff_lv_hot --at ftop=1.8e9 -j 2 --out DIR``.
+The clock buffer adds to the divider's VDDD power at 1.8 GHz, as given in
+the following table in uW, from the same runs as the toggle rate (the
+divider and the buffer's share of VDDD are not told apart). No row of the
+specification judges this power, which the datasheet reports on its own.
 
-====================  ======  ==========  ==========  =========
-Figure                tt      ss_lv_cold  ss_hv_cold  ff_lv_hot
-====================  ======  ==========  ==========  =========
-vddd_power_uw         120.6   96.2        144.3       100.6
-====================  ======  ==========  ==========  =========
+==============  ======  =====
+Corner          Before  After
+==============  ======  =====
+tt              120.6   143.8
+ss_lv_cold      96.2    114.4
+ss_hv_cold      144.3   172.1
+ff_lv_hot       100.6   119.8
+ss_lv_hot       95.5    113.5
+ff_hv_hot       155.7   185.2
+ff_lv_cold      98.7    117.9
+tt_lv           96.7    115.5
+tt_hv           147.5   175.8
+ss_lv_cold_bcs  95.0    112.9
+ss_hv_cold_bcs  142.5   169.9
+ff_lv_hot_wcs   -       121.3
+==============  ======  =====
