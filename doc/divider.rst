@@ -213,7 +213,7 @@ tt_lv           2.550   2.622
 tt_hv           4.100   4.273
 ss_lv_cold_bcs  1.932   1.953
 ss_hv_cold_bcs  3.473   3.559
-ff_lv_hot_wcs   -       3.368
+ff_lv_hot_wcs   3.231   3.368
 ==============  ======  =====
 
 The search stops above 5 GHz, so the 4.758 GHz at ff_hv_hot is a lower
@@ -242,6 +242,7 @@ tt          2.339    2
 ss_lv_cold  1.811    2
 ss_hv_cold  2.118    2
 ff_lv_hot   2.553    2
+ss_lv_hot   1.910    2
 ==========  =======  =========
 
 5.3 VDDD power
@@ -266,5 +267,5 @@ tt_lv           96.7    115.5
 tt_hv           147.5   175.8
 ss_lv_cold_bcs  95.0    112.9
 ss_hv_cold_bcs  142.5   169.9
-ff_lv_hot_wcs   -       121.3
+ff_lv_hot_wcs   101.8   121.3
 ==============  ======  =====
