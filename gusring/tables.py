@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # IIN sink above the floor, in A. The grid spans the floor to beyond the
 # converter's top at every corner.
-RING_SINKS = (0.0, 1.5e-6, 4e-6, 8e-6, 13e-6, 20e-6, 29e-6, 40e-6, 53e-6, 68e-6)
+RING_SINKS = (0.0, 1.5e-6, 4e-6, 8e-6, 13e-6, 20e-6, 29e-6, 40e-6, 53e-6, 68e-6, 86e-6, 106e-6)
 RING_NODES = ("n1", "n2", "n3", "n4", "n5")
 
 RING_STEP = """alter isink dc = {sink}
