@@ -522,3 +522,80 @@ fixes made after it.
      - minor
      - Corrected. The release moves VREFF by under 1 mV for a few ns.
      - sweep in the macro's sign-off.
+
+7. Findings of the phase-noise plan's review
+--------------------------------------------
+
+The plan that takes phase noise down by every lever of the topology
+(architecture, section 14) was read against the landed design and worked
+through with copies of the converter's own testbenches. The cases are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - On a fresh clone, ``make sim CORNER=tt RANGE=hi`` stopped at once,
+       because no target drew the core before the macro benches asked for
+       build/gds/vco_core.gds.
+     - serious
+     - sim, sweep, mc and model draw the core first. Continuous
+       integration runs ``make sim CORNER=tt RANGE=hi`` on its clean clone
+       before ``make check``.
+     - .ci/run
+   * - N2
+     - The pending reason of pn_1m priced only scaling the design up. Area,
+       length, degeneration and current reallocation were not tabled.
+     - serious
+     - One record an attempt, and the lever table with each lever's share,
+       headroom, bandwidth, current and area (fourth attempt), with the
+       fold priced on the block testbenches.
+     - failure notes on the model's phase noise, its four attempts and the
+       folded input
+   * - N3
+     - MN1's headroom at 0.8 V, ss_lv_cold, caps the in-topology levers at
+       about -78.4 dBc/Hz, and -80 needs MN1's drain off VBP.
+     - fatal
+     - Column A built to -76.7 dBc/Hz on the schematic. The fold was
+       priced and not built, because it meets neither pn_1m nor power_1g8.
+     - vtoi at four corners (headroom), biasnoise and model at tt
+   * - N4
+     - Degenerating P0a drops the Vctrl-to-load bandwidth at ff_lv_hot_wcs
+       below 30 MHz.
+     - serious
+     - P0a is not degenerated. Its larger gate added load on VBP instead
+       (finding B4).
+     - vtoi at ff_lv_hot_wcs (crossings)
+   * - N5
+     - An RC on the IREF mirror gate line adds its own noise and slows IIN
+       at start-up.
+     - serious
+     - Not used. MN2's share is lowered by mirror units at l=3 um.
+     - vtoi_start at four corners
+   * - N6
+     - A quarter-current turn-on chain leaves VREFF low at the precharge's
+       release at ss_lv_cold.
+     - serious
+     - Tried with a replica leg and dropped, because VREFF still ended
+       14 mV low. The turn-on chain keeps its current, and MP1 runs at a
+       quarter of MP2 instead.
+     - vtoi_start at four corners, VREFF at release
+   * - N7
+     - The plan's power split summed wrongly and mixed sources.
+     - minor
+     - The split is taken from one testbench run.
+     - split at 1.8 GHz, tt
+   * - N8
+     - ``make crossings`` ran neither the tune nor the startup bench, so
+       duty, swing and the divider at VDD were held at no crossing.
+     - serious
+     - Tune at 1.25 GHz and startup at 0.3 V and VDD run at every
+       crossing in both ranges, each as its own call, and the tables give
+       signoff's verdict on each row whose conditions are the run's.
+     - make crossings
