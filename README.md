@@ -137,21 +137,24 @@ swing, duty and power, and writes `build/sim_tt_hi.png`. Every figure it
 prints is taken at 1.25 GHz, including the power that signoff then holds to
 the 1.8 GHz rows. `make sweep RANGE=lo`
 gives frequency and Kvco against Vctrl at every corner as CSV and PNG in
-`build/`. `make mc` runs the fixed-seed mismatch samples. `make model RANGE=hi
-VCTRL=0.55 OFFSET=1e6` runs the behavioural model at tt and prints frequency,
+`build/`. `make mc` runs the 30 fixed-seed mismatch samples of the
+sign-off, and `make mc SAMPLES=300` a longer record in build/mc_300.
+`make model RANGE=hi VCTRL=0.55 OFFSET=1e6` runs the behavioural model at tt and prints frequency,
 Kvco and the estimated L(f) with its ring and bias terms, and writes the L(f)
 plot to `build/model_hi_pn.png` (model note). `make layout` draws the
 core into build/gds/vco_core.gds (never committed), `make pex` extracts it
 and signs it off alone, `make flow` takes the divider through the stock
 OpenROAD flow and writes its routed netlist to spice/ckdiv2.sp, and
-`make crossings` runs the block benches and the
-macro sweep at the crossings of bench/crossings.toml and writes their tables
-to build/crossings/crossings.rst. `make datasheet` writes doc/datasheet.rst
+`make crossings` runs the block benches and every macro bench (tune at
+1.25 GHz and startup at 0.3 V and VDD in both ranges, and the sweep) at
+the crossings of bench/crossings.toml, and writes their tables with each
+row's limit and verdict to build/crossings/crossings.rst. It takes about
+an hour of CPU time. `make datasheet` writes doc/datasheet.rst
 and the mismatch histogram doc/mc_hist.png from the last sign-off run in
 build/. It runs no simulation, so `make check` or `make signoff` must run
 first, and it stops when a figure that it needs is missing. Continuous
-integration runs `bash .ci/run`, which installs what it uses and calls
-`make check`.
+integration runs `bash .ci/run`, which installs what it uses, runs
+`make sim CORNER=tt RANGE=hi` on its clean clone and calls `make check`.
 
 ## 3. Tools
 
