@@ -104,7 +104,7 @@ P0a         IIN diode                         10 / 1.4, ng=8        14        35
 P0b         range switch, short               2.6 / 0.13, ng=2      0.34
 RS          level shift, rppd, 2 segments     0.5 / 20.2 each, 21k            12.5
 CS          RS bypass, cap_cmim               12 / 12, 0.2 pF
-P1          N branch, about 0.2 of P0a        2 / 1                 2
+P1          N branch, about 0.26 of P0a       2 / 1                 2
 N0          VBN diode                         1.6 / 2               3.2
 CP          VBP decoupling, PMOS              20 / 1, ng=4          20
 CN          VBN decoupling, NMOS              10 / 1, ng=2          10

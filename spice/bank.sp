@@ -9,8 +9,8 @@
 * Input diode and level shift
 * ------------------------------------------------------------------------------
 * P0a's gate (VBP) is taken from its drain (IIN) through RS, which carries the
-* converter's floor current, sunk from VBP. IIN then sits about 0.22 V above
-* VBP, which is the converter's input headroom. CS bypasses RS, so the diode
+* converter's floor current, sunk from VBP. IIN then sits 0.22 to 0.27 V
+* above VBP, which is the converter's input headroom. CS bypasses RS, so the diode
 * keeps a single pole and does not ring.
 xp0a  iin   vbp   vdd  vdd  sg13_lv_pmos  w=10u   l=1.4u  ng=8   $ 14 um2 for flicker, W/L for 1.3 times the IIN
 xrs1  iin   rmid  vss  rppd  w=0.5u  l=20.2u b=0                 $ 21 kOhm in all
@@ -37,7 +37,7 @@ xmh_p  gate  rngb  vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 * N branch
 * ------------------------------------------------------------------------------
-xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=2u    l=1u  ng=1   $ about 0.2 of P0a's current, 2 um2
+xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=2u    l=1u  ng=1   $ about 0.26 of P0a's current in the ring bench, 2 um2
 xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=1.6u  l=2u  ng=1   $ 3.2 um2, VBN as in the first cut
 
 * ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@
 * Sources
 * Both sources are wide on purpose. Their drains sit on the internal nodes, which
 * act as charge reservoirs, so the width costs no ring-node capacitance.
-xmps  top  vbp  vdd  vdd  sg13_lv_pmos  w=20u   l=0.18u  ng=2   $ W/L 16 times P0a's
+xmps  top  vbp  vdd  vdd  sg13_lv_pmos  w=20u   l=0.18u  ng=2   $ shorter than P0a (1.4 um), so W/L gives no mirror ratio
 xmns  bot  vbn  vss  vss  sg13_lv_nmos  w=12u   l=0.25u  ng=4   $ W/L 60 times N0's
 
 * Inverter pair

@@ -64,7 +64,7 @@ xrf       vref      vreff  vss      rhigh w=0.5u l=67.5u b=19            ; 4.4 M
 xcf       vreff     vss    cap_cmim w=14.2u l=14.2u                      ; 0.3 pF, CF; more slows the precharge
 xsw       vref      pc     vreff    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; a few kOhm beside RREF's 20 kOhm
 xswd      vreff     pcb    vreff    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   ; half of SW, both ends on VREFF
-xrpt      vdd       spt    vss      rppd w=0.5u l=32u b=9                  ; about four times RP1
+xrpt      vdd       spt    vss      rppd w=0.5u l=32u b=9                  ; about 16.5 kOhm, 0.4 times RP1
 xmpt      tmr       pgate  spt      vdd  sg13_lv_pmos w=0.5u l=1u   ng=1   ; a quarter of MP1, about 1.2 uA while TMR rises
 xct       vss       tmr    vss      vss  sg13_lv_nmos w=5u   l=7.9u  ng=1  ; CT, sets the release
 xmr       tmr       rsn    vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1  ; MR, resets TMR
