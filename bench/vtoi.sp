@@ -111,9 +111,10 @@ echo "p0a_floor_margin_v = $&p0a_floor_margin_v"
 * is MN1's drain current, so its response has no -3 dB point in the sweep and
 * only its gain is printed, with its fall from 1 kHz to 1 MHz. That fall is
 * the doublet of the turn-on filter, whose node MNR's gate capacitance
-* couples to the tail. The levels stop short of the floor and top plateaus,
-* where the load copy has no -3 dB point either.
-foreach level 0.40 0.50 0.60
+* couples to the tail. The levels stop short of the top plateau, where the
+* load copy has no -3 dB point. 0.30 V is kept because the converter turns on
+* there at the fast hot corners, where the load's bandwidth is least.
+foreach level 0.30 0.40 0.50 0.60
   alter vctrl dc = $level
   ac dec 40 1e3 1e11
   let h_iin = abs(i(vsense) + i(vfloor))

@@ -53,7 +53,7 @@ RS              level shift, rppd, 21 kOhm       2 x 0.5 / 20.2
 CS              RS bypass, cap_cmim, 0.2 pF      12 / 12
 P1              copy into N0, 0.2 of P0a         2 / 1                2
 N0              VBN diode                        1.6 / 2              3.2
-CP              VBP decoupling, 0.2 pF           20 / 1, ng=4         20
+CP              VBP decoupling, 0.13 pF          13 / 1, ng=2         13
 CN              VBN decoupling, 0.1 pF           10 / 1, ng=2         10
 CS load         PMOS on VBP                      3.4 / 0.36, ng=2     1.22
 CS input        NMOS                             1.8 / 0.13           0.23

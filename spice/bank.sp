@@ -46,7 +46,7 @@ xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=1.6u  l=2u  ng=1   $ 3.2 um2, VBN as in
 * The ring's edges kick VBP and VBN through the sources' gate-drain capacitance
 * by about 30 mV. l=1 um keeps the channel's own resistance small at the ring's
 * frequency.
-xcp  vdd  vbp  vdd  vdd  sg13_lv_pmos  w=20u   l=1u  ng=4   $ about 0.2 pF, near VBP's own
+xcp  vdd  vbp  vdd  vdd  sg13_lv_pmos  w=13u   l=1u  ng=2   $ about 0.13 pF, less since P0a (14 um2) loads VBP
 xcn  vss  vbn  vss  vss  sg13_lv_nmos  w=10u   l=1u  ng=2   $ about 0.1 pF, near VBN's own
 
 .ends bank
