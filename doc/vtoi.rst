@@ -81,7 +81,7 @@ Device      Role                              W / L (um)            Gate um2  I 
 ==========  ================================  ====================  ========  =======
 MN2         IREF diode, 4 units               2 / 3, ng=4           6         10
 MN3         floor, 5 units                    2.5 / 3, ng=5         7.5       12.5
-MNT         tail, 28 units                    14 / 3, ng=28         42        70
+MNT         tail, 31 units                    15.5 / 3, ng=31       46.5      77.5
 MN4         into the PMOS mirror, 2 units     1 / 3, ng=2           3         5
 MP1         VREF mirror diode                 2 / 1, ng=1           2         5
 RP1         MP1 source, rppd                  0.5 / 80.8, 41 kOhm             5
@@ -106,7 +106,7 @@ RS          level shift, rppd, 2 segments     0.5 / 20.2 each, 21k            12
 CS          RS bypass, cap_cmim               12 / 12, 0.2 pF
 P1          N branch, about 0.26 of P0a       2 / 1                 2
 N0          VBN diode                         1.6 / 2               3.2
-CP          VBP decoupling, PMOS              20 / 1, ng=4          20
+CP          VBP decoupling, PMOS              13 / 1, ng=2          13
 CN          VBN decoupling, NMOS              10 / 1, ng=2          10
 ==========  ================================  ====================  ========  =======
 
@@ -149,7 +149,7 @@ table.
 Figure                       Set by                                   Now
 ===========================  =======================================  =============
 Floor, and the shift         MN3 units against 4 in MN2               5 (12.5 uA)
-Top above the floor          MNT units, 2.5 uA each                   28
+Top above the floor          MNT units, 2.5 uA each                   31
 Turn-on                      RREF length                              35 um
 Slope                        R1 length                                2.3 um
 Shift                        RS length                                2 x 20.2 um
@@ -157,29 +157,39 @@ Range ratio                  P0b width, l=0.13 um                     2.6 um
 ===========================  =======================================  =============
 
 The tail count is set on the macro at ss_lv_cold, where the clock at
-VCTRL = VDD must stay inside what the divider counts. The runs on the
-core's schematic in the high range are given in the following table, in
-GHz, with the divider's ratio in parentheses.
+VCTRL = VDD must stay inside what the divider counts. Its clock buffer
+lets the divider follow the clock to 1.939 GHz at ss_lv_cold, 1.953 GHz at
+ss_lv_cold_bcs and 2.046 GHz at ss, 1.08 V, 85 C (divider testbench). The
+runs on the extracted core in the high range are given in the following
+table, in GHz, with the divider's ratio in parentheses (failure note on the
+fifth attempt at the slow-corner window).
 
-======  ==================  ==================  ==================
-Units   0.8 V, ss_lv_cold   VDD, ss_lv_cold     VDD, ss_lv_hot
-======  ==================  ==================  ==================
-28      1.806               1.840 (2)           1.851 (2)
-29      1.830               1.864 (2.12)        1.868 (2)
-30      1.852               1.887 (2.62)        not run
-31      1.874               1.909 (3)           1.895 (2)
-======  ==================  ==================  ==================
+======  ==========  ==============  ==========  ==============  ==========
+Units   0.8 V,      0.8 V,          VDD,        VDD,            VDD,
+        ss_lv_cold  ss_lv_cold_bcs  ss_lv_cold  ss_lv_cold_bcs  ss_lv_hot
+======  ==========  ==============  ==========  ==============  ==========
+30      1.816       1.838           1.851 (2)   1.866 (2)       not run
+31      1.838       1.860           1.873 (2)   1.889 (2)       1.858 (2)
+======  ==========  ==============  ==========  ==============  ==========
 
-    signoff sim signoff/gusring.toml sweep --corner ss_lv_cold --at rng=1 --schematic --out DIR
-    signoff sim signoff/gusring.toml startup --corner ss_lv_cold --at rng=1 --at vctrl=vdd --schematic --out DIR
-    signoff sim signoff/gusring.toml startup --corner ss_lv_cold --at temp=85 --at rng=1 --at vctrl=vdd --schematic --out DIR
+    signoff sim signoff/gusring.toml sweep --corner ss_lv_cold --at rng=1 --out DIR
+    signoff sim bench/crossings.toml sweep --corner ss_lv_cold_bcs --at rng=1 --out DIR
+    signoff sim signoff/gusring.toml startup --corner ss_lv_cold --at vctrl=vdd --at rng=1 --out DIR
+    signoff sim bench/crossings.toml startup --corner ss_lv_cold_bcs,ss_lv_hot --at vctrl=vdd --at rng=1 --out DIR
 
-The clock at VDD runs 1.9% above the one at 0.8 V at ss_lv_cold, against
-2.9% before, and the divider at ss_lv_cold, not at ss_lv_hot, sets the
-bound. 28 units keep startup_all met and reach 1.806 GHz at 0.8 V on the
-schematic. The extracted core ran 2.3% slower than its schematic before
-this cut at the same corner (1.760 against 1.802 GHz), so about 1.76 GHz
-is expected once the core is drawn again (section 11).
+These runs were made with CP at 20 um2, before it was cut to 13 um2
+(section 5). With 31 units the low range at VCTRL = VDD gave 1.203 GHz at
+ss_lv_cold, 1.201 GHz at ss_lv_cold_bcs and 1.150 GHz at ss_lv_hot, each
+divided by two (the same startup commands with ``--at rng=0``).
+
+31 units are kept. One unit moves the clock by 1.18% at 0.8 V and at VDD
+(30 to 31 units at ss_lv_cold), and is about 2.9% of the top current
+(2.5 uA of about 85 uA), so the clock moves by about 0.41% for 1% of top
+current. With the top current's mismatch sigma of about 1%, the clock at
+0.8 V at ss_lv_cold (1.838 GHz) is 2.1% or about 5 sigma above 1.8 GHz,
+and the clock at VDD (1.873 GHz) is 3.4% or about 8 sigma below the
+divider's 1.939 GHz. If the clock instead followed the top current one for
+one, the two distances would be 2.1 and 3.4 sigma.
 
 3. Transfer
 ===========
@@ -267,8 +277,10 @@ path. The larger P0a adds about 0.1 pF to VBP, so the bandwidth is about
 20% below the first cut's. The load copy peaks by up to 7.5% over its
 1 kHz value at 0.60 V (ss_lv_cold, low range), and by 2.4% at tt in the
 high range, where the P0a diode's pole and CS's zero no longer cancel
-exactly. The least bandwidth over the crossings is 34.8 MHz at 0.40 V at
-ff_lv_hot_wcs, against the 30 MHz target (section 9).
+exactly. The table above was taken with CP at 20 um2 and levels from
+0.40 V, and was not run again. With CP at 13 um2 and the levels starting
+at 0.30 V, the load copy at ff_lv_hot_wcs has 36.1, 43.8, 58.0 and
+75.2 MHz at 0.30, 0.40, 0.50 and 0.60 V, against the 30 MHz target.
 
 The turn-on filter adds a doublet. MNR's gate capacitance, comparable to
 CF, couples the tail node's movement with VCTRL into VREFF, which then
@@ -308,11 +320,28 @@ against 3%.
 The ring's edges kick VBP and VBN through the sources' gate-drain
 capacitance. In the macro at 1.25 GHz at tt, with the extracted core, the
 ripple was 29 mV peak to peak on VBP and 21 mV on VBN without decoupling.
-CP and CN, about 0.2 and 0.1 pF, bring it to 13 and 9 mV and halve the
-bandwidth above, which stays above the 30 MHz target at every corner. The
-ripple was taken with the following command.
+CN, about 0.1 pF, brings VBN's to 8.7 mV. CP was 0.2 pF (20 um2) when
+P0a was 1.08 um2. P0a's 14 um2 now loads VBP as well, and with CP at
+20 um2 the load copy's bandwidth at ff_lv_hot_wcs fell to 29.3 MHz at
+VCTRL 0.30 V, against the 30 MHz target. CP is therefore 13 um2, about
+0.13 pF. The ripple and the bandwidth at ff_lv_hot_wcs are given for
+three sizes of CP in the following table (failure note on the VBP
+decoupling cut).
+
+========  =================  =================  ==========
+CP (um2)  Bandwidth, 0.30 V  Bandwidth, 0.40 V  VBP ripple
+          (MHz)              (MHz)              (mV)
+========  =================  =================  ==========
+20        29.3               35.3               15.1
+13        36.1               43.8               17.6
+7         45.3               55.0               20.3
+========  =================  =================  ==========
+
+At 7 um2 the load copy peaks by 12% at 0.30 V. The figures were taken
+with the following commands, the ripple on the extracted core.
 
     signoff sim bench/macro.toml ripple --corner tt --out DIR
+    signoff sim bench/crossings.toml vtoi --corner ff_lv_hot_wcs --out DIR
 
 6. Start-up
 ===========
@@ -521,7 +550,9 @@ ff_lv_hot_wcs      0.354   0.778   197    78.5        -49         -42       34.8
 
 MN1 leaves saturation at 0.8 V at the hot crossings, as at ff_lv_hot
 (section 4), and keeps only 18 mV at ss_lv_cold_bcs, where the short RS
-gives a shift of 0.214 V. The previous cut's figures follow.
+gives a shift of 0.214 V. With CP at 13 um2 and the levels starting at
+0.30 V, the load copy at ff_lv_hot_wcs has 36.1 MHz at 0.30 V and 43.8 MHz
+at 0.40 V (section 5). The previous cut's figures follow.
 
 The converter's DC bench and the macro sweep were run at the crossings of
 the supply and temperature ranges, and with each process corner's passives
@@ -564,9 +595,11 @@ ss_hv_cold_bcs     low    0.311     1.229     3.24      high   0.451     2.000  
 ff_lv_hot_wcs      low    0.402     1.396     3.06      high   0.753     2.489     5.41
 =================  =====  ========  ========  ========  =====  ========  ========  ========
 
-Every row of the specification holds at every crossing except the high
-range's top at ss_lv_cold_bcs, 1.773 GHz against 1.8 GHz, for the reason
-of section 11. The sweep reads a peak Kvco of 7.15 GHz/V at ff_lv_cold,
+These sweeps were made before the tail was raised to 31 units. Every row
+of the specification held at every crossing in them except the high
+range's top at ss_lv_cold_bcs (1.773 GHz), which reaches 1.860 GHz at
+0.8 V with 31 units (section 2.1). The sweep reads a peak Kvco of
+7.15 GHz/V at ff_lv_cold,
 under the converter's own target of 7.2 GHz/V, but the static slope there
 is up to 3% higher (section 5), so the target is met only as the sweep
 reads it. Before the turn-on filter the sweep read 7.24 GHz/V. Both are
@@ -608,7 +641,7 @@ Model pn_1m, tt (section 8)                 -80 dBc/Hz     -76.67, missed
 Peak Kvco, high range, ss_lv_cold           7.2 GHz/V      5.01, met
 Peak Kvco, high range, ff_lv_hot            7.2 GHz/V      5.30, met
 Frequency sigma over mean, 30 samples       2%             2.79% (previous cut)
-Vctrl to load-copy bandwidth, 0.4 to 0.6 V  30 MHz         34.8 MHz or more
+Vctrl to load-copy bandwidth, 0.3 to 0.6 V  30 MHz         36.1 at ff_lv_hot_wcs, met
 VDD power at 1.8 GHz, tt                    475 uW         498.15 uW, missed
 ==========================================  =============  ===========================
 
@@ -651,11 +684,10 @@ whose precharge the macro's 60 ns do not allow with this turn-on chain,
 or with a longer RF. A fold that takes MN1's drain off VBP was priced and
 meets neither pn_1m nor power_1g8 (failure note on the folded input).
 
-The high range reaches 1.806 GHz at 0.8 V at ss_lv_cold on the schematic,
-and the 28 tail units that keep the divider dividing at VCTRL = VDD at
-that corner leave about 1.76 GHz on a drawn core, against the
-specification's 1.8 GHz (section 2.1). A faster divider would allow 30 or
-31 units. MN1 leaves saturation at 0.8 V at the hot low-voltage corners
+With 31 tail units and the divider's clock buffer, the high range reaches
+1.838 GHz at 0.8 V at ss_lv_cold and 1.860 GHz at ss_lv_cold_bcs on the
+extracted core, and the divider divides by two at VCTRL = VDD (section
+2.1). MN1 leaves saturation at 0.8 V at the hot low-voltage corners
 (section 4). The power at 1.8 GHz is 498.15 uW on the schematic, and the
 drawn core added 6.8 uW on the previous cut, so power_1g8 holds on a
 drawn core only with the buffer's current cut as planned (architecture,
