@@ -81,7 +81,7 @@ Device      Role                              W / L (um)            Gate um2  I 
 ==========  ================================  ====================  ========  =======
 MN2         IREF diode, 4 units               2 / 3, ng=4           6         10
 MN3         floor, 5 units                    2.5 / 3, ng=5         7.5       12.5
-MNT         tail, 31 units                    15.5 / 3, ng=31       46.5      77.5
+MNT         tail, 30 units                    15 / 3, ng=30         45        75
 MN4         into the PMOS mirror, 2 units     1 / 3, ng=2           3         5
 MP1         VREF mirror diode                 2 / 1, ng=1           2         5
 RP1         MP1 source, rppd                  0.5 / 80.8, 41 kOhm             5
@@ -149,7 +149,7 @@ table.
 Figure                       Set by                                   Now
 ===========================  =======================================  =============
 Floor, and the shift         MN3 units against 4 in MN2               5 (12.5 uA)
-Top above the floor          MNT units, 2.5 uA each                   31
+Top above the floor          MNT units, 2.5 uA each                   30
 Turn-on                      RREF length                              35 um
 Slope                        R1 length                                2.3 um
 Shift                        RS length                                2 x 20.2 um
@@ -168,7 +168,7 @@ fifth attempt at the slow-corner window).
 Units   0.8 V,      0.8 V,          VDD,        VDD,            VDD,
         ss_lv_cold  ss_lv_cold_bcs  ss_lv_cold  ss_lv_cold_bcs  ss_lv_hot
 ======  ==========  ==============  ==========  ==============  ==========
-30      1.816       1.838           1.851 (2)   1.866 (2)       not run
+30      1.816       1.838           1.851 (2)   1.866 (2)       1.846 (2)
 31      1.838       1.860           1.873 (2)   1.889 (2)       1.858 (2)
 ======  ==========  ==============  ==========  ==============  ==========
 
@@ -178,18 +178,47 @@ Units   0.8 V,      0.8 V,          VDD,        VDD,            VDD,
     signoff sim bench/crossings.toml startup --corner ss_lv_cold_bcs,ss_lv_hot --at vctrl=vdd --at rng=1 --out DIR
 
 These runs were made with CP at 20 um2, before it was cut to 13 um2
-(section 5). With 31 units the low range at VCTRL = VDD gave 1.203 GHz at
-ss_lv_cold, 1.201 GHz at ss_lv_cold_bcs and 1.150 GHz at ss_lv_hot, each
-divided by two (the same startup commands with ``--at rng=0``).
+(section 5), except the one at ss_lv_hot with 30 units. With 31 units the
+low range at VCTRL = VDD gave 1.203 GHz at ss_lv_cold, 1.201 GHz at
+ss_lv_cold_bcs and 1.150 GHz at ss_lv_hot, each divided by two (the same
+startup commands with ``--at rng=0``). The low range was not run again
+with 30 units, which lower its top.
 
-31 units are kept. One unit moves the clock by 1.18% at 0.8 V and at VDD
-(30 to 31 units at ss_lv_cold), and is about 2.9% of the top current
-(2.5 uA of about 85 uA), so the clock moves by about 0.41% for 1% of top
-current. With the top current's mismatch sigma of about 1%, the clock at
-0.8 V at ss_lv_cold (1.838 GHz) is 2.1% or about 5 sigma above 1.8 GHz,
-and the clock at VDD (1.873 GHz) is 3.4% or about 8 sigma below the
-divider's 1.939 GHz. If the clock instead followed the top current one for
-one, the two distances would be 2.1 and 3.4 sigma.
+30 units are kept, because the whole tail flows from VDD at every VCTRL
+(MNR takes what MN1 does not), and 31 units raised the power at 1.8 GHz at
+tt to 501.1 uW against the specification's 500 uW. With 30 units and CP at
+13 um2 the tune testbench gives 499.52 uW, and the high range reaches
+1.817 GHz at 0.8 V at ss_lv_cold.
+
+    signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.8e9 --at rng=1 --out DIR
+
+One unit moves the clock by 1.18% at 0.8 V and at VDD (30 to 31 units at
+ss_lv_cold), and is about 3% of the top current (2.5 uA of about 83 uA),
+so the clock moves by about 0.4% for 1% of top current. With the top
+current's mismatch sigma of about 1%, the clock at 0.8 V at ss_lv_cold
+(1.817 GHz) is 0.9% or about 2.3 sigma above 1.8 GHz, and the clock at
+VDD (1.851 GHz) is 4.5% or about 11 sigma below the divider's 1.939 GHz.
+If the clock instead followed the top current one for one, the two
+distances would be 0.9 and 4.5 sigma.
+
+The high range's peak Kvco and its clock at 0.3 V were swept with 31
+units and CP at 13 um2, with the following commands, and are given in the
+following table. They were not run again with 30 units except at
+ss_lv_cold, where 30 units gave 4.92 GHz/V.
+
+    signoff sim signoff/gusring.toml sweep --corner tt,ss_hv_cold,ff_lv_hot,ss_lv_cold --at rng=1 --out DIR
+    signoff sim bench/crossings.toml sweep --corner ff_lv_cold --at rng=1 --out DIR
+
+=================  ===========  ==============
+Corner             f 0.3 V      Kvco max
+                   (GHz)        (GHz/V)
+=================  ===========  ==============
+tt                 0.568        5.63
+ss_lv_cold         0.443        4.97
+ss_hv_cold         0.445        5.83
+ff_lv_hot          0.749        5.43
+ff_lv_cold         0.595        6.93
+=================  ===========  ==============
 
 3. Transfer
 ===========
@@ -595,10 +624,10 @@ ss_hv_cold_bcs     low    0.311     1.229     3.24      high   0.451     2.000  
 ff_lv_hot_wcs      low    0.402     1.396     3.06      high   0.753     2.489     5.41
 =================  =====  ========  ========  ========  =====  ========  ========  ========
 
-These sweeps were made before the tail was raised to 31 units. Every row
+These sweeps were made before the tail was raised to 30 units. Every row
 of the specification held at every crossing in them except the high
-range's top at ss_lv_cold_bcs (1.773 GHz), which reaches 1.860 GHz at
-0.8 V with 31 units (section 2.1). The sweep reads a peak Kvco of
+range's top at ss_lv_cold_bcs (1.773 GHz), which reaches 1.838 GHz at
+0.8 V with 30 units (section 2.1). The sweep reads a peak Kvco of
 7.15 GHz/V at ff_lv_cold,
 under the converter's own target of 7.2 GHz/V, but the static slope there
 is up to 3% higher (section 5), so the target is met only as the sweep
@@ -629,25 +658,26 @@ samples of the macro by up to 1%. A 30-sample sigma has a relative spread
 of about 13%. The filter's earlier forms gave 2.34% and 2.91%, and the
 move from 2.70% is within the estimate's own spread.
 
-The figures of this cut in the following table were run on the core's
-schematic, because the core has not been drawn again with the longer
-loads. The mismatch figure is the previous cut's, and was not run again.
+The figures of this cut in the following table were run on the extracted
+core except the bias-path FM and pn_1m, which were run on the core's
+schematic. The mismatch figure is the previous cut's, and was not run
+again.
 
 ==========================================  =============  ===========================
 Figure                                      Target         Result
 ==========================================  =============  ===========================
 Bias-path FM at 1 MHz, tt (section 8)       -82 dBc/Hz     -78.7, missed
 Model pn_1m, tt (section 8)                 -80 dBc/Hz     -76.67, missed
-Peak Kvco, high range, ss_lv_cold           7.2 GHz/V      5.01, met
-Peak Kvco, high range, ff_lv_hot            7.2 GHz/V      5.30, met
+Peak Kvco, high range, ss_lv_cold           7.2 GHz/V      4.97, met (section 2.1)
+Peak Kvco, high range, ff_lv_hot            7.2 GHz/V      5.43, met (section 2.1)
 Frequency sigma over mean, 30 samples       2%             2.79% (previous cut)
 Vctrl to load-copy bandwidth, 0.3 to 0.6 V  30 MHz         36.1 at ff_lv_hot_wcs, met
-VDD power at 1.8 GHz, tt                    475 uW         498.15 uW, missed
+VDD power at 1.8 GHz, tt                    475 uW         499.52 uW, missed
 ==========================================  =============  ===========================
 
-    signoff sim signoff/gusring.toml sweep --corner ss_lv_cold --at rng=1 --schematic --out DIR
-    signoff sim signoff/gusring.toml sweep --corner ff_lv_hot --at rng=1 --schematic --out DIR
-    signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.8e9 --at rng=1 --schematic --out DIR
+    signoff sim signoff/gusring.toml sweep --corner ss_lv_cold --at rng=1 --out DIR
+    signoff sim signoff/gusring.toml sweep --corner ff_lv_hot --at rng=1 --out DIR
+    signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.8e9 --at rng=1 --out DIR
 
 The power at 1.8 GHz splits as given in the following table, from the
 split bench at tt with the core's schematic, at VCTRL 0.5787 V (1.811 GHz),
@@ -684,12 +714,12 @@ whose precharge the macro's 60 ns do not allow with this turn-on chain,
 or with a longer RF. A fold that takes MN1's drain off VBP was priced and
 meets neither pn_1m nor power_1g8 (failure note on the folded input).
 
-With 31 tail units and the divider's clock buffer, the high range reaches
-1.838 GHz at 0.8 V at ss_lv_cold and 1.860 GHz at ss_lv_cold_bcs on the
+With 30 tail units and the divider's clock buffer, the high range reaches
+1.817 GHz at 0.8 V at ss_lv_cold and 1.838 GHz at ss_lv_cold_bcs on the
 extracted core, and the divider divides by two at VCTRL = VDD (section
-2.1). MN1 leaves saturation at 0.8 V at the hot low-voltage corners
-(section 4). The power at 1.8 GHz is 498.15 uW on the schematic, and the
-drawn core added 6.8 uW on the previous cut, so power_1g8 holds on a
-drawn core only with the buffer's current cut as planned (architecture,
-section 14.4). The macro's mismatch was not run on this cut. Both block mismatch figures missed the project's own limits of
+2.1). The top at ss_lv_cold is only about 2.3 sigma of the top current's
+mismatch above 1.8 GHz, and one unit more misses the power at 1.8 GHz.
+MN1 leaves saturation at 0.8 V at the hot low-voltage corners (section 4).
+The power at 1.8 GHz is 499.52 uW on the extracted core at tt, 0.48 uW
+under the specification's 500 uW. The macro's mismatch was not run on this cut. Both block mismatch figures missed the project's own limits of
 1.5% on the previous cut.

@@ -30,11 +30,21 @@ ratio in parentheses.
 Units  0.8 V,      0.8 V,          VDD,            VDD,            VDD,
        ss_lv_cold  ss_lv_cold_bcs  ss_lv_cold      ss_lv_cold_bcs  ss_lv_hot
 =====  ==========  ==============  ==============  ==============  ==========
-30     1.816       1.838           1.851 (2)       1.866 (2)       not run
+30     1.816       1.838           1.851 (2)       1.866 (2)       1.846 (2)
 31     1.838       1.860           1.873 (2)       1.889 (2)       1.858 (2)
 =====  ==========  ==============  ==============  ==============  ==========
 
 Outcome
 -------
-30 units reach 1.8 GHz at 0.8 V at both slow corners but only 1.816 GHz at
-ss_lv_cold, inside 1% of the specification's bound. 31 units are kept.
+31 units reach 1.838 GHz at 0.8 V at ss_lv_cold, but the supply power at
+1.8 GHz at tt rose to 501.1 uW against the specification's 500 uW, because
+the whole tail flows from VDD at every VCTRL (MNR takes what MN1 does not).
+30 units give 499.52 uW and 1.816 GHz, 0.9% above 1.8 GHz at ss_lv_cold.
+30 units are kept. With CP at 13 um2 they give 1.817 GHz at 0.8 V at
+ss_lv_cold, and the ss_lv_hot run at VDD in the table was made with that
+CP. The other runs in the table were made with CP at 20 um2.
+
+    signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.8e9 --at rng=1 --out DIR
+
+Both tune runs were made with CP at 13 um2 (failure note on the VBP
+decoupling cut).
