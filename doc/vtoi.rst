@@ -178,11 +178,12 @@ Units   0.8 V,      0.8 V,          VDD,        VDD,            VDD,
     signoff sim bench/crossings.toml startup --corner ss_lv_cold_bcs,ss_lv_hot --at vctrl=vdd --at rng=1 --out DIR
 
 These runs were made with CP at 20 um2, before it was cut to 13 um2
-(section 5), except the one at ss_lv_hot with 30 units. With 31 units the
-low range at VCTRL = VDD gave 1.203 GHz at ss_lv_cold, 1.201 GHz at
-ss_lv_cold_bcs and 1.150 GHz at ss_lv_hot, each divided by two (the same
-startup commands with ``--at rng=0``). The low range was not run again
-with 30 units, which lower its top.
+(section 5), except the one at ss_lv_hot with 30 units. On the final
+circuit (30 units, CP at 13 um2) the same startup commands gave 1.851 GHz
+at ss_lv_cold and 1.866 GHz at ss_lv_cold_bcs in the high range, and with
+``--at rng=0`` 1.184, 1.182 and 1.133 GHz in the low range at ss_lv_cold,
+ss_lv_cold_bcs and ss_lv_hot, each divided by two. The crossing sweep at
+ss_lv_cold_bcs gave 1.838 GHz at 0.8 V on the final circuit.
 
 30 units are kept, because the whole tail flows from VDD at every VCTRL
 (MNR takes what MN1 does not), and 31 units raised the power at 1.8 GHz at
