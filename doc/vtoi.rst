@@ -367,7 +367,9 @@ CP (um2)  Bandwidth, 0.30 V  Bandwidth, 0.40 V  VBP ripple
 7         45.3               55.0               20.3
 ========  =================  =================  ==========
 
-At 7 um2 the load copy peaks by 12% at 0.30 V. The figures were taken
+At 7 um2 the load copy peaks by 12% at 0.30 V. The ripple runs were made
+with 31 tail units, and the final circuit (30 units, CP at 13 um2) gives
+17.4 mV on VBP and 8.6 mV on VBN. The figures were taken
 with the following commands, the ripple on the extracted core.
 
     signoff sim bench/macro.toml ripple --corner tt --out DIR
