@@ -10,18 +10,19 @@
 * ------------------------------------------------------------------------------
 * Clock path from node 2
 * ------------------------------------------------------------------------------
-xn1      a     in     vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=2    $ fixed ring load
-xp1      a     in     vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2    $ fixed ring load
+xn1      a     in     vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=2    $ low threshold, see below
+xp1      a     in     vdd  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=2    $ same gate area as before
 xn2      b     a      vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=2    $ no gain, to keep node a light
 xp2      b     a      vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
 xn3      out   b      vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=2    $ 120 ps edges into 28 fF
 xp3      out   b      vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=2    $ sets the duty, see below
 
-* The 0.15 um fingers of the NMOS in inverters 1 and 2 sit at the kit's
-* narrow-width threshold, so the inverter thresholds and CKOUT's duty move with
-* them. The divider needs CKOUT's duty near 50% at the top clock at ss, and the
-* duty at 1.25 GHz must stay under 59% at ff, so xp3 at 1.5 um is the trim
-* between the two.
+* Inverter 1 is skewed to the NMOS so that its threshold sits low and falls, as
+* a share of VDD, when the supply rises. Node 2 is high for only about 40% of
+* the period at ff and 1.32 V, and the low threshold takes CKOUT's duty there
+* down by 1.5 points while leaving the duty at the top clock at ss, which the
+* divider needs near 50%. Trims of inverters 2 and 3 act as a fixed delay and
+* lose the divider at ss first, so xp3 stays at 1.5 um.
 
 * ------------------------------------------------------------------------------
 * Node 4 dummy
@@ -29,8 +30,8 @@ xp3      out   b      vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=2    $ sets th
 * The dummy's output load is a pair of MOS gates equal to the second inverter's
 * input. Its total charge per edge equals the real one, so node 4 draws the same
 * charge as node 2, without the crowbar current of a switching copy.
-xn1d     ad    dummy  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=2
-xp1d     ad    dummy  vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
+xn1d     ad    dummy  vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=2
+xp1d     ad    dummy  vdd  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=2
 xn2d     vss   ad     vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=2    $ as xn2, gate only
 xp2d     vdd   ad     vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2    $ as xp2, gate only
 
