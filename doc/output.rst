@@ -58,21 +58,27 @@ as small as the divider's margin at ss allows (section 5).
 =============  =========  =========  ===========================================
 Inverter       NMOS w     PMOS w     Load
 =============  =========  =========  ===========================================
-1, node 2      0.3 um     0.6 um     fixed ring load
+1, node 2      0.6 um     0.3 um     fixed ring load, low threshold
 2              0.3 um     0.6 um     kept small to load inverter 1 lightly
 3              0.8 um     1.5 um     20 fF, divider clock pin, 4 fF wire
-1, node 4      0.3 um     0.6 um     equal to inverter 1
+1, node 4      0.6 um     0.3 um     equal to inverter 1
 gate pair      0.3 um     0.6 um     stands in for inverter 2 on the dummy
 =============  =========  =========  ===========================================
 
 Two fingers halve the drain junction on each switched node. The NMOS of
-inverters 1 and 2 then have 0.15 um fingers, whose threshold sits on the
-kit's narrow-width edge, so the finger count moves CKOUT's duty as well as
-the current. The PMOS of inverter 3 (1.5 um) is the trim between the
-divider, which needs CKOUT's duty near 50% at the top clock at ss, and the
-duty at 1.25 GHz at ff_lv_hot, which must stay under 59%. The cuts that
-were tried are listed in the design failure note on the buffer's third
-current cut.
+inverter 2 and the PMOS of inverter 1 then have 0.15 um fingers, whose
+threshold sits on the kit's narrow-width edge, so the finger count moves
+CKOUT's duty as well as the current. The PMOS of inverter 3 (1.5 um) is set
+by the divider, which needs CKOUT's duty near 50% at the top clock at ss.
+The cuts that were tried are listed in the design failure note on the
+buffer's third current cut.
+
+Inverter 1 is skewed to the NMOS (0.6 um against 0.3 um, the same gate
+area as the former 0.3 and 0.6 um), so its threshold sits low and falls, as
+a share of VDD, when the supply rises. Node 2 is high for only about 40% of
+the period at ff and 1.32 V, and the low threshold brings CKOUT's duty at
+1.25 GHz there down by 1.5 points, where a trim of inverter 2 or 3 acts as a
+fixed delay and stops the divider at ss first (section 8).
 
 The dummy inverter drives a pair of MOS gates equal to inverter 2's input,
 with source and drain tied to the rails, in place of a switching copy of
