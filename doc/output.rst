@@ -196,14 +196,14 @@ at VCTRL = VDD at ss_lv_cold (1.804 GHz) and at the crossing ss_lv_hot
 With VCTRL at VDD the divider divides by two at every corner, behind the
 extracted core of commit d7bbaf4, as given in the following table.
 
-==========  ======  ========  =========
-Corner      VCTRL   CKOUT     div_ratio
-==========  ======  ========  =========
-tt          1.2 V   2.344 GHz 2
-ss_lv_cold  1.08 V  1.814 GHz 2
-ss_hv_cold  1.32 V  2.120 GHz 2
-ff_lv_hot   1.08 V  2.558 GHz 2
-==========  ======  ========  =========
+==========  ======  =========  =========
+Corner      VCTRL   CKOUT      div_ratio
+==========  ======  =========  =========
+tt          1.2 V   2.344 GHz  2
+ss_lv_cold  1.08 V  1.814 GHz  2
+ss_hv_cold  1.32 V  2.120 GHz  2
+ff_lv_hot   1.08 V  2.558 GHz  2
+==========  ======  =========  =========
 
 The table was made by the following command, with V at each corner's VDD.
 
