@@ -362,10 +362,10 @@ ff_lv_hot       57.32   102.7
 ff_hv_hot       59.15   102.3
 ss_lv_hot       52.00   100.5
 ff_lv_cold      57.28   103.4
-tt_lv           TTLV
+tt_lv           55.14   103.2
 tt_hv           TTHV
-ss_lv_cold_bcs  SLCB
-ss_hv_cold_bcs  SHCB
+ss_lv_cold_bcs  53.48   102.8
+ss_hv_cold_bcs  56.36   103.5
 ff_lv_hot_wcs   57.14   102.6
 ==============  ======  ======
 
@@ -397,3 +397,17 @@ former inverter 1.
 
 Note that ss_lv_cold is a corner of signoff/gusring.toml, and its start-up
 run was made with that configuration.
+
+On the buffer testbench the skewed inverter 1 and its node 4 copy draw the
+same charge, as given in the following table, from ``signoff sim
+bench/out.toml buffer --corner tt,ff_lv_hot --out DIR``.
+
+=====================  ======  =========
+Figure                 tt      ff_lv_hot
+=====================  ======  =========
+duty_pct, 1.25 GHz     49.3    49.8
+duty_1g8_pct           48.8    49.7
+idd_1g8_ua             87.7    79.6
+cin_n2_ff              1.6701  1.7304
+cin_n4_ff              1.6699  1.7302
+=====================  ======  =========
