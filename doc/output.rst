@@ -363,7 +363,7 @@ ff_hv_hot       59.15   102.3
 ss_lv_hot       52.00   100.5
 ff_lv_cold      57.28   103.4
 tt_lv           55.14   103.2
-tt_hv           TTHV
+tt_hv           57.64   102.8
 ss_lv_cold_bcs  53.48   102.8
 ss_hv_cold_bcs  56.36   103.5
 ff_lv_hot_wcs   57.14   102.6
