@@ -398,6 +398,11 @@ former inverter 1.
 Note that ss_lv_cold is a corner of signoff/gusring.toml, and its start-up
 run was made with that configuration.
 
+The macro's VDD power at 1.8 GHz, tt, is 498.3 uW behind the skewed
+inverter 1, 1.7 uW under the specification's 500 uW, from ``signoff sim
+signoff/gusring.toml tune --corner tt --at ftarget=1.8e9 --at rng=1 --out
+DIR``. The buffer's current was not cut further.
+
 On the buffer testbench the skewed inverter 1 and its node 4 copy draw the
 same charge, as given in the following table, from ``signoff sim
 bench/out.toml buffer --corner tt,ff_lv_hot --out DIR``.
