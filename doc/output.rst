@@ -18,7 +18,7 @@ Three inverters invert node 2, which does not matter for a free-running clock.
 On the buffer testbench, with symmetric input edges, the buffer's own duty
 error at 1.25 GHz is 0.6 to 2.3 points. In the macro CKOUT carries the error
 that node 2 brings from the ring as well, which puts the duty at 1.25 GHz at
-54.7 to 58.3% (section 4).
+52.0 to 59.2% over the corners and crossings (section 8).
 
 2. Ports
 ========
@@ -58,21 +58,27 @@ as small as the divider's margin at ss allows (section 5).
 =============  =========  =========  ===========================================
 Inverter       NMOS w     PMOS w     Load
 =============  =========  =========  ===========================================
-1, node 2      0.3 um     0.6 um     fixed ring load
+1, node 2      0.6 um     0.3 um     fixed ring load, low threshold
 2              0.3 um     0.6 um     kept small to load inverter 1 lightly
 3              0.8 um     1.5 um     20 fF, divider clock pin, 4 fF wire
-1, node 4      0.3 um     0.6 um     equal to inverter 1
+1, node 4      0.6 um     0.3 um     equal to inverter 1
 gate pair      0.3 um     0.6 um     stands in for inverter 2 on the dummy
 =============  =========  =========  ===========================================
 
 Two fingers halve the drain junction on each switched node. The NMOS of
-inverters 1 and 2 then have 0.15 um fingers, whose threshold sits on the
-kit's narrow-width edge, so the finger count moves CKOUT's duty as well as
-the current. The PMOS of inverter 3 (1.5 um) is the trim between the
-divider, which needs CKOUT's duty near 50% at the top clock at ss, and the
-duty at 1.25 GHz at ff_lv_hot, which must stay under 59%. The cuts that
-were tried are listed in the design failure note on the buffer's third
-current cut.
+inverter 2 and the PMOS of inverter 1 then have 0.15 um fingers, whose
+threshold sits on the kit's narrow-width edge, so the finger count moves
+CKOUT's duty as well as the current. The PMOS of inverter 3 (1.5 um) is set
+by the divider, which needs CKOUT's duty near 50% at the top clock at ss.
+The cuts that were tried are listed in the design failure note on the
+buffer's third current cut.
+
+Inverter 1 is skewed to the NMOS (0.6 um against 0.3 um, the same gate
+area as the former 0.3 and 0.6 um), so its threshold sits low and falls, as
+a share of VDD, when the supply rises. Node 2 is high for only about 40% of
+the period at ff and 1.32 V, and the low threshold brings CKOUT's duty at
+1.25 GHz there down by 1.5 points, where a trim of inverter 2 or 3 acts as a
+fixed delay and stops the divider at ss first (section 8).
 
 The dummy inverter drives a pair of MOS gates equal to inverter 2's input,
 with source and drain tied to the rails, in place of a switching copy of
@@ -100,6 +106,10 @@ at opposite ends of the 13.9 um cell.
 
 4. Buffer performance
 =====================
+
+The figures of this section up to the resized bias path, and those of
+section 7, were made with inverter 1 at 0.3 and 0.6 um and were not rerun
+for the skewed inverter 1, except where section 8 says so.
 
 The buffer testbench drives node 2 from a pulse with 150 ps edges through
 3 kOhm, and node 4 from the same pulse one fifth of a period later. CKOUT
@@ -190,14 +200,14 @@ at VCTRL = VDD at ss_lv_cold (1.804 GHz) and at the crossing ss_lv_hot
 With VCTRL at VDD the divider divides by two at every corner, behind the
 extracted core of commit d7bbaf4, as given in the following table.
 
-==========  ======  ========  =========
-Corner      VCTRL   CKOUT     div_ratio
-==========  ======  ========  =========
-tt          1.2 V   2.344 GHz 2
-ss_lv_cold  1.08 V  1.814 GHz 2
-ss_hv_cold  1.32 V  2.120 GHz 2
-ff_lv_hot   1.08 V  2.558 GHz 2
-==========  ======  ========  =========
+==========  ======  =========  =========
+Corner      VCTRL   CKOUT      div_ratio
+==========  ======  =========  =========
+tt          1.2 V   2.344 GHz  2
+ss_lv_cold  1.08 V  1.814 GHz  2
+ss_hv_cold  1.32 V  2.120 GHz  2
+ff_lv_hot   1.08 V  2.558 GHz  2
+==========  ======  =========  =========
 
 The table was made by the following command, with V at each corner's VDD.
 
@@ -333,3 +343,76 @@ the typical corner). At 1.8 GHz the swing falls to 85.5% at ss_lv_hot,
 which no row of the specification judges. The macro's duty at the
 crossings, which carries node 2's own error, is recorded by ``make
 crossings`` with the macro's results and was not rerun for this buffer.
+
+8. Duty at high supply
+======================
+
+Behind the buffer of section 3, with inverter 1 skewed to 0.6 and 0.3 um,
+CKOUT's duty at 1.25 GHz in the high range, on the extracted core with the
+resized bias path, is given in the following table. Before the skew the
+same run gave 60.63% at ff_hv_hot.
+
+==============  ======  ======
+Corner          Duty    Swing
+==============  ======  ======
+tt              56.45   103.1
+ss_lv_cold      53.16   102.1
+ss_hv_cold      56.15   103.3
+ff_lv_hot       57.32   102.7
+ff_hv_hot       59.15   102.3
+ss_lv_hot       52.00   100.5
+ff_lv_cold      57.28   103.4
+tt_lv           55.14   103.2
+tt_hv           57.64   102.8
+ss_lv_cold_bcs  53.48   102.8
+ss_hv_cold_bcs  56.36   103.5
+ff_lv_hot_wcs   57.14   102.6
+==============  ======  ======
+
+The rows were made by the following commands, the first for the four
+corners and the second for the crossings.
+
+.. code-block:: sh
+
+   signoff sim signoff/gusring.toml tune --corner C --at ftarget=1.25e9 --at rng=1 --out DIR
+   signoff sim bench/crossings.toml tune --corner C --at ftarget=1.25e9 --at rng=1 --out DIR
+
+The duty is inside the specification's 40 to 60% everywhere, and inside 41
+to 59% everywhere but ff_hv_hot, which stays 0.15 points over (design
+failure note on the output-side duty trims). In the low range the tune
+bench finds 1.25 GHz at ff_hv_hot only at VCTRL = 0.89 V, past its 0.8 V
+window, so it gives no duty there, from the second command with rng=0.
+
+The divider still divides by two inside the macro at VCTRL = VDD at
+ss_lv_cold (1.799 GHz), ss_lv_cold_bcs (1.813 GHz) and ss_lv_hot
+(1.810 GHz), from the following command at each. On the divider testbench at
+ss_lv_cold with ``ftop`` at 1.9 GHz it divides by two (ratio 2.000), and its
+search finds the top toggle rate at 2.003 GHz against 1.899 GHz with the
+former inverter 1.
+
+.. code-block:: sh
+
+   signoff sim bench/crossings.toml startup --corner C --at vctrl=vdd --at rng=1 --out DIR
+   signoff sim bench/out.toml divider --corner ss_lv_cold --at ftop=1.9e9 --out DIR
+
+Note that ss_lv_cold is a corner of signoff/gusring.toml, and its start-up
+run was made with that configuration.
+
+The macro's VDD power at 1.8 GHz, tt, is 498.3 uW behind the skewed
+inverter 1, 1.7 uW under the specification's 500 uW, from ``signoff sim
+signoff/gusring.toml tune --corner tt --at ftarget=1.8e9 --at rng=1 --out
+DIR``. The buffer's current was not cut further.
+
+On the buffer testbench the skewed inverter 1 and its node 4 copy draw the
+same charge, as given in the following table, from ``signoff sim
+bench/out.toml buffer --corner tt,ff_lv_hot --out DIR``.
+
+=====================  ======  =========
+Figure                 tt      ff_lv_hot
+=====================  ======  =========
+duty_pct, 1.25 GHz     49.3    49.8
+duty_1g8_pct           48.8    49.7
+idd_1g8_ua             87.7    79.6
+cin_n2_ff              1.6701  1.7304
+cin_n4_ff              1.6699  1.7302
+=====================  ======  =========
