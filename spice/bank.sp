@@ -37,8 +37,8 @@ xmh_p  gate  rngb  vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 * N branch
 * ------------------------------------------------------------------------------
-xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=2u    l=1u  ng=1   $ about 0.26 of P0a's current in the ring bench, 2 um2
-xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=1.6u  l=2u  ng=1   $ 3.2 um2, VBN as in the first cut
+xp1  vbn  vbp  vdd  vdd  sg13_lv_pmos  w=1u    l=1u  ng=1   $ about 0.13 of P0a's current, 1 um2 for matching
+xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=0.8u  l=2u  ng=1   $ 1.6 um2, half of P1 and N0 keeps VBN
 
 * ------------------------------------------------------------------------------
 * Bias decoupling
@@ -47,6 +47,6 @@ xn0  vbn  vbn  vss  vss  sg13_lv_nmos  w=1.6u  l=2u  ng=1   $ 3.2 um2, VBN as in
 * by about 30 mV. l=1 um keeps the channel's own resistance small at the ring's
 * frequency.
 xcp  vdd  vbp  vdd  vdd  sg13_lv_pmos  w=13u   l=1u  ng=2   $ about 0.13 pF, less since P0a (14 um2) loads VBP
-xcn  vss  vbn  vss  vss  sg13_lv_nmos  w=10u   l=1u  ng=2   $ about 0.1 pF, near VBN's own
+xcn  vss  vbn  vss  vss  sg13_lv_nmos  w=5u    l=1u  ng=1   $ about 0.05 pF, halved with N0 to keep VBN's pole
 
 .ends bank

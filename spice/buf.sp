@@ -10,8 +10,8 @@
 * ------------------------------------------------------------------------------
 * Clock path from node 2
 * ------------------------------------------------------------------------------
-xn1      a     in     vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=2    $ low threshold, see below
-xp1      a     in     vdd  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=2    $ same gate area as before
+xn1      a     in     vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=2    $ low threshold, see below
+xp1      a     in     vdd  vdd  sg13_lv_pmos  w=0.4u  l=0.13u  ng=2    $ same gate area as before
 xn2      b     a      vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=2    $ no gain, to keep node a light
 xp2      b     a      vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
 xn3      out   b      vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u  ng=2    $ 120 ps edges into 28 fF
@@ -20,9 +20,10 @@ xp3      out   b      vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=2    $ sets th
 * Inverter 1 is skewed to the NMOS so that its threshold sits low and falls, as
 * a share of VDD, when the supply rises. Node 2 is high for only about 40% of
 * the period at ff and 1.32 V, and the low threshold takes CKOUT's duty there
-* down by 1.5 points while leaving the duty at the top clock at ss, which the
-* divider needs near 50%. Trims of inverters 2 and 3 act as a fixed delay and
-* lose the divider at ss first, so xp3 stays at 1.5 um.
+* down by about one point while leaving the duty at the top clock at ss, which
+* the divider needs near 50%. A stronger skew (0.6/0.3 um) lost the divider
+* at ss, 1.08 V, 85 C at 1.84 GHz. Trims of inverters 2 and 3 act as a fixed
+* delay and lose the divider at ss first, so xp3 stays at 1.5 um.
 
 * ------------------------------------------------------------------------------
 * Node 4 dummy
@@ -30,8 +31,8 @@ xp3      out   b      vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=2    $ sets th
 * The dummy's output load is a pair of MOS gates equal to the second inverter's
 * input. Its total charge per edge equals the real one, so node 4 draws the same
 * charge as node 2, without the crowbar current of a switching copy.
-xn1d     ad    dummy  vss  vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=2
-xp1d     ad    dummy  vdd  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=2
+xn1d     ad    dummy  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=2
+xp1d     ad    dummy  vdd  vdd  sg13_lv_pmos  w=0.4u  l=0.13u  ng=2
 xn2d     vss   ad     vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=2    $ as xn2, gate only
 xp2d     vdd   ad     vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2    $ as xp2, gate only
 

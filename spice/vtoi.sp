@@ -12,7 +12,7 @@
 * NMOS unit w=0.5u l=3u, 2.5 uA
 xmn2      iref      iref   vss      vss  sg13_lv_nmos w=2u   l=3u   ng=4   ; IREF diode, 4 units, 6 um2
 xmn3      ifloor    iref   vss      vss  sg13_lv_nmos w=2.5u l=3u   ng=5   ; floor 12.5 uA, sunk from VBP
-xmnt      tail      iref   vss      vss  sg13_lv_nmos w=15u  l=3u   ng=30  ; tail bounds the top, 30 units
+xmnt      tail      iref   vss      vss  sg13_lv_nmos w=15.5u l=3u   ng=31  ; tail bounds the top, 31 units
 xmn4      pgate     iref   vss      vss  sg13_lv_nmos w=1u   l=3u   ng=2   ; 5 uA into the PMOS mirror
 
 * ------------------------------------------------------------------------------
