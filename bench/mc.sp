@@ -4,8 +4,8 @@
 * vctrl is the Vctrl that the tune bench finds for 1.25 GHz in the high range at
 * the typical corner, held fixed for every sample. It comes from
 *   signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.25e9 --at rng=1
-* on the extracted core with the bias decoupling (0.4587 V, 1.2500 GHz).
-.param vctrl = 0.4587
+* on the extracted core (0.4699 V, 1.2503 GHz).
+.param vctrl = 0.4699
 .param rng   = 1
 
 .include stimulus.inc

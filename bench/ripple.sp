@@ -2,9 +2,9 @@
 * ripple.sp - bias ripple on VBP and VBN at 1.25 GHz
 * ==============================================================================
 * vctrl is the Vctrl that the tune bench finds for 1.25 GHz in the high range at
-* tt on the extracted core with the bias decoupling (0.4587 V), from
+* tt on the extracted core (0.4699 V), from
 *   signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.25e9 --at rng=1
-.param vctrl = 0.4587
+.param vctrl = 0.4699
 .param rng   = 1
 
 .include stimulus.inc
