@@ -599,3 +599,69 @@ in the following table.
        crossing in both ranges, each as its own call, and the tables give
        signoff's verdict on each row whose conditions are the run's.
      - make crossings
+
+8. Findings of the new bias path's review
+-----------------------------------------
+
+The new converter, bank and CS loads of the phase-noise levers were read
+by a reviewer with no part in them, against the specification and the
+plan, before they were merged. The reviewer worked the cases by arithmetic
+and single testbench runs on the schematic. The cases are given in the
+following table, with the fixes made after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Power at 1.8 GHz, tt: the bank's current rose from 43.4 to
+       56.3 uA and the ring's by 3 uA, so the drawn core would read about
+       505 uW against 500 uW.
+     - fatal
+     - The bank's N branch (P1 and N0) runs at half its current, with
+       VBN's decoupling halved to keep its pole. A turn-on chain at half
+       its current was tried and dropped (failure note on the half-current
+       turn-on chain).
+     - tune at 1.8 GHz, tt (power_1g8); split at tt
+   * - B2
+     - At 28 tail units the top at 0.8 V and the divider's limit at VDD,
+       ss_lv_cold, each lie within about 1% of the top current's own
+       mismatch.
+     - serious
+     - The divider's clock pin is buffered by a kit buffer, which raises
+       its top toggle rate at ss_lv_cold from 1.913 to 1.939 GHz on its
+       testbench, and the tail is at 31 units, which puts the top at
+       0.8 V 2% above 1.8 GHz and the clock at VDD 3.5% under the
+       divider's limit at ss_lv_cold.
+     - sweep and startup at VDD at ss_lv_cold (sign-off), ss_lv_cold_bcs
+       and ss_lv_hot (crossings)
+   * - B3
+     - P0a moved to l=1.4 um while P0b, P1 and the inverter stages'
+       sources did not, so the high-to-low current ratio is 2.16 at
+       ss_lv_cold and 3.06 at ff_lv_hot against a frequency ratio near
+       1.8.
+     - serious
+     - Not fixed. Every coverage row of the low range holds at every
+       corner, but the ratio tracks worse over corners. P0b at P0a's
+       length with the ratio set by width is the fix, and it needs the
+       power margin that the N branch bought. It is listed on
+       signoff/pending.
+     - sweep in both ranges at every corner and crossing
+   * - B4
+     - The Vctrl-to-load bandwidth at ff_lv_hot_wcs fell to 29.4 MHz at
+       0.31 V, because P0a's gate adds about 0.15 pF to VBP.
+     - minor
+     - VBP's MOS decoupling cut from 20 to 13 um2. The bandwidth is
+       36.1 MHz at 0.30 V, and VBP ripple rose from 15.1 to 17.4 mV.
+     - vtoi at ff_lv_hot_wcs (AC levels from 0.30 V); ripple at tt
+   * - B5
+     - Four comments no longer matched the circuit (RPT, the inverter
+       stages' source length, P1's share, the level shift).
+     - minor
+     - Corrected.
+     - none
