@@ -74,18 +74,20 @@ from 0.3 to 0.8 V in nine plateaus of 40 ns, and measures CKOUT over the
 second half of each plateau. err_pct is the largest value of
 ``|f_model - f_macro| / f_macro``. The following table gives the figures from
 ``signoff sim signoff/gusring.toml model_fit --corner tt,ss_lv_cold,ff_lv_hot -j 2``,
-model against the macro with the extracted core, in the CI run of the
-macro's sign-off. The specification's limit is 3%.
+model against the macro with the extracted core, in the sign-off run of
+2026-12-26 (``signoff run signoff/gusring.toml``). The specification's
+limit is 3%.
 
 ==========  ==========  ===========  =======  ============
 Corner      Worst, low  Worst, high  err_pct  CPU per run
 ==========  ==========  ===========  =======  ============
-tt          0.97%       1.08%        1.08     about 240 s
-ss_lv_cold  -0.54%      0.53%        0.54     about 240 s
-ff_lv_hot   1.17%       1.38%        1.38     about 240 s
+tt          -0.74%      0.84%        0.84     about 240 s
+ss_lv_cold  -0.29%      0.39%        0.39     about 240 s
+ff_lv_hot   -1.01%      1.08%        1.08     about 240 s
 ==========  ==========  ===========  =======  ============
 
-The model is fast by about 1% in the middle of each range, where the
+With the filter and before the present bias path, the figures were 1.08%,
+0.54% and 1.38%. The model is fast by up to 1% in the middle of each range, where the
 converter's gain is steepest. Its converter table comes from a DC run,
 while the macro's plateaus follow each other faster than the turn-on
 filter's node relaxes after MNR's gate capacitance has coupled the tail's
@@ -101,9 +103,9 @@ and its ring table gives 0.689 V and 0.257 V at that IIN, so the bank is
 followed closely even with P0a inside its VDSAT on the floor (converter
 and bias bank note, section 4).
 
-At tt the model finds 1.25 GHz at Vctrl 0.4580 V in the high range,
-against 0.4587 V from the tune bench on the extracted core. Kvco there is
-5.96 GHz/V.
+At tt the model finds 1.25 GHz at Vctrl 0.4677 V in the high range,
+against 0.4699 V from the tune bench on the extracted core, in the sign-off
+run of 2026-12-26. Kvco there is 5.68 GHz/V.
 
 4. Phase-noise estimate
 =======================
@@ -130,22 +132,22 @@ mean and white noise through its mean square, after Hajimiri and Lee, "A
 General Theory of Phase Noise in Electrical Oscillators".
 
 The following table gives the estimate at 1 MHz from 1.25 GHz, tt, high
-range, from ``make model RANGE=hi VCTRL=0.55 OFFSET=1e6`` (the model
-bench at tt, tables from the extracted core, 26 s of CPU with the point
-below). The bench builds only the ranges it is asked for. The specification's limit is -80 dBc/Hz,
+range, from the model bench of the sign-off run of 2026-12-26 (tables from
+the extracted core). The bench builds only the ranges it is asked for. The specification's limit is -80 dBc/Hz,
 with a stretch row at -85.
 
 =================  ==============
 Term               Estimate
 =================  ==============
-Bias path (FM)     -74.4 dBc/Hz
-Ring (ISF)         -78.7 dBc/Hz
-Sum                -73.0 dBc/Hz
+Bias path (FM)     -78.9 dBc/Hz
+Ring (ISF)         -80.5 dBc/Hz
+Sum                -76.6 dBc/Hz
 =================  ==============
 
-The row is missed after three recorded attempts, the last of which
-filtered the converter's turn-on reference, and stands on signoff/pending
-with the failure note on the model's phase noise.
+The row is missed after four recorded attempts, the last of which took
+the levers that the topology allows (CS loads at l=0.36 um, P0a at 14 um2,
+the IREF mirror at l=3 um), and stands on signoff/pending with the failure
+note on the model's phase noise and its lever table.
 
 5. Commands
 ===========
@@ -159,11 +161,11 @@ pn_1m is missed. The following table gives its figures.
 =====================  ==============
 Figure                 Model, tt
 =====================  ==============
-Frequency              1.7689 GHz
-Kvco                   4.943 GHz/V
-L(1 MHz), ring term    -78.6 dBc/Hz
-L(1 MHz), bias term    -74.2 dBc/Hz
-L(1 MHz), sum          -72.9 dBc/Hz
+Frequency              1.7040 GHz
+Kvco                   5.108 GHz/V
+L(1 MHz), ring term    -80.4 dBc/Hz
+L(1 MHz), bias term    -79.6 dBc/Hz
+L(1 MHz), sum          -77.0 dBc/Hz
 =====================  ==============
 
 doc/lf_tt.png is build/model_hi_pn.png from that command, the model's

@@ -6,104 +6,120 @@ Model phase noise at 1 MHz misses -80 dBc/Hz
 ==========
 
 The specification's pn_1m row asks for at most -80 dBc/Hz at 1 MHz from
-1.25 GHz at the typical corner, estimated by the model. The model gives
--71.3 dBc/Hz on the extracted core, from
-``signoff sim signoff/gusring.toml model --corner tt``. This is the first
-recorded attempt.
+1.25 GHz at the typical corner, estimated by the model. The sign-off run
+``signoff run signoff/gusring.toml`` of 2026-12-26 gives -76.64 dBc/Hz on
+the extracted core, after four recorded attempts. The row stays on
+signoff/pending with this figure.
 
-The two terms are given in the following table.
+2. Attempts
+===========
 
-==============================  ===============  ================
-Term                            Estimate         Budget
-==============================  ===============  ================
-Bias path, as FM                -72.1 dBc/Hz     -82 dBc/Hz
-Ring stages, through the ISF    -78.7 dBc/Hz     -88 dBc/Hz
-Sum                             -71.3 dBc/Hz     -80 dBc/Hz
-==============================  ===============  ================
+Each attempt has a record of its own with the change, the commands and the
+figures. They are listed in the following table, with the model's estimate
+at tt after each.
 
-2. Cause
-========
+=====  ===============================================  ===============
+No.    Change                                           pn_1m (dBc/Hz)
+=====  ===============================================  ===============
+1      converter second cut, unfiltered turn-on         -71.3
+2      P0a at four times its area, not kept             -71.7 (bench)
+3      turn-on reference filtered (RF, CF)              -73.0
+4      loads at l=0.36 um, P0a at 14 um2 and 1.3 times  -76.6
+       IIN, IREF mirror at l=3 um
+=====  ===============================================  ===============
 
-The bias path dominates. Its estimate agrees with the converter's own
-bias-noise testbench (-71.6 dBc/Hz with the first cut's split of alpha).
-The model's sensitivities at 1.25 GHz are 0.56 for the CS loads, 0.04 for
-the inverter stages' PMOS sources and 0.15 for their NMOS sources. The
-turn-on reference runs unfiltered at 20 uA, and P0a runs at the overdrive
-that MN1's headroom allows, so both add their noise to every stage
-current. The ring term is 9 dB above its budget as well. It rests on a
-triangular ISF and a node capacitance taken from the charging current and
-the rising slope, so it is the less certain of the two.
+The figure of attempt 2 is the bias-noise testbench's, because the change
+was run on the block only. Attempt 4 was run on the schematic core (-76.67)
+and then on the drawn core in the sign-off run (-76.64).
 
-3. Fix needed
-=============
+3. Lever table
+==============
 
-The bias path must come down by about 10 dB. The converter and bias bank
-note (section 8) lists the means: a filtered turn-on reference with a fast
-precharge, and a P0a and converter branch at a larger current, both of
-which cost supply current against the power row. The ring term must come
-down by about 2 dB more once the bias path is fixed, which needs more
-charge per edge (larger swing or node capacitance at the same current).
+The levers are given in the following table. The share is the lever's own
+device in the bias-noise testbench's split (the loads' share is the
+model's ring term, which holds their flicker). The bias path is that
+testbench's sum, the model figure the model's pn_1m. MN1's margin is taken
+at VCTRL 0.8 V at ss_lv_cold, P0a's at the floor at ff_lv_hot, both in
+the high range, and the bandwidth is the load copy's at VCTRL 0.40 V at
+ff_lv_hot_wcs. The current is the macro's VDD current at 1.8 GHz at tt
+from the split testbench.
 
-4. Second attempt
-=================
+=====  =========================  ==========  ======  ======  =====  =====  =====  ======  =================
+No.    Change                     Share       Bias    Model   MN1    P0a    BW     I 1.8G  Area
+                                  (dBc/Hz)    path    pn_1m   (mV)   (mV)   (MHz)  (uA)
+=====  =========================  ==========  ======  ======  =====  =====  =====  ======  =================
+0      design before this         P0a -76.0   -74.0   -72.8   141    -1     44.2   406.6   P0a 1.08 um2
+       attempt                    ring -78.5
+1      CS loads l=0.36 um,        ring -80.4  -77.1   -75.4   141    -1     42.0   not     loads 1.22 um2
+       w=3.4 um, ng=2                         (mod.)          (a)                  run     each
+2      P0a 12/1.4 um, ng=8, and   P0a -85.3   -78.7   -76.7   68     +8     39.4   435.1   P0a 16.8 um2
+       the converter at 1.5
+       times IIN (floor 6, tail
+       33 units, R1 2.3 um)
+3      CF three times, chain at   not built   (b)     (b)     (b)    (b)    (b)    (b)     CF +400 um2
+       a quarter with a replica
+4a     MN1 12 um wide             MN1 -89.5   -78.3   -76.5   56     +8     39.6   not     MN1 6 um2
+                                                                                   run
+4b     mirror units l=3 um        MN2 -86.3   -79.3   -77.0   69     +11    39.9   not     IREF mirror
+                                                                                   run     1.5 times
+5      MP1 at 5 uA, P0a 10/1.4    P0a -84.6   -78.6   -76.6   58     +8     35.0   not     P0a 14 um2
+       um at 1.3 times IIN                                                         run
+       (floor 5, tail 29 units)
+6      tail 28 units, the cut     P0a -84.6   -78.7   -76.7   64     +8     34.8   415.1   as row 5
+=====  =========================  ==========  ======  ======  =====  =====  =====  ======  =================
 
-P0a was given four times its area at the same W/L (7.2/0.6 um, ng=2) in a
-copy of the bank, and the converter's bias-noise testbench was run at tt:
+(a) Lever 1 alone leaves IIN as before, so the loads carry about 0.6
+times their current at the same VCTRL. Its margin and bandwidth are at
+that lower current, and its bias figure is the model's bias term.
 
-    signoff sim bench/vtoi.toml biasnoise --corner tt --out DIR
+(b) The quarter-current chain with a replica precharge left VREFF 14 mV
+below VREF at ss_lv_cold, and CF at twice its value (0.6 pF) with the old
+chain left it 5.8 mV below, so neither was kept (failure note on the
+turn-on chain at a quarter with a replica).
 
-P0a's own share fell from -76.0 to -79.6 dBc/Hz, but the bias path as a
-whole moved only from -71.6 to -72.0 dBc/Hz, because the VREF chain gives
-about -75 dBc/Hz on its own, and the longer P0a cut the load copy's current
-from 37 to 31 uA at the same VCTRL. The change was not kept. Together with
-the ring term of -78.7 dBc/Hz, which misses -80 on its own, this shows that
-the row needs a quieter turn-on reference and a ring with more charge per
-edge at once. Each costs supply current against the power row, which has
-7.5 uW of margin.
+Lever 4a lowered MN1's share but raised the pair's slope, which copies
+RF's and MN2's noise with more gain, so it was not kept (failure note on
+the wider input device). Mirror units at l=4 um took MN2 to -87.2 dBc/Hz
+and the model to -77.2 dBc/Hz, but left IIN settling in 58.6 ns at
+ss_lv_cold, so l=3 um was kept. MN3's share is -90.6 dBc/Hz, 0.4 dB of
+the bias path, so it was not degenerated, which would have taken 0.1 to
+0.15 V from VBP at the slow top. Row 5 pays for rows 1 to 4b. Row 2 had
+raised power_1g8 from 487.9 to 522.0 uW on the schematic, and row 5
+brought the converter's IIN to 1.3 times the first value and MP1 to a
+quarter of MP2, which leaves VREF's impedance and the precharge as they
+were.
 
-5. Third attempt
-================
+Rows 0 to 6 are schematic runs of the fourth attempt. The drawn core adds
+the tail at 31 units and the N branch at half its current, which bought
+back the power of rows 2 and 6 (power_1g8 492.57 uW and pn_1m -76.64
+dBc/Hz in the sign-off run of 2026-12-26).
 
-The turn-on reference was filtered at MNR's gate, 4.4 MOhm of rhigh and
-0.3 pF of MIM, with a timed precharge at power-up (V-to-I note, sections 1,
-6 and 8). It costs no supply current. The model and the converter's
-bias-noise testbench were run at tt:
+4. Why the row is out of reach
+==============================
 
-    signoff sim signoff/gusring.toml model --corner tt --out DIR
-    signoff sim bench/vtoi.toml biasnoise --corner tt --out DIR
+Every remaining share sits behind one of three costs, given in the
+following table from the lever table and the failure note on the folded
+input.
 
-The model's bias term moved from -72.1 to -74.4 dBc/Hz and the sum from
--71.3 to -73.0 dBc/Hz. The VREF chain's devices fell to -99.7 dBc/Hz or
-less each, so P0a (-76.7 dBc/Hz in the model's split) is now the bias
-term's largest share. The change was kept. The CI run's figure is in the
-README's results table.
+===========================  ==========  =====================================
+Share at the cut             dBc/Hz      Cost of the next step
+===========================  ==========  =====================================
+CS loads, flicker (ring)     -80.4       l=0.5 um adds 129 mV of VSG at
+                                         ss_lv_cold, past MN1's 64 mV margin
+P0a, flicker                 -84.6       degeneration drops the load
+                                         bandwidth under 30 MHz and takes
+                                         MN1 into triode
+RF, filter resistor          -83.7       CF three times needs a faster
+                                         precharge, and the quarter or half
+                                         chain settles too slowly
+MN2, IREF diode              -86.2       l=4 um leaves IIN settling in 59 ns
+MN1                          -88.3       wider raises the slope and copies
+                                         RF and MN2 with more gain
+===========================  ==========  =====================================
 
-6. What is left
-===============
-
-The split of the model's estimate at tt after the third attempt is given
-in the following table, from a one-point .noise at 1 MHz of the model's
-bias testbench and the model's ring term taken position by position.
-
-===========================================  ==============
-Share                                        dBc/Hz
-===========================================  ==============
-P0a, mostly flicker                          -76.7
-Rest of the converter and bank               -78.3
-Ring, CS stages, flicker through ISF mean    -79.5 (sum of three)
-Ring, CS stages, white                       -87.0 (about)
-Ring, inverter stages                        -95 (about)
-Sum                                          -73.0
-===========================================  ==============
-
-With a noiseless converter and bank except P0a, the sum would be about
--74.6 dBc/Hz. P0a at four times its area, which the drawn bank does not
-hold, would take its share to about -80 dBc/Hz and the sum to about
--74.2 dBc/Hz. The ring's term rests on the CS loads' flicker, whose ISF mean
-is large because their rising edge (260 to 330 ps) is much slower than
-their falling edge (34 to 83 ps). It falls only with more charge per edge
-or more gate area on the loads, and either raises the current at 1.8 GHz,
-where the power row has 5.3 uW of margin after the filter. Phase noise falls as 1/P when the ring and its bias are
-scaled together at the same design, so the 7 dB still missing would take
-about five times their power. The row is therefore out of reach within the power row
-of the specification, and stays pending with its best figure.
+The fold that takes MN1's drain off VBP costs two branches at IIN (about
+135 uW at 1.8 GHz on top of the 500 uW row), its PMOS diode sits in the
+same headroom as P0a, and it gives about -76.5 dBc/Hz. Scaling the ring
+and its bias together at the same design buys 3 dB for each doubling of
+power, so the 3.4 dB still missing would take about twice the power of
+the ring and its bias, which the 500 uW row does not leave (492.57 uW now).
