@@ -7,7 +7,7 @@
 * into the current that IIN and the floor carry through the P0 diodes and the
 * rest. vctrl is the
 * 1.8 GHz point of the tune bench at tt in the high range.
-.param vctrl = 0.5577
+.param vctrl = 0.5725
 .param rng   = 1
 
 .include stimulus.inc
