@@ -48,3 +48,28 @@ CP. The other runs in the table were made with CP at 20 um2.
 
 Both tune runs were made with CP at 13 um2 (failure note on the VBP
 decoupling cut).
+
+Final count
+-----------
+The bank's N branch (P1 and N0) was then halved, which took the power at
+1.8 GHz at tt from 500.71 to 491.48 uW with 30 units (design review,
+finding B1), and the tail was raised to 31 units. The buffer's first
+inverter at 0.6/0.3 um lost the divider at ss, 1.08 V, 85 C (ratio 3 at
+1.854 GHz with 31 units, 2.84 at 1.841 GHz with 30), so it is at
+0.5/0.4 um. The runs above with 31 units and the N branch halved gave the
+figures in the following table, in GHz with the divider's ratio in
+parentheses. The first inverter was at 0.6/0.3 um in these runs except the
+one at ss_lv_hot, which had the final 0.5/0.4 um.
+
+==========================  ==========  ==========
+Run                         0.8 V       VDD
+==========================  ==========  ==========
+ss_lv_cold, high range      1.836       1.871 (2)
+ss_lv_cold_bcs, high range  1.858       1.886 (2)
+ss_lv_hot, high range                   1.857 (2)
+==========================  ==========  ==========
+
+The sign-off run of 2026-12-26 gave 1.838 GHz at 0.8 V at ss_lv_cold and
+492.57 uW at 1.8 GHz at tt. 31 units are kept. The top is 2.1% above
+1.8 GHz at ss_lv_cold, and the clock at VDD there is 3.5% under the
+divider's 1.939 GHz.
