@@ -81,7 +81,7 @@ Device      Role                              W / L (um)            Gate um2  I 
 ==========  ================================  ====================  ========  =======
 MN2         IREF diode, 4 units               2 / 3, ng=4           6         10
 MN3         floor, 5 units                    2.5 / 3, ng=5         7.5       12.5
-MNT         tail, 30 units                    15 / 3, ng=30         45        75
+MNT         tail, 31 units                    15.5 / 3, ng=31       46.5      77.5
 MN4         into the PMOS mirror, 2 units     1 / 3, ng=2           3         5
 MP1         VREF mirror diode                 2 / 1, ng=1           2         5
 RP1         MP1 source, rppd                  0.5 / 80.8, 41 kOhm             5
@@ -104,10 +104,10 @@ P0a         IIN diode                         10 / 1.4, ng=8        14        35
 P0b         range switch, short               2.6 / 0.13, ng=2      0.34
 RS          level shift, rppd, 2 segments     0.5 / 20.2 each, 21k            12.5
 CS          RS bypass, cap_cmim               12 / 12, 0.2 pF
-P1          N branch, about 0.26 of P0a       2 / 1                 2
-N0          VBN diode                         1.6 / 2               3.2
+P1          N branch, about 0.13 of P0a       1 / 1                 1
+N0          VBN diode                         0.8 / 2               1.6
 CP          VBP decoupling, PMOS              13 / 1, ng=2          13
-CN          VBN decoupling, NMOS              10 / 1, ng=2          10
+CN          VBN decoupling, NMOS              5 / 1, ng=1           5
 ==========  ================================  ====================  ========  =======
 
 The CS loads on VBP (stage_cs) are w=3.4 um, l=0.36 um, ng=2, twice the
@@ -131,7 +131,9 @@ purpose. Its higher threshold leaves it little of the floor in weak
 inversion, so the low range keeps about 0.3 GHz on the floor at the slow
 corners, and near the top it takes a share close to its width (failure
 note on the low range's floor). N0 and P1 are long and at least 1 um2
-(design review, C7).
+(design review, C7). They run at half their first current (P1 at about
+0.13 of P0a's), with CN halved so that VBN's pole stays where it was,
+which buys 9 uW at 1.8 GHz for the tail's 31st unit.
 
 MP1 runs at a quarter of MP2's current, which saves 15 uA of supply
 current against the first cut at every frequency and leaves RREF's
@@ -185,11 +187,14 @@ at ss_lv_cold and 1.866 GHz at ss_lv_cold_bcs in the high range, and with
 ss_lv_cold_bcs and ss_lv_hot, each divided by two. The crossing sweep at
 ss_lv_cold_bcs gave 1.838 GHz at 0.8 V on the final circuit.
 
-30 units are kept, because the whole tail flows from VDD at every VCTRL
-(MNR takes what MN1 does not), and 31 units raised the power at 1.8 GHz at
-tt to 501.1 uW against the specification's 500 uW. With 30 units and CP at
-13 um2 the tune testbench gives 499.52 uW, and the high range reaches
-1.817 GHz at 0.8 V at ss_lv_cold.
+The whole tail flows from VDD at every VCTRL (MNR takes what MN1 does
+not), so 31 units first raised the power at 1.8 GHz at tt to 501.1 uW
+against the specification's 500 uW, and 30 units were kept at 499.52 uW
+with 1.817 GHz at 0.8 V at ss_lv_cold. The N branch at half its current
+then bought back 9.2 uW, and the tail went to 31 units. The sign-off run
+of 2026-12-26 gives 492.57 uW and 1.838 GHz (failure note on the fifth
+attempt at the slow-corner window, where the startup and sweep runs of the
+final circuit are given).
 
     signoff sim signoff/gusring.toml tune --corner tt --at ftarget=1.8e9 --at rng=1 --out DIR
 
@@ -717,12 +722,11 @@ whose precharge the macro's 60 ns do not allow with this turn-on chain,
 or with a longer RF. A fold that takes MN1's drain off VBP was priced and
 meets neither pn_1m nor power_1g8 (failure note on the folded input).
 
-With 30 tail units and the divider's clock buffer, the high range reaches
-1.817 GHz at 0.8 V at ss_lv_cold and 1.838 GHz at ss_lv_cold_bcs on the
-extracted core, and the divider divides by two at VCTRL = VDD (section
-2.1). The top at ss_lv_cold is only about 2.3 sigma of the top current's
-mismatch above 1.8 GHz, and one unit more misses the power at 1.8 GHz.
+With 31 tail units, the N branch at half its current and the divider's
+clock buffer, the high range reaches 1.838 GHz at 0.8 V at ss_lv_cold on
+the extracted core, and the power at 1.8 GHz at tt is 492.57 uW, in the
+sign-off run of 2026-12-26 (failure note on the fifth attempt at the
+slow-corner window). The divider divides by two at VCTRL = VDD there.
 MN1 leaves saturation at 0.8 V at the hot low-voltage corners (section 4).
-The power at 1.8 GHz is 499.52 uW on the extracted core at tt, 0.48 uW
-under the specification's 500 uW. The macro's mismatch was not run on this cut. Both block mismatch figures missed the project's own limits of
+The macro's 30-sample mismatch is 0.0240 in the same run. Both block mismatch figures missed the project's own limits of
 1.5% on the previous cut.
