@@ -51,10 +51,10 @@ P0a             IIN diode                        10 / 1.4, ng=8       14
 P0b             range switch                     2.6 / 0.13, ng=2     0.34
 RS              level shift, rppd, 21 kOhm       2 x 0.5 / 20.2
 CS              RS bypass, cap_cmim, 0.2 pF      12 / 12
-P1              copy into N0, 0.2 of P0a         2 / 1                2
-N0              VBN diode                        1.6 / 2              3.2
+P1              copy into N0, 0.13 of P0a        1 / 1                1
+N0              VBN diode                        0.8 / 2              1.6
 CP              VBP decoupling, 0.13 pF          13 / 1, ng=2         13
-CN              VBN decoupling, 0.1 pF           10 / 1, ng=2         10
+CN              VBN decoupling, 0.05 pF          5 / 1, ng=1          5
 CS load         PMOS on VBP                      3.4 / 0.36, ng=2     1.22
 CS input        NMOS                             1.8 / 0.13           0.23
 CSI source P    PMOS on VBP                      20 / 0.18, ng=2      3.6

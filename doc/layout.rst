@@ -77,13 +77,13 @@ their input at VSS and their load gate and drain at VDD, as in the netlist.
 --------
 
 P0a, P0b and P1 are split into two units each (P0a 5/1.4 um on four
-fingers, P0b 1.3/0.13 um, P1 1.0/1.0 um) and placed about a common centre
+fingers, P0b 1.3/0.13 um, P1 0.5/1.0 um) and placed about a common centre
 in the order P1 P0b P0a P0a P0b P1, with a dummy unit at each end whose
 gate, source and drain are on VDD. A unit wider than 5 um folds into rows
 of equal fingers, so each P0a unit stands as two rows of two fingers, with
 its fingers and strips joined across the gap between the rows. Each unit takes its gate up to its track (VBP, or the
 switched gate for P0b) and its drain down, to the IIN track for P0a and P0b
-and to the VBN track for P1. N0 is split into two halves of 0.8/2.0 um,
+and to the VBN track for P1. N0 is split into two halves of 0.4/2.0 um,
 placed at the foot of the CS5 and CS3 columns, under their input devices,
 and so beside the NMOS sources of CSI2 and CSI4 and at their height. The
 switch pairs and the RNG inverter stand at the left end, each PMOS above
@@ -135,9 +135,11 @@ vss     Metal1   bottom rail
 3. Area
 =======
 
-The core is 60.13 by 24.48 um with the bias decoupling. signoff's bounding
-box, with the NWell's margin, is 1496.3 um2 against the 2,500 um2 target
-(vco_core.area_um2 of ``signoff run signoff/core.toml -j 2``). It was
+The core is 57.37 by 24.48 um with the bias decoupling. signoff's bounding
+box, with the NWell's margin, is 1427.7 um2 against the 2,500 um2 target
+(vco_core.area_um2 of ``signoff run signoff/core.toml`` on 2026-12-26, with
+CP at 13 um2 and the N branch at half its first size). It was 1496.3 um2
+with CP at 20 um2 and the N branch at its first size, and
 1585 um2 with P0a at 3.6/0.3 um, the loads at 0.18 um and RS at 25 um, and
 1673.5 um2 with the present sizes before P0a's units were folded. The
 shorter resistors took the height down by 4.8 um. The height is set by the
