@@ -626,24 +626,42 @@ def histogram(samples, path, title):
 # ------------------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------------------
-def crossing_sweep(path):
+SWEEP_FIGURES = ("f_0v30_ghz", "f_0v80_ghz", "kvco_min_ghz_v", "kvco_max_ghz_v")
+
+
+def crossing_sweeps(path):
+    """{(crossing, rng): {"figures": {name: text}, "missed": [row, ...]}} from the sweep tables."""
     text = need(path).read_text().splitlines()
-    try:
-        start = next(index for index, line in enumerate(text)
-                     if line == "sweep" and index + 1 < len(text) and set(text[index + 1]) == {"-"})
-    except StopIteration:
-        raise DatasheetError(f"{path} has no sweep table") from None
-    rules = [index for index in range(start + 2, len(text)) if text[index] and set(text[index]) <= {"=", " "}]
-    if len(rules) < 3:
-        raise DatasheetError(f"{path}: the sweep table is not closed")
-    spans = [match.start() for match in re.finditer(r"=+", text[rules[0]])]
-    cut = lambda line: [line[begin:end].strip() for begin, end in zip(spans, spans[1:] + [None])]
-    labels = cut(text[rules[0] + 1])[1:]
-    runs = {label: {} for label in labels}
-    for line in text[rules[1] + 1:rules[2]]:
-        cells = cut(line)
-        for label, cell in zip(labels, cells[1:]):
-            runs[label][cells[0]] = cell
+    runs = {}
+    for start, line in enumerate(text):
+        match = re.fullmatch(r"sweep, rng=([01])(?:\.0)?", line)
+        if not match or start + 1 >= len(text) or set(text[start + 1]) != {"-"}:
+            continue
+        rng = int(match[1])
+        rules = [index for index in range(start + 2, len(text)) if text[index] and set(text[index]) <= {"=", " "}]
+        if len(rules) < 3:
+            raise DatasheetError(f"{path}: the sweep table of rng={rng} is not closed")
+        spans = [found.start() for found in re.finditer(r"=+", text[rules[0]])]
+        cut = lambda row: [row[begin:end].strip() for begin, end in zip(spans, spans[1:] + [None])]
+        header = cut(text[rules[0] + 1])
+        if header[:2] != ["figure", "limit"] or header[-1] != "worst":
+            raise DatasheetError(f"{path}: the sweep table of rng={rng} has the header {header}")
+        crossings = header[2:-1]
+        for crossing in crossings:
+            runs[(crossing, rng)] = {"figures": {}, "missed": []}
+        for row in text[rules[1] + 1:rules[2]]:
+            cells = cut(row)
+            name = cells[0].split(" ")[0]
+            for crossing, cell in zip(crossings, cells[2:-1]):
+                if " (" in cells[0]:
+                    if not re.fullmatch(r"\S+ (met|missed)", cell):
+                        raise DatasheetError(f"{path}: {name} at {crossing} has no verdict: {cell!r}")
+                    if cell.endswith("missed"):
+                        runs[(crossing, rng)]["missed"].append(name)
+                else:
+                    runs[(crossing, rng)]["figures"][name] = cell
+    if not runs:
+        raise DatasheetError(f"{path} has no sweep table")
     return runs
 
 
@@ -652,8 +670,8 @@ def crossings(run, root, build):
     lines = section(7, "Crossings")
     if not path.is_file():
         return lines + para(
-            "``make crossings`` was not run, so the macro sweep at the crossings of supply,",
-            "temperature and passives beyond the four corners is not given.",
+            "``make crossings`` was not run, so the macro benches at the crossings of supply,",
+            "temperature and passives beyond the four corners are not given.",
         )
     config = read_toml(Path(root) / "bench" / "crossings.toml")
     corners = config.get("corner", [])
@@ -663,34 +681,24 @@ def crossings(run, root, build):
                     f"{corner['vdd']:.2f}", f"{corner['temp']}", PASSIVES.get(corner.get("res"))]
                    for corner in corners]
 
-    sweep_rows = {name: spec for name, spec in run.specs.items() if spec["figure"].startswith("sweep.")}
-    names = ["f_0v30_ghz", "f_0v80_ghz", "kvco_min_ghz_v", "kvco_max_ghz_v"]
     rows = []
-    for label, figures in crossing_sweep(path).items():
-        corner, conditions = parse_where(label)
-        rng = int(number(conditions.get("rng"), label))
-        if figures.get("error"):
-            rows.append([corner, "high" if rng else "low"] + ["-"] * len(names) + ["run failed"])
-            continue
-        values = {name: [number(part, f"{path}, {label}, {name}") for part in figures.get(name, "").split("..")]
-                  for name in names}
-        missed = []
-        for row, spec in sweep_rows.items():
-            measured = spec["figure"].split(".", 1)[1]
-            if int(spec.get("at", {}).get("rng", -1)) != rng or measured not in values:
-                continue
-            if not all(holds(spec, value) for value in values[measured]):
-                missed.append(row)
-        shown = ["..".join(fmt(value) for value in values[name]) for name in names]
-        rows.append([corner, "high" if rng else "low"] + shown + [", ".join(missed) or "none"])
+    for (crossing, rng), found in sorted(crossing_sweeps(path).items(), key=lambda item: (-item[0][1], item[0][0])):
+        shown = []
+        for name in SWEEP_FIGURES:
+            cell = found["figures"].get(name)
+            if cell is None:
+                raise DatasheetError(f"{path}: {name} is missing at {crossing}, rng={rng}")
+            shown.append("..".join(fmt(number(part, f"{path}, {crossing}, {name}")) for part in cell.split("..")))
+        rows.append([crossing, "high" if rng else "low"] + shown + [", ".join(found["missed"]) or "none"])
     return lines + para(
-        "The macro sweep is repeated at the crossings of bench/crossings.toml, which",
+        "The macro benches are repeated at the crossings of bench/crossings.toml, which",
         "cross process, supply and temperature beyond the four corners and set the",
         "passives against the process corner. The crossings are given in the following table.",
     ) + table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Resistors, capacitors"], corner_rows) + para(
         "The sweep at each crossing is given in the following table, from ``make crossings``",
-        f"on the {core}, with the specification's tuning rows that it misses.",
-        "These runs are not part of the sign-off.",
+        f"on the {core}, with the specification's tuning rows that signoff finds missed there.",
+        "These runs are not part of the sign-off. The crossing tables hold the tune and",
+        "startup runs as well.",
     ) + table(["Crossing", "Range", "f at 0.3 V (GHz)", "f at 0.8 V (GHz)", "Kvco min (GHz/V)",
                "Kvco max (GHz/V)", "Rows missed"], rows)
 

@@ -82,3 +82,37 @@ def test_divider_rows_name_their_own_netlist(tmp_path, bench, netlist):
 def test_a_spice_bench_without_its_run_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no run folder"):
         datasheet.bench_netlist(tmp_path, "tune")
+
+
+SWEEP_TABLE = """sweep, rng=1.0
+--------------
+
+=============================  ================  ===========  ===========  =====
+figure                         limit             cold         hot          worst
+=============================  ================  ===========  ===========  =====
+f_0v30_ghz                                       0.46         0.57
+f_0v80_ghz                                       1.86         1.79
+kvco_min_ghz_v                                   1.45         0.59
+kvco_max_ghz_v                                   4.65         3.88
+hi_covers_top (f_0v80_ghz)     at least 1.8 GHz  1.86 met     1.79 missed  1.79
+=============================  ================  ===========  ===========  =====
+"""
+
+
+def test_crossing_sweeps_take_figures_and_verdicts(tmp_path):
+    path = tmp_path / "crossings.rst"
+    path.write_text(SWEEP_TABLE)
+    runs = datasheet.crossing_sweeps(path)
+    assert runs[("cold", 1)]["figures"]["f_0v80_ghz"] == "1.86"
+    assert runs[("hot", 1)]["figures"]["kvco_min_ghz_v"] == "0.59"
+    assert runs[("cold", 1)]["missed"] == []
+    assert runs[("hot", 1)]["missed"] == ["hi_covers_top"]
+
+
+@pytest.mark.parametrize("text", ["", SWEEP_TABLE.replace("1.86 met ", "1.86     "),
+                                  SWEEP_TABLE.replace("worst", "most ")])
+def test_a_garbled_crossing_table_fails(tmp_path, text):
+    path = tmp_path / "crossings.rst"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.crossing_sweeps(path)
