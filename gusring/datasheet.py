@@ -741,7 +741,8 @@ def phase_noise(run, doc):
         ) + table(["Term", "Estimate (dBc/Hz)"], [[name, f"{value:.1f}"] for name, value in sorted(terms.items())])
         plot = doc / "lf_tt.png"
         if plot.is_file():
-            lines += figure(plot, f"Estimated L(f) at tt and 1.25 GHz, model bench of {run.name}.")
+            lines += figure(plot, "Estimated L(f) at tt, high range, Vctrl 0.55 V, from "
+                                 "``make model RANGE=hi VCTRL=0.55 OFFSET=1e6`` (model note, section 5).")
 
     if fit_rows and all(run.rows_of(row) for row in fit_rows):
         lines += para(
