@@ -32,89 +32,91 @@ simulates its extracted netlist.
 ## 1. Results
 
 The figures below are from `signoff run signoff/gusring.toml` in the
-continuous-integration run (`bash .ci/run` on a clean clone) of 2026-12-25
-on this machine, at the four corners. The core (ring and bank) is simulated
-from its extracted layout in every macro bench, the divider from the flow's
-routed gate netlist, and the converter and buffer from their schematics. The typical value is
-given with the worst corner. A row that is not met stands on
-signoff/pending with its reason.
+continuous-integration run (`bash .ci/run` on a clean clone) of 2026-12-26
+on this machine, at the four corners, and from `make crossings` of the same
+day at the eight crossings of bench/crossings.toml. The core (ring and
+bank) is simulated from its extracted layout in every macro bench, the
+divider from the flow's routed gate netlist, and the converter and buffer
+from their schematics. The typical value is given with the worst figure
+over the corners and crossings, and the margin is the worst figure's
+distance from the limit. A row that is not met stands on signoff/pending
+with its reason.
 
-| Row | Limit | tt | Worst (corner) | Netlist | Status |
-|-----|-------|----|----------------|---------|--------|
-| macro_tt, high range at Vctrl 0.55 V | 0.95 to 1.8 GHz | 1.763 GHz | | extracted core | met |
-| startup_all, CKDIV2 ratio at Vctrl 0.3 V and VDD, both ranges | 2 | 2 | 2 (every corner) | extracted core | met |
-| loop_gain, at the DC point, Vctrl 0.3 V | at least 1 | 2.8e4 | 1.7e4 (ff_lv_hot, high) | schematic (the probe needs the ring's wire) | met |
-| lo_covers_top, low range at 0.8 V | at least 1.05 GHz | 1.294 GHz | 1.158 GHz (ss_lv_cold) | extracted core | met |
-| lo_covers_bottom, low range at 0.3 V | at most 0.5 GHz | 0.335 GHz | 0.407 GHz (ff_lv_hot) | extracted core | met |
-| lo_at_0v3, low range at 0.3 V | at most 0.45 GHz | 0.335 GHz | 0.407 GHz (ff_lv_hot) | extracted core | met |
-| hi_covers_top, high range at 0.8 V | at least 1.8 GHz | 2.263 GHz | 1.760 GHz (ss_lv_cold) | extracted core | missed, pending after four attempts |
-| hi_covers_bottom, high range at 0.3 V | at most 0.95 GHz | 0.600 GHz | 0.820 GHz (ff_lv_hot) | extracted core | met |
-| hi_at_0v3, high range at 0.3 V | at most 0.85 GHz | 0.600 GHz | 0.820 GHz (ff_lv_hot) | extracted core | met |
-| lo_monotonic, least Kvco across the low band | at least 0.001 GHz/V | 2.63 | 1.60 (ss_lv_cold) | extracted core | met |
-| hi_monotonic, least Kvco across the high band | at least 0.001 GHz/V | 4.66 | 0.299 (ss_lv_cold) | extracted core | met |
-| lo_kvco_max, peak Kvco, low band | at most 8 GHz/V | 3.35 | 3.55 (ss_hv_cold) | extracted core | met |
-| hi_kvco_max, peak Kvco, high band | at most 8 GHz/V | 5.84 | 5.99 (ss_hv_cold) | extracted core | met |
-| hi_reaches_1g25, Vctrl for 1.25 GHz | 0.3 to 0.8 V | 0.4589 V | | extracted core | met |
-| hi_reaches_1g25, the same on the schematic, before the turn-on filter | 0.3 to 0.8 V | 0.4560 V | | schematic | met |
-| hi_swing, CKOUT swing at 1.25 GHz | at least 90% of VDD | 103.1% | | extracted core | met |
-| duty_1g25, CKOUT duty at 1.25 GHz | 40 to 60% | 57.5% | 58.5% (ff_lv_hot) | extracted core | met |
-| power_1g8, VDD power at 1.8 GHz | at most 500 uW | 494.7 uW | | extracted core | met |
-| power_1g8_stretch | at most 300 uW | 494.7 uW | | extracted core | missed (stretch) |
-| mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.0279 | | extracted core | met |
-| div2_bench, div2_reset, RTL failures and unknowns | 0 | 0, 0 | | RTL in Icarus | met |
-| div2_setup, div2_hold, worst slack at slow and fast, 5% derate | at least 0 ns | | 0.032 ns setup (slow), 0.120 ns hold (fast) | routed gates | met |
-| div2_route, violations after the flow | 0 | 0 | | routed gates | met |
-| pn_1m, estimated L(f) at 1 MHz from 1.25 GHz (model) | at most -80 dBc/Hz | -73.0 dBc/Hz | | model, tables from the extracted core | missed, pending after three attempts |
-| model_agrees, model against transistors, nine Vctrl points a range | at most 3% | 1.08% | 1.38% (ff_lv_hot) | model and extracted core | met |
+| Row | Limit | tt | Worst (corner or crossing) | Margin | Netlist | Status |
+|-----|-------|----|----------------------------|--------|---------|--------|
+| macro_tt, high range at Vctrl 0.55 V | 0.95 to 1.8 GHz | 1.696 GHz | 1.696 GHz (tt) | 0.104 GHz | extracted core | met |
+| startup_all, CKDIV2 ratio at Vctrl 0.3 V and VDD, both ranges | 2 | 2 | 2 (every corner and crossing) | exact | extracted core | met |
+| loop_gain, at the DC point, Vctrl 0.3 V | at least 1 | 4.6e4 | 2.4e4 (ff_lv_hot, low) | 2.4e4 | schematic (the probe needs the ring's wire) | met |
+| lo_covers_top, low range at 0.8 V | at least 1.05 GHz | 1.197 GHz | 1.098 GHz (ss_lv_hot) | 4.6% | extracted core | met |
+| lo_covers_bottom, low range at 0.3 V | at most 0.5 GHz | 0.305 GHz | 0.342 GHz (ff_lv_hot) | 0.158 GHz | extracted core | met |
+| lo_at_0v3, low range at 0.3 V | at most 0.45 GHz | 0.305 GHz | 0.342 GHz (ff_lv_hot) | 0.108 GHz | extracted core | met |
+| hi_covers_top, high range at 0.8 V | at least 1.8 GHz | 2.312 GHz | 1.812 GHz (ss_lv_hot); 1.838 GHz (ss_lv_cold) | 0.7% | extracted core | met |
+| hi_covers_bottom, high range at 0.3 V | at most 0.95 GHz | 0.571 GHz | 0.749 GHz (ff_lv_hot) | 0.201 GHz | extracted core | met |
+| hi_at_0v3, high range at 0.3 V | at most 0.85 GHz | 0.571 GHz | 0.749 GHz (ff_lv_hot) | 0.101 GHz | extracted core | met |
+| lo_monotonic, least Kvco across the low band | at least 0.001 GHz/V | 1.70 | 0.954 (ss_lv_hot) | 0.953 GHz/V | extracted core | met |
+| hi_monotonic, least Kvco across the high band | at least 0.001 GHz/V | 4.74 | 0.588 (ss_lv_hot) | 0.587 GHz/V | extracted core | met |
+| lo_kvco_max, peak Kvco, low band | at most 8 GHz/V | 2.80 | 3.54 (ff_lv_cold) | 4.46 GHz/V | extracted core | met |
+| hi_kvco_max, peak Kvco, high band | at most 8 GHz/V | 5.62 | 6.92 (ff_lv_cold) | 1.08 GHz/V | extracted core | met |
+| hi_reaches_1g25, Vctrl for 1.25 GHz | 0.3 to 0.8 V | 0.4698 V | 0.532 V (ss_lv_cold) | 0.268 V | extracted core | met |
+| hi_swing, CKOUT swing at 1.25 GHz | at least 90% of VDD | 103.1% | 100.4% (ss_lv_hot) | 10.4 points | extracted core | met |
+| duty_1g25, CKOUT duty at 1.25 GHz, high range | 40 to 60% | 56.8% | 59.6% (ff_hv_hot); 57.6% (ff_lv_hot) | 0.4 points | extracted core | met |
+| power_1g8, VDD power at 1.8 GHz | at most 500 uW | 492.6 uW | 492.6 uW (tt) | 7.4 uW | extracted core | met |
+| power_1g8_stretch | at most 300 uW | 492.6 uW | | | extracted core | missed (stretch) |
+| mc_sigma, frequency sigma over mean, 30 samples | at most 0.03 | 0.0240 | 0.0240 (tt) | 0.0060 | extracted core | met |
+| div2_bench, div2_reset, RTL failures and unknowns | 0 | 0, 0 | | exact | RTL in Icarus | met |
+| div2_setup, div2_hold, worst slack at slow and fast, 5% derate | at least 0 ns | | 0.032 ns setup (slow), 0.122 ns hold (fast) | 0.032 ns | routed gates | met |
+| div2_route, violations after the flow | 0 | 0 | | exact | routed gates | met |
+| pn_1m, estimated L(f) at 1 MHz from 1.25 GHz (model) | at most -80 dBc/Hz | -76.6 dBc/Hz | -76.6 dBc/Hz (tt) | 3.4 dB short | model, tables from the extracted core | missed, pending after four attempts |
+| model_agrees, model against transistors, nine Vctrl points a range | at most 3% | 0.84% | 1.08% (ff_lv_hot) | 1.92 points | model and extracted core | met |
 
-The swing is each cycle's peak less its trough, so CKOUT's overshoot of
-about 50 mV puts it above 100%. The divider draws 115 uW from VDDD at
-1.8 GHz at tt (80 uW at 1.25 GHz), reported apart from the VDD figure. The
-divider flow takes about 50 s of CPU time. The phase-noise estimate sums a
-ring term of -78.7 dBc/Hz and a bias-path term of -74.4 dBc/Hz (model note).
-The turn-on filter, the third attempt at that row, costs a doublet of up to
-3% in the converter's gain, which raised model_agrees from 0.48% to 1.08%
-at tt, and microseconds of settling after a supply ramp longer than about
-0.3 us (converter note, sections 5 and 6.1).
-The schematic figure of hi_reaches_1g25 comes from `signoff sim signoff/gusring.toml tune --schematic
---corner tt --at ftarget=1.25e9 --at rng=1`. The mismatch row was run at
-0.4587 V, the Vctrl of 1.25 GHz. With every block from its schematic it
-gave 0.0266 before the turn-on filter (`signoff sim signoff/gusring.toml mc
---corner tt --samples 30 --schematic`). The filter's devices come ahead of
-the core in the netlist and so change every sample's mismatch draws, which
-moved the 30-sample figure from 0.0270 to 0.0279 (converter note,
-section 10).
+The low range does not reach 1.25 GHz inside the Vctrl window at any
+corner, so the duty and swing rows are taken in the high range. The swing
+is each cycle's peak less its trough, so CKOUT's overshoot of about 50 mV
+puts it above 100%. The divider draws 139 uW from VDDD at 1.8 GHz at tt
+(97 uW at 1.25 GHz), reported apart from the VDD figure, and its clock
+buffer added about 19% to it. The phase-noise estimate sums a ring term of
+-80.5 dBc/Hz and a bias-path term of -78.9 dBc/Hz (model note). The
+mismatch row was run at 0.4699 V, the Vctrl of 1.25 GHz.
+
+The project's own targets for this design are given in the following
+table, with the same runs. The two that are missed stand on
+signoff/pending.
+
+| Target | Worst figure | Status |
+|--------|--------------|--------|
+| power_1g8 at most 475 uW | 492.6 uW (tt) | missed |
+| mc_sigma at most 0.025, 30 samples | 0.0240 | met |
+| duty_1g25 within 41 to 59% at every corner and crossing | 59.6% (ff_hv_hot) | missed at ff_hv_hot, met elsewhere |
+| hi_covers_top at least 1.818 GHz at every corner and crossing | 1.812 GHz (ss_lv_hot); 1.838 GHz at ss_lv_cold | missed at ss_lv_hot, met at the four corners |
+| peak Kvco at most 7.2 GHz/V at every corner and crossing | 6.92 GHz/V (ff_lv_cold) | met |
 
 The VDD current at 1.8 GHz and tt splits as given in the following table,
 from `signoff sim bench/macro.toml split --corner tt` on the extracted core
-and the routed divider at Vctrl 0.5577 V (1.797 GHz, 494.5 uW).
+and the routed divider at Vctrl 0.5725 V (1.813 GHz).
 
 | Block | Current (uA) |
 |-------|--------------|
-| Converter, with IREF's 10 uA | 50.6 |
-| Bank, IIN and the floor through P0a and P0b | 44.3 |
-| Ring, with the bank's N branch | 217.3 |
-| Buffer | 99.8 |
-| Total | 412.1 |
-
-The converter's share is 1.8 uA above the same run before the turn-on
-filter (48.8 uA). The precharge timer draws about 2 uA from RSTB's rise
-until TMR nears VDD, about 0.5 us later, so it falls inside the window,
-while the converter's DC current at VCTRL 0.55 V is unchanged within
-0.1 uA (converter note, section 6.1).
+| Converter, with IREF's 10 uA | 46.4 |
+| Bank, IIN and the floor through P0a and P0b | 57.4 |
+| Ring, with the bank's N branch | 212.4 |
+| Buffer | 94.2 |
+| Total | 410.5 |
 
 The core signs off alone in `signoff run signoff/core.toml` (SIGNOFF PASS):
 DRC and LVS are clean, core_starts is met in both ranges at the four
-corners on the extracted core, and the core's area is 1585 um2. At the
-crossings of bench/crossings.toml (`make crossings`) every row holds except
-hi_covers_top at ss_lv_cold_bcs (1.773 GHz), which is on signoff/pending.
-The block notes in doc/ hold the crossing tables.
+corners on the extracted core, and the core's area is 1427.7 um2. At the
+crossings of bench/crossings.toml (`make crossings`) every row of the
+specification holds, in both ranges, for the sweep, the tune at 1.25 GHz
+and the startup at 0.3 V and VDD. The crossing tables are in
+doc/crossings.rst.
 
 Continuous integration (`bash .ci/run` on a clean clone, with an empty
-HOME) took 1189 s of wall time and 82 minutes of CPU time on 8 cores, the
-planted faults' reruns included. It gave the figures above, and each of the
-four planted faults (the ring's stage 5 input, the core's P0b gate in the
-layout, the divider's reset polarity and the node 2 wire load) was caught.
+HOME) took 1894 s of wall time and 90 minutes of CPU time on 8 cores, the
+planted faults' reruns included, while the crossings and a 300-sample
+mismatch run shared the machine. It gave the figures above, and each of
+the four planted faults (the ring's stage 5 input, the core's P0b gate in
+the layout, the divider's reset polarity and the node 2 wire load) was
+caught.
 
 Frequency and Kvco against Vctrl at the four corners are plotted in
 doc/sweep_hi.png and doc/sweep_lo.png, copied from build/ after `make sweep
