@@ -239,6 +239,11 @@ and below it at the other corners and in the low range.
 6. Crossings
 ============
 
+``make crossings`` was run on the present circuit on 2026-12-26, and its
+tables, every block bench and macro row included, are in the crossing
+tables (gusring crossing tables). Every row of the specification holds
+there. The tables below are kept for the runs that they name.
+
 The ring testbench was run at the crossings of the specification's ranges
 by ``make crossings`` (configuration bench/crossings.toml), with the
 extracted core and both ranges, on the former bank (P0a 3.6/0.3 um, loads

@@ -288,6 +288,11 @@ with the macro's sign-off results and are not repeated here.
 7. Crossings
 ============
 
+``make crossings`` was run on the present circuit on 2026-12-26, and its
+tables, every block bench and macro row included, are in the crossing
+tables (gusring crossing tables). Every row of the specification holds
+there. The tables below are kept for the runs that they name.
+
 The buffer and divider testbenches were run at the crossings of the
 specification's ranges (configuration bench/crossings.toml), on the
 schematic, with the divider's routed gate netlist. The crossings are ss at
