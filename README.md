@@ -119,10 +119,11 @@ the layout, the divider's reset polarity and the node 2 wire load) was
 caught.
 
 Frequency and Kvco against Vctrl at the four corners are plotted in
-doc/sweep_hi.png and doc/sweep_lo.png, copied from build/ after `make sweep
-RANGE=hi` and `make sweep RANGE=lo` on the extracted core; the band is
-shaded and the 8 GHz/V limit dashed. doc/ckout_tt_hi.png is CKOUT at
-1.25 GHz at tt, copied after `make sim CORNER=tt RANGE=hi`. The layout is
+doc/sweep_hi.png and doc/sweep_lo.png by `python3 -m gusring.plots sweep`,
+the plotter of `make sweep`, from the sweep runs of the same CI sign-off
+on the extracted core; the band is shaded and the 8 GHz/V limit dashed.
+doc/ckout_tt_hi.png is CKOUT at 1.25 GHz at tt, written by `make sim
+CORNER=tt RANGE=hi` in the same CI run. The layout is
 shown in doc/vco_core_layout.png, written by layout/picture.py.
 
 ## 2. Set-up
