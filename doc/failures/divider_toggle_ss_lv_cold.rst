@@ -34,3 +34,13 @@ room above the 1.8 GHz that the high range must reach at Vctrl 0.8 V. The
 alternative is a faster divider. This stays open, and startup_all at
 Vctrl = VDD in the high range at ss_lv_cold is expected to fail until one of
 the two is done.
+
+4. Closed
+=========
+
+The divider's flow now places a kit clock buffer (sg13g2_buf_2) ahead of
+the flip-flop's clock pin, which lifts its top toggle rate at ss_lv_cold
+from 1.913 to 1.939 GHz on its testbench (divider note). With the
+converter's tail at 31 units the clock at Vctrl = VDD in the high range is
+1.871 GHz at ss_lv_cold, and startup_all is met at every corner and
+crossing in the CI run and the crossing run of 2026-12-26.
