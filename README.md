@@ -76,16 +76,19 @@ puts it above 100%. The divider draws 139 uW from VDDD at 1.8 GHz at tt
 (97 uW at 1.25 GHz), reported apart from the VDD figure, and its clock
 buffer added about 19% to it. The phase-noise estimate sums a ring term of
 -80.5 dBc/Hz and a bias-path term of -78.9 dBc/Hz (model note). The
-mismatch row was run at 0.4699 V, the Vctrl of 1.25 GHz.
+mismatch row was run at 0.4699 V, the Vctrl of 1.25 GHz. A longer record
+of 300 samples with the same seeds' scheme, `make mc SAMPLES=300` on the
+same circuit outside CI, gave a sigma over mean of 0.0252 (0.0316 GHz),
+beside 0.0240 from the 30 samples of the sign-off.
 
 The project's own targets for this design are given in the following
-table, with the same runs. The two that are missed stand on
+table, with the same runs. Those that are missed stand on
 signoff/pending.
 
 | Target | Worst figure | Status |
 |--------|--------------|--------|
 | power_1g8 at most 475 uW | 492.6 uW (tt) | missed |
-| mc_sigma at most 0.025, 30 samples | 0.0240 | met |
+| mc_sigma at most 0.025, 30 samples | 0.0240 (0.0252 over 300 samples) | met on the 30 samples, missed on the 300 |
 | duty_1g25 within 41 to 59% at every corner and crossing | 59.6% (ff_hv_hot) | missed at ff_hv_hot, met elsewhere |
 | hi_covers_top at least 1.818 GHz at every corner and crossing | 1.812 GHz (ss_lv_hot); 1.838 GHz at ss_lv_cold | missed at ss_lv_hot, met at the four corners |
 | peak Kvco at most 7.2 GHz/V at every corner and crossing | 6.92 GHz/V (ff_lv_cold) | met |
