@@ -114,9 +114,11 @@ and the startup at 0.3 V and VDD. The crossing tables are in
 doc/crossings.rst.
 
 Continuous integration (`bash .ci/run` on a clean clone, with an empty
-HOME) took 1894 s of wall time and 90 minutes of CPU time on 8 cores, the
-planted faults' reruns included, while the crossings and a 300-sample
-mismatch run shared the machine. It gave the figures above, and each of
+HOME) took 1397 s of wall time and 87 minutes of CPU time on 8 cores, the
+README's first set-up command and the planted faults' reruns included, on
+the final commit of 2026-12-26 with nothing else running. An earlier run
+on the same circuit took 1894 s while the crossings and a 300-sample
+mismatch run shared the machine. Both gave the figures above, and each of
 the four planted faults (the ring's stage 5 input, the core's P0b gate in
 the layout, the divider's reset polarity and the node 2 wire load) was
 caught.
