@@ -10,9 +10,11 @@ it by two for CKDIV2. The buffer (``buf``) is a chain of three inverters. Its
 first inverter has the fixed ring-load size, and a second copy of that inverter
 sits on node 4, so that stage 2 and stage 4 of the ring see the same load (gusring
 architecture, section 3). The divider (``ckdiv2``) is the kit flip-flop
-``sg13g2_dfrbp_1`` with Q_N fed back to D, on its own supply VDDD. The top level
-(``gusring``) connects vtoi, vco_core, buf and ckdiv2 with the wire loads between
-the blocks.
+``sg13g2_dfrbp_1`` with Q_N fed back to D, on its own supply pin VDDD. VDDD
+must be tied to VDD's rail at the same voltage, as the macro is specified. With
+VDDD below VDD the divider fails to divide at the top of the high range. The top
+level (``gusring``) connects vtoi, vco_core, buf and ckdiv2 with the wire loads
+between the blocks.
 
 Three inverters invert node 2, which does not matter for a free-running clock.
 On the buffer testbench, with symmetric input edges, the buffer's own duty

@@ -33,7 +33,7 @@ NOT_MEASURED = "not measured in this run"
 
 PINS = {
     "vdd": ("supply", "Supply of the converter, core and buffer"),
-    "vddd": ("supply", "Supply of the divider"),
+    "vddd": ("supply", "Supply of the divider, tied to VDD's rail at the same voltage"),
     "vss": ("ground", "Ground of both supplies"),
     "vctrl": ("analog input", "Control voltage"),
     "iref": ("analog input", "Reference current of 10 uA, sunk by the macro"),
@@ -430,6 +430,8 @@ def operating_conditions(run):
         "The macro is specified at the corners in the following table. Process is",
         "crossed with supply because the ring's frequency at a fixed current falls",
         "as VDD rises, so the slow process is taken at both supply ends.",
+        "The macro is specified with VDDD equal to VDD. With VDDD below VDD the",
+        "divider fails to divide at the top of the high range.",
     ) + table(["Corner", "Process", "VDD (V)", "VDDD (V)", "Temperature (C)", "Resistors, capacitors"], rows) + para(
         "Every corner is simulated with the bias and load in the following table.",
     ) + table(["Quantity", "Value", "Unit", "Note"], bias) + para(

@@ -195,7 +195,9 @@ that everything that fails is on signoff/pending, which CI prints.
 ## 4. Corners
 
 The corners cross process with supply, because the ring's frequency at a fixed
-current falls as VDD rises. They are given in the following table.
+current falls as VDD rises. They are given in the following table. VDDD is
+tied to VDD's rail at the same voltage, and the macro is specified only so.
+With VDDD below VDD the divider fails to divide at the top of the high range.
 
 | Corner | Process | VDD, VDDD | Temperature | Resistors, capacitors |
 |--------|---------|-----------|-------------|-----------------------|
