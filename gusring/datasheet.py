@@ -408,10 +408,18 @@ def pins(root):
     ) + table(["Pin", "Type", "Description"], rows)
 
 
+def tied_vddd(corner, source):
+    vddd = corner.get("params", {}).get("vddd", corner["vdd"])
+    if abs(vddd - corner["vdd"]) > 1e-9:
+        raise DatasheetError(f"{source}: {corner['name']} sets VDDD {vddd} V and VDD {corner['vdd']} V, "
+                             "but the macro is specified with VDDD equal to VDD")
+    return vddd
+
+
 def operating_conditions(run):
     rows = []
     for corner in run.limits.get("corner", []):
-        vddd = corner.get("params", {}).get("vddd", corner["vdd"])
+        vddd = tied_vddd(corner, "the limits")
         rows.append([
             corner["name"], PROCESSES.get(corner["process"], corner["process"]),
             f"{corner['vdd']:.2f}", f"{vddd:.2f}", f"{corner['temp']}",
@@ -677,6 +685,8 @@ def crossings(run, root, build):
         )
     config = read_toml(Path(root) / "bench" / "crossings.toml")
     corners = config.get("corner", [])
+    for corner in corners:
+        tied_vddd(corner, "bench/crossings.toml")
     drawn = any(cell.get("name") == "vco_core" and cell.get("layout") for cell in config.get("cell", []))
     core = "extracted core" if drawn else "schematic"
     corner_rows = [[corner["name"], PROCESSES.get(corner["process"], corner["process"]),

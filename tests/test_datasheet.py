@@ -116,3 +116,12 @@ def test_a_garbled_crossing_table_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.crossing_sweeps(path)
+
+
+def test_a_corner_with_vddd_apart_from_vdd_fails(tmp_path):
+    split = limits()
+    split["corner"][0]["params"] = {"vddd": split["corner"][0]["vdd"] - 0.12}
+    run = datasheet.Run(split, report={}, values=[], table_status={}, spec_dir=tmp_path,
+                        verdict="SIGNOFF OPEN", date="2026-01-01")
+    with pytest.raises(datasheet.DatasheetError, match="VDDD equal to VDD"):
+        datasheet.operating_conditions(run)
